@@ -1,0 +1,142 @@
+# ============================================================================
+# bench_post.py    post scripts of the tune, startup and push benches
+# ============================================================================
+import os
+import sys
+
+import numpy as np
+
+from . import startup, tune
+from .waveform import MeasurementError, column, frequency, read_wrdata, window
+
+BANDS = range(8)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasurementError("SIGNOFF_DIR is not set to a folder")
+    return folder
+
+
+def check_log(folder):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if startup.transient_fallback(text):
+        raise MeasurementError("the DC operating point fell back to a transient one")
+    return text
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---- tune ---------------------------------------------------------------------
+
+def peak_voltages(point):
+    """Peak pair and varactor voltages of one window, where the signals were saved."""
+    peaks = {}
+    if all(name in point for name in ("dp", "dn", "gp", "gn")):
+        peaks["vgs_peak_v"] = max(point["gp"].max(), point["gn"].max())
+        peaks["vds_peak_v"] = max(point["dp"].max(), point["dn"].max())
+        peaks["vgd_peak_v"] = max(np.abs(point["gp"] - point["dp"]).max(),
+                                  np.abs(point["gn"] - point["dn"]).max())
+        peaks["drain_min_v"] = min(point["dp"].min(), point["dn"].min())
+        peaks["gate_pp_v"] = max(np.ptp(point["gp"]), np.ptp(point["gn"]))
+    if all(name in point for name in ("vgp", "vgn", "vdd")):
+        gate_low = np.minimum(point["vgp"], point["vgn"])
+        peaks["var_gate_well_peak_v"] = float(np.max(point["vdd"] - gate_low))
+    if "tap" in point:
+        peaks["tap_v"] = float(np.mean(point["tap"]))
+    return peaks
+
+
+def post_tune():
+    folder = run_folder()
+    check_log(folder)
+    bands = {}
+    for code in BANDS:
+        waves = read_wrdata(os.path.join(folder, f"band{code}.dat"))
+        bands[code] = [tune.measure_point(waves, start, stop, vtune)
+                       for (start, stop), vtune in zip(tune.WINDOWS, tune.VTUNE_POINTS)]
+
+    for code in BANDS:
+        for point, vtune in zip(bands[code], tune.VTUNE_POINTS):
+            label = f"band{code}_vt{int(round(vtune * 100)):03d}"
+            if point["f_hz"] is not None:
+                emit(f"{label}_f_ghz", point["f_hz"] / 1e9)
+            emit(f"{label}_tank_mv", point["tank_v"] * 1e3)
+            emit(f"{label}_vout_mv", point["vout_v"] * 1e3)
+            for name, value in peak_voltages(point).items():
+                emit(f"{label}_{name}", value)
+        emit(f"band{code}_ok", int(tune.band_ok(bands[code])))
+        emit(f"band{code}_idd_ma", np.mean([p["idd_a"] for p in bands[code]]) * 1e3)
+
+    figures = tune.tune_figures(bands)
+    for name in ("bands_ok", "f_low_ghz", "f_high_ghz", "overlap_min_mhz", "kvco_ratio",
+                 "vout_min_mv", "idd_ma"):
+        if name in figures:
+            emit(name, figures[name])
+        else:
+            print(f"{name} not measured: a band has a point without oscillation", file=sys.stderr)
+
+
+# ---- startup ------------------------------------------------------------------
+
+def post_startup():
+    folder = run_folder()
+    check_log(folder)
+
+    calibration = read_wrdata(os.path.join(folder, "seed.dat"))
+    seed_time = column(calibration, "time")
+    peak = startup.first_peak(seed_time, column(calibration, "tank"), after=0.0)
+    emit("seed_peak_mv", peak * 1e3)
+    if not startup.seed_calibrated(peak):
+        raise MeasurementError(f"seed peak {peak * 1e3:.3f} mV, 1.0 mV within 5% needed")
+
+    waves = read_wrdata(os.path.join(folder, "start.dat"))
+    time = column(waves, "time")
+    t_start_ns, real = startup.start_figure(time, column(waves, "tank"), t_enable=0.0)
+    if not real:
+        print("no oscillation above the floor in the frequency window: run length printed",
+              file=sys.stderr)
+    emit("t_start_ns", t_start_ns)
+
+
+# ---- push ---------------------------------------------------------------------
+
+PUSH_WINDOW = (30e-9, 40e-9)
+PUSH_STEP_V = 0.05
+
+
+def post_push():
+    folder = run_folder()
+    check_log(folder)
+    result = {}
+    for side in ("low", "high"):
+        waves = read_wrdata(os.path.join(folder, f"push_{side}.dat"))
+        time, vout = window(column(waves, "time"), column(waves, "vout"), *PUSH_WINDOW)
+        result[side] = frequency(time, vout)
+        emit(f"f_{side}_ghz", result[side] / 1e9)
+    emit("pushing_mhz_per_v", abs(result["high"] - result["low"]) / PUSH_STEP_V / 1e6)
+
+
+def main(argv):
+    posts = {"tune": post_tune, "startup": post_startup, "push": post_push}
+    if len(argv) != 2 or argv[1] not in posts:
+        print(f"usage: python3 -m shuvik.bench_post {{{','.join(posts)}}}", file=sys.stderr)
+        return 2
+    try:
+        posts[argv[1]]()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

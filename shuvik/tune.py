@@ -1,0 +1,119 @@
+# ============================================================================
+# tune.py    tuning-range figures over bands and tuning points
+# ============================================================================
+import numpy as np
+
+from .waveform import (MeasurementError, average, column, cycle_amplitudes, frequency, steady,
+                       window)
+
+# ---- band schedule ------------------------------------------------------------
+# Times in seconds. vtune steps at the end of each window; each window follows
+# five of the slowest tank time constants (varactor gate bias, near 3 ns).
+VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
+WINDOWS = ((25e-9, 35e-9), (50e-9, 60e-9), (75e-9, 85e-9), (100e-9, 110e-9))
+
+F_MIN_HZ = 3.0e9
+F_MAX_HZ = 5.0e9
+TANK_FLOOR_V = 0.3
+VOUT_MIN_V = 0.4
+VTUNE_TOLERANCE_V = 0.005
+
+
+# ---- one tuning point ---------------------------------------------------------
+
+def measure_point(waves, start, stop, vtune=None):
+    """Frequency, amplitudes, current and device voltages in one window."""
+    time = column(waves, "time")
+    result = {"start": start, "stop": stop}
+
+    if vtune is not None:
+        _, level = window(time, column(waves, "vtune"), start, stop)
+        if np.max(np.abs(level - vtune)) > VTUNE_TOLERANCE_V:
+            raise MeasurementError(f"vtune in the window is not {vtune} V")
+
+    t_tank, tank = window(time, column(waves, "tank"), start, stop)
+    try:
+        _, _, tank_amplitudes = cycle_amplitudes(t_tank, tank)
+        result["tank_v"] = float(np.mean(tank_amplitudes))
+        result["steady"] = steady(tank_amplitudes)
+    except MeasurementError:
+        result["tank_v"] = 0.5 * float(tank.max() - tank.min())
+        result["steady"] = False
+
+    t_out, vout = window(time, column(waves, "vout"), start, stop)
+    try:
+        result["f_hz"] = frequency(t_out, vout)
+        _, _, out_amplitudes = cycle_amplitudes(t_out, vout)
+        result["vout_v"] = float(np.min(out_amplitudes))
+    except MeasurementError:
+        result["f_hz"] = None
+        result["vout_v"] = 0.5 * float(vout.max() - vout.min())
+
+    t_idd, idd = window(time, column(waves, "idd"), start, stop)
+    result["idd_a"] = average(t_idd, idd)
+
+    for name in ("tap", "dp", "dn", "gp", "gn", "vgp", "vgn", "vdd"):
+        if name in waves:
+            result[name] = window(time, waves[name], start, stop)[1]
+    return result
+
+
+def oscillating(point):
+    """A point counts when it holds a real oscillation: amplitude floor and a measured frequency."""
+    return point["f_hz"] is not None and point["tank_v"] >= TANK_FLOOR_V
+
+
+def band_ok(points):
+    """Every point grown and steady, in the frequency window, falling with vtune, output above 400 mV."""
+    if len(points) != len(VTUNE_POINTS):
+        raise MeasurementError(f"{len(points)} tuning points, {len(VTUNE_POINTS)} expected")
+    for point in points:
+        if not oscillating(point) or not point["steady"]:
+            return False
+        if not F_MIN_HZ <= point["f_hz"] <= F_MAX_HZ:
+            return False
+        if point["vout_v"] < VOUT_MIN_V:
+            return False
+    frequencies = [point["f_hz"] for point in points]
+    return all(lower < higher for higher, lower in zip(frequencies[:-1], frequencies[1:]))
+
+
+# ---- figures over bands -------------------------------------------------------
+
+def kvco_hz_per_v(points):
+    """abs(f(0.65 V) - f(0.55 V)) / 0.1 V."""
+    low = VTUNE_POINTS.index(0.55)
+    high = VTUNE_POINTS.index(0.65)
+    return abs(points[high]["f_hz"] - points[low]["f_hz"]) / (VTUNE_POINTS[high] - VTUNE_POINTS[low])
+
+
+def overlap_hz(higher_band, lower_band):
+    """max(f) of code k+1 minus min(f) of code k: negative for a gap."""
+    return max(p["f_hz"] for p in lower_band) - min(p["f_hz"] for p in higher_band)
+
+
+def tune_figures(bands):
+    """The locked tune figures from {code: [point at each vtune]} for codes 0 to 7.
+
+    A figure that needs a point without a measured oscillation is left out, so
+    that its row fails as missing rather than passing on fewer bands.
+    """
+    codes = sorted(bands)
+    if codes != list(range(8)):
+        raise MeasurementError(f"bands {codes}, codes 0 to 7 expected")
+    figures = {"bands_ok": sum(1 for code in codes if band_ok(bands[code]))}
+
+    measured = {code: all(oscillating(p) for p in bands[code]) for code in codes}
+    frequencies = [p["f_hz"] for code in codes if measured[code] for p in bands[code]]
+    if frequencies:
+        figures["f_low_ghz"] = min(frequencies) / 1e9
+        figures["f_high_ghz"] = max(frequencies) / 1e9
+    if all(measured.values()):
+        figures["overlap_min_mhz"] = min(
+            overlap_hz(bands[code], bands[code + 1]) for code in codes[:-1]) / 1e6
+        slopes = [kvco_hz_per_v(bands[code]) for code in codes]
+        if min(slopes) > 0:
+            figures["kvco_ratio"] = max(slopes) / min(slopes)
+    figures["vout_min_mv"] = min(p["vout_v"] for code in codes for p in bands[code]) * 1e3
+    figures["idd_ma"] = max(np.mean([p["idd_a"] for p in bands[code]]) for code in codes) * 1e3
+    return figures
