@@ -1,0 +1,72 @@
+Shuvik startup: tank amplitude from enable
+* ============================================================================
+* startup.sp    start-up from enable with a calibrated 1 mV seed
+* ============================================================================
+* band and vtune come from the row. The first two runs hold en low: the first
+* sizes the seed, the second shows that its first differential peak is 1.0 mV.
+* The third raises en at t = 0 (50% at 25 ps) with the same seed.
+
+.param en_on = 0
+.param seed_v = 1
+
+* ---- supplies and sources --------------------------------------------------
+vsup   vsup   0      {vdd}
+rsup   vsup   vdd    0.5
+iref   iref   0      100u
+ven    en_s   0      pwl(0 0 50p {vdd*en_on})
+ren    en_s   en     100
+vvt    vt_s   0      {vtune}
+rvt    vt_s   vt     1k
+vb0    b0_s   0      {vdd*(band - 2*floor(band/2))}
+vb1    b1_s   0      {vdd*(floor(band/2) - 2*floor(band/4))}
+vb2    b2_s   0      {vdd*floor(band/4)}
+rb0    b0_s   b0     1k
+rb1    b1_s   b1     1k
+rb2    b2_s   b2     1k
+
+* ---- device under test -----------------------------------------------------
+.include $ROOT/spice/shuvik_vco.spice
+.include $ROOT/spice/shuvik_core.spice
+.include $ROOT/spice/shuvik_xfmr.spice
+xvco   vdd 0 iref en vt b0 b1 b2 outp outn   shuvik_vco
+
+* ---- loads -----------------------------------------------------------------
+cloadp outp   0      15f
+cloadn outn   0      15f
+
+* ---- start-up seed ---------------------------------------------------------
+vseedp seedp  0      pwl(0 0 50p {seed_v})
+vseedn seedn  0      pwl(0 0 50p {-seed_v})
+cseedp seedp  xvco.dp  1f
+cseedn seedn  xvco.dn  1f
+
+* ---- analysis --------------------------------------------------------------
+.save v(xvco.dp) v(xvco.dn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* seed sizing, en low
+* The first peak falls inside 0.25 ns, so the largest value of this run is it.
+tran 1p 0.25n 0 1p
+let tank = v(xvco.dp) - v(xvco.dn)
+let scale = 1m / vecmax(abs(tank))
+alterparam seed_v = $&scale
+destroy all
+reset
+
+* seed check, en low
+tran 1p 1n 0 1p
+let tank = v(xvco.dp) - v(xvco.dn)
+wrdata seed.dat tank
+destroy all
+
+* start-up, en rising
+alterparam en_on = 1
+reset
+tran 2p 50n 0 5p
+let tank = v(xvco.dp) - v(xvco.dn)
+wrdata start.dat tank
+.endc
+.end
