@@ -27,9 +27,10 @@ def measure_point(waves, start, stop, vtune=None):
     result = {"start": start, "stop": stop}
 
     if vtune is not None:
-        _, level = window(time, column(waves, "vtune"), start, stop)
-        if np.max(np.abs(level - vtune)) > VTUNE_TOLERANCE_V:
+        t_level, level = window(time, column(waves, "vtune"), start, stop)
+        if abs(average(t_level, level) - vtune) > VTUNE_TOLERANCE_V:
             raise MeasurementError(f"vtune in the window is not {vtune} V")
+        result["vtune_ripple_v"] = 0.5 * float(level.max() - level.min())
 
     t_tank, tank = window(time, column(waves, "tank"), start, stop)
     try:
