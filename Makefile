@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS    := shuvik_pair shuvik_varactor shuvik_band shuvik_tail shuvik_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS   := band varactor tail buf tail_enable
+BLOCKS   := pair band varactor tail buf tail_enable
 
 # xschem needs a writable ~/.xschem, and a shared undo file breaks parallel runs
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
