@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS    := shuvik_pair shuvik_varactor shuvik_band shuvik_tail shuvik_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS   := pair band varactor tail buf tail_enable
+BLOCKS   := xfmr pair band varactor tail buf tail_enable
 
 # xschem needs a writable ~/.xschem, and a shared undo file breaks parallel runs
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -30,6 +30,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # ---- simulation at typical --------------------------------------------------
 sim: netlists
 	signoff sim signoff/shuvik.toml tune --corner tt --samples 0
+	$(PYTHON) -m shuvik.summary build/signoff/shuvik.sim.tune/spec/tune/tt
 
 blocks: netlists
 	@for bench in $(BLOCKS); do signoff sim signoff/shuvik.toml $$bench --corner tt || exit 1; done

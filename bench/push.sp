@@ -31,8 +31,8 @@ cloadp outp   0      15f
 cloadn outn   0      15f
 
 * ---- start-up seed ---------------------------------------------------------
-vseedp seedp  0      pwl(0 0 0.1n 0 0.15n {seed_v})
-vseedn seedn  0      pwl(0 0 0.1n 0 0.15n {-seed_v})
+vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {seed_v})
+vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-seed_v})
 cseedp seedp  xvco.dp  1f
 cseedn seedn  xvco.dn  1f
 

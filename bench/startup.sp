@@ -35,8 +35,8 @@ cloadp outp   0      15f
 cloadn outn   0      15f
 
 * ---- start-up seed ---------------------------------------------------------
-vseedp seedp  0      pwl(0 0 50p {seed_v})
-vseedn seedn  0      pwl(0 0 50p {-seed_v})
+vseedp seedp  0      pwl(0 0 5p {seed_v})
+vseedn seedn  0      pwl(0 0 5p {-seed_v})
 cseedp seedp  xvco.dp  1f
 cseedn seedn  xvco.dn  1f
 
@@ -48,7 +48,8 @@ set wr_singlescale
 set wr_vecnames
 
 * seed sizing, en low
-* The first peak falls inside 0.25 ns, so the largest value of this run is it.
+* A 5 ps charge step starts the ring at its first peak, so the largest value
+* of this short run is that peak.
 tran 1p 0.25n 0 1p
 let tank = v(xvco.dp) - v(xvco.dn)
 let scale = 1m / vecmax(abs(tank))

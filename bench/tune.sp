@@ -37,13 +37,14 @@ cloadn outn   0      15f
 * ---- start-up seed ---------------------------------------------------------
 * Charge through 1 fF on each side, opposite in sign: a differential kick of
 * about 1 mV that forces no DC current through the primary.
-vseedp seedp  0      pwl(0 0 0.1n 0 0.15n {seed_v})
-vseedn seedn  0      pwl(0 0 0.1n 0 0.15n {-seed_v})
+vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {seed_v})
+vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-seed_v})
 cseedp seedp  xvco.dp  1f
 cseedn seedn  xvco.dn  1f
 
 * ---- analysis --------------------------------------------------------------
 .save v(xvco.dp) v(xvco.dn) v(xvco.gp) v(xvco.gn) v(xvco.tap) v(outp) v(outn) v(vt) v(vdd) vsup#branch
++ v(xvco.xcore.xvar.gp) v(xvco.xcore.xvar.gn)
 
 .control
 set wr_singlescale
@@ -62,7 +63,9 @@ foreach code 0 1 2 3 4 5 6 7
   let gp = v(xvco.gp)
   let gn = v(xvco.gn)
   let vdd = v(vdd)
-  wrdata band{$code}.dat tank vout idd vtune tap dp dn gp gn vdd
+  let vgp = v(xvco.xcore.xvar.gp)
+  let vgn = v(xvco.xcore.xvar.gn)
+  wrdata band{$code}.dat tank vout idd vtune tap dp dn gp gn vdd vgp vgn
   destroy all
 end
 .endc

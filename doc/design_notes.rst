@@ -72,7 +72,10 @@ ss. The output swing stays above 0.6 V peak differential at every corner in the 
 1.7 Pair voltages above the thin-oxide rating
 ---------------------------------------------
 
-The loaded gate-to-drain gain is about 2.1 in band 0 rather than the 1.5 of k times the turns
-ratio, because the secondary's own resonance with the gate load lies not far above the band. With
-the drains voltage-limited at the tap level, the peak Vgs and Vgd of the pair reach 1.7 to 1.8 V at
-tt, above 1.32 V. Still open.
+The loaded gate-to-drain gain is 2.03 in band 0 and 1.88 in band 7 at tt, rather than the 1.47 of k
+times the turns ratio, because the secondary's own resonance with the gate load lies not far above
+the band. With the drains voltage-limited near the tap level (drain minimum about 0 V), the pair's
+peak Vgs reaches 1.79 V and its peak Vgd 1.88 V in band 0 at tt (tune bench, schematic, make sim),
+above 1.32 V. Both peaks are close to tap times one plus the gain, so the gain must fall near 1.4
+(a secondary of about 3.5 nH) to bring them within 1.32 V. That raises the band frequencies,
+because less gate capacitance is reflected, and the range must then be centred again. Still open.

@@ -47,9 +47,10 @@ def peak_voltages(point):
                                   np.abs(point["gn"] - point["dn"]).max())
         peaks["drain_min_v"] = min(point["dp"].min(), point["dn"].min())
         peaks["gate_pp_v"] = max(np.ptp(point["gp"]), np.ptp(point["gn"]))
-    if all(name in point for name in ("vgp", "vgn", "vdd")):
+    if all(name in point for name in ("vgp", "vgn", "vdd", "vtune")):
         gate_low = np.minimum(point["vgp"], point["vgn"])
         peaks["var_gate_well_peak_v"] = float(np.max(point["vdd"] - gate_low))
+        peaks["var_gate_channel_peak_v"] = float(np.max(point["vtune"] - gate_low))
     if "tap" in point:
         peaks["tap_v"] = float(np.mean(point["tap"]))
     return peaks
@@ -121,7 +122,7 @@ def post_push():
         waves = read_wrdata(os.path.join(folder, f"push_{side}.dat"))
         time, vout = window(column(waves, "time"), column(waves, "vout"), *PUSH_WINDOW)
         result[side] = frequency(time, vout)
-        emit(f"f_{side}_ghz", result[side] / 1e9)
+        emit(f"f_vdd_{side}_ghz", result[side] / 1e9)
     emit("pushing_mhz_per_v", abs(result["high"] - result["low"]) / PUSH_STEP_V / 1e6)
 
 

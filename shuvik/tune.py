@@ -53,7 +53,7 @@ def measure_point(waves, start, stop, vtune=None):
     t_idd, idd = window(time, column(waves, "idd"), start, stop)
     result["idd_a"] = average(t_idd, idd)
 
-    for name in ("tap", "dp", "dn", "gp", "gn", "vgp", "vgn", "vdd"):
+    for name in ("tap", "dp", "dn", "gp", "gn", "vgp", "vgn", "vdd", "vtune"):
         if name in waves:
             result[name] = window(time, waves[name], start, stop)[1]
     return result
