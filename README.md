@@ -53,7 +53,7 @@ revision, and the table was written by `python3 -m shuvik.summary` from that run
 The figures of the specification's rows at each corner are below, from the schematic. Each column
 is one run of `signoff sim signoff/shuvik.toml tune --corner CORNER --samples 0`, and t_start_ns is
 the worst over the 16 band and vtune cases of `signoff sim signoff/shuvik.toml startup --corner
-ss_cold`. The mismatch row took the least overlap over 8 fixed-seed samples at tt (`signoff sim
+CORNER`, and pushing comes from `signoff sim signoff/shuvik.toml push --corner tt`. The mismatch row took the least overlap over 8 fixed-seed samples at tt (`signoff sim
 signoff/shuvik.toml tune --corner tt`).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -66,8 +66,8 @@ signoff/shuvik.toml tune --corner tt`).
 | kvco_ratio | at most 2 | 1.71 | 1.76 | 1.87 | 1.65 | 1.64 |
 | vout_min_mv | at least 400 | 707 | 718 | 691 | 683 | 671 |
 | idd_ma | at most 8 (tt) | 6.06 | 5.81 | 5.75 | 6.25 | 6.25 |
-| t_start_ns | at most 20 | | 3.55 | | | |
-| pushing_mhz_per_v | stretch 100 | 77.2 | | | | |
+| t_start_ns | at most 20 | | 3.55 | 3.84 | | |
+| pushing_mhz_per_v | stretch 100 | 76.7 | | | | |
 
 The tail draws its 4.0 mA while en is low, because the enable steers it into a dummy load rather
 than cutting it (doc/design_notes.rst). The pair's peak gate-to-source and gate-to-drain voltages
