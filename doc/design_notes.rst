@@ -79,3 +79,38 @@ peak Vgs reaches 1.79 V and its peak Vgd 1.88 V in band 0 at tt (tune bench, sch
 above 1.32 V. Both peaks are close to tap times one plus the gain, so the gain must fall near 1.4
 (a secondary of about 3.5 nH) to bring them within 1.32 V. That raises the band frequencies,
 because less gate capacitance is reflected, and the range must then be centred again. Still open.
+
+2. Benches
+==========
+
+2.1 Seed edge
+-------------
+
+With a 50 ps edge on the seed sources the charge arrived over a fifth of a period, and the first
+differential peak after release was 0.85 mV while the largest was 1.0 mV, so the seed check read
+0.95 mV at the edge of its 5% window. A 5 ps edge starts the ring at its first peak, and the check
+reads 1.00 mV at ss_cold.
+
+2.2 Tuning voltage in the window
+--------------------------------
+
+The tune post first compared every sample of vtune in a window with its set value and failed on
+the second-harmonic ripple of section 1.1. It now compares the window's mean within 5 mV and prints
+the ripple.
+
+2.3 Simulator and tool traps
+----------------------------
+
+The following cost time once while the blocks were built:
+
+* Vectors made in a .control block after an analysis belong to its plot and vanish at the next
+  analysis, so each figure is printed before the next one starts.
+* A .meas line in .control prints name = value at ..., which the sign-off reads as a figure.
+  Vector functions (vecmax, integ) are used instead.
+* alterparam followed by reset drops an earlier alter, so an alter goes after the reset.
+* A .param named ln clashes with the built-in function.
+* xschem exits with code 10 when a symbol's pin direction differs from the schematic's pin, so
+  every pin is inout.
+* The cap_cmim PCell stops at 8 pF, so the 10 pF filter is two 5 pF units.
+* Two signoff sim runs of one configuration share a run folder, so a second one takes its own
+  --out.
