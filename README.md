@@ -53,7 +53,12 @@ revision, and the table was written by `python3 -m shuvik.summary` from that run
 The figures of the specification's rows at each corner are below, from the schematic. Each column
 is one run of `signoff sim signoff/shuvik.toml tune --corner CORNER --samples 0`, and t_start_ns is
 the worst over the 16 band and vtune cases of `signoff sim signoff/shuvik.toml startup --corner
-CORNER`, and pushing comes from `signoff sim signoff/shuvik.toml push --corner tt`. The mismatch row took the least overlap over 8 fixed-seed samples at tt (`signoff sim
+CORNER`. Pushing comes from `signoff sim signoff/shuvik.toml push --corner tt`, and at ff_hot
+(its worst) from the whole run below.
+
+A whole `signoff run signoff/shuvik.toml` from a clean clone (`.ci/run`) gave the same figures,
+ended SIGNOFF OPEN with only the two model rows open, and caught the planted fault. It took 1071 s
+on 8 cores. The mismatch row took the least overlap over 8 fixed-seed samples at tt (`signoff sim
 signoff/shuvik.toml tune --corner tt`).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -67,7 +72,7 @@ signoff/shuvik.toml tune --corner tt`).
 | vout_min_mv | at least 400 | 707 | 718 | 691 | 683 | 671 |
 | idd_ma | at most 8 (tt) | 6.06 | 5.81 | 5.75 | 6.25 | 6.25 |
 | t_start_ns | at most 20 | | 3.55 | 3.84 | | |
-| pushing_mhz_per_v | stretch 100 | 76.7 | | | | |
+| pushing_mhz_per_v | stretch 100 | 76.7 | | | | 85.5 |
 
 The tail draws its 4.0 mA while en is low, because the enable steers it into a dummy load rather
 than cutting it (doc/design_notes.rst). The pair's peak gate-to-source and gate-to-drain voltages
