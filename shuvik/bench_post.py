@@ -56,14 +56,20 @@ def peak_voltages(point):
     return peaks
 
 
-def post_tune():
-    folder = run_folder()
-    check_log(folder)
+def measure_bands(folder):
+    """Every band's tuning points from the band files of a tune run."""
     bands = {}
     for code in BANDS:
         waves = read_wrdata(os.path.join(folder, f"band{code}.dat"))
         bands[code] = [tune.measure_point(waves, start, stop, vtune)
                        for (start, stop), vtune in zip(tune.WINDOWS, tune.VTUNE_POINTS)]
+    return bands
+
+
+def post_tune():
+    folder = run_folder()
+    check_log(folder)
+    bands = measure_bands(folder)
 
     for code in BANDS:
         for point, vtune in zip(bands[code], tune.VTUNE_POINTS):

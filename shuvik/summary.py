@@ -1,22 +1,18 @@
 # ============================================================================
 # summary.py    per-band table of a tune run, in Markdown
 # ============================================================================
-import os
 import sys
 
 import numpy as np
 
 from . import tune
-from .bench_post import BANDS
-from .waveform import MeasurementError, read_wrdata
+from .bench_post import measure_bands
+from .waveform import MeasurementError
 
 
 def band_rows(folder):
     rows = []
-    for code in BANDS:
-        waves = read_wrdata(os.path.join(folder, f"band{code}.dat"))
-        points = [tune.measure_point(waves, start, stop, vtune)
-                  for (start, stop), vtune in zip(tune.WINDOWS, tune.VTUNE_POINTS)]
+    for code, points in sorted(measure_bands(folder).items()):
         if not all(tune.oscillating(point) for point in points):
             rows.append(f"| {code} | no oscillation at every point | | | | |")
             continue

@@ -1,8 +1,6 @@
 # ============================================================================
 # waveform.py    zero crossings, frequency and per-cycle amplitude
 # ============================================================================
-import math
-
 import numpy as np
 
 
@@ -105,9 +103,3 @@ def average(time, value):
         raise MeasurementError("too few points to average")
     area = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
     return float(area / (time[-1] - time[0]))
-
-
-def finite(number, name):
-    if number is None or not math.isfinite(number):
-        raise MeasurementError(f"{name} is not a finite number")
-    return number
