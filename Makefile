@@ -8,16 +8,23 @@ PYTHON   ?= python3
 CELLS    := shuvik_pair shuvik_varactor shuvik_band shuvik_tail shuvik_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS   := xfmr pair band varactor tail buf tail_enable
+BLOCKS   := xfmr pair band varactor tail buf
+BLOCKS_CONFIG := bench/blocks/blocks.toml
 
 # xschem needs a writable ~/.xschem, and a shared undo file breaks parallel runs
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim test pytest signoff blocks clean
+CROSSINGS := bench/crossings/crossings.toml
+JOBS      ?= 4
 
-all: netlists
+.PHONY: all netlists sim test pytest rules signoff blocks crossings clean
+.DEFAULT_GOAL := all
+
+include layout/layout.mk
+
+all: netlists layout
 
 # ---- netlists ---------------------------------------------------------------
 netlists: $(NETLISTS)
@@ -27,24 +34,44 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# decks for the schematic leaves, with hierarchical inner-net names
+build/bench/%.sp: bench/%.sp
+	@mkdir -p build/bench
+	sed -E 's/(xcore|x1|x2)\.(xvar|xband|xtail)_/\1.\2./g' $< > $@
+
 # ---- simulation at typical --------------------------------------------------
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/shuvik.toml tune --corner tt --samples 0
 	$(PYTHON) -m shuvik.summary build/signoff/shuvik.sim.tune/spec/tune/tt
 
-blocks: netlists
-	@for bench in $(BLOCKS); do signoff sim signoff/shuvik.toml $$bench --corner tt || exit 1; done
+blocks: netlists build/bench/tune.sp build/bench/tail_enable.sp
+	@for bench in $(BLOCKS); do signoff sim $(BLOCKS_CONFIG) $$bench --corner tt || exit 1; done
+
+# ---- crossings, outside CI ---------------------------------------------------
+# Block benches at every crossing, whole-VCO tune at the two passive crossings
+crossings: netlists build/bench/tune.sp build/bench/tail_enable.sp
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) $(BLOCKS) tail_enable -j $(JOBS) --out build/crossings/blocks \
+	  > build/crossings/blocks.log 2>&1; status=$$?; cat build/crossings/blocks.log; exit $$status
+	@for corner in ss_bcs ff_wcs; do \
+	  signoff sim $(CROSSINGS) tune --corner $$corner --out build/crossings/tune_$$corner \
+	    > build/crossings/tune_$$corner.log 2>&1; status=$$?; \
+	  cat build/crossings/tune_$$corner.log; [ $$status -eq 0 ] || exit 1; done
 
 # ---- tests ------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# own checks of LU.b and the wide-metal spacing rules on the drawn core
+rules: build/gds/shuvik_core.gds
+	$(PYTHON) -m layout.rules $<
+
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; done
 
-test: netlists pytest signoff
+test: netlists layout pytest rules signoff
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
 * tune.sp    band and tuning sweep of the whole VCO
 * ============================================================================
 * Each band grows from a charge seed with en high from the DC operating point.
-* vtune steps at 35, 60 and 85 ns; the post measures the last 10 ns before each
+* vtune steps at 18, 41 and 64 ns; the post measures the last 8 ns before each
 * step and the end (shuvik/tune.py holds the same windows).
 
 .param band = 0
@@ -15,7 +15,7 @@ rsup   vsup   vdd    0.5
 iref   iref   0      100u
 ven    en_s   0      {vdd}
 ren    en_s   en     100
-vvt    vt_s   0      pwl(0 0.2 35n 0.2 35.05n 0.55 60n 0.55 60.05n 0.65 85n 0.65 85.05n 1.0)
+vvt    vt_s   0      pwl(0 0.2 18n 0.2 18.05n 0.55 41n 0.55 41.05n 0.65 64n 0.65 64.05n 1.0)
 rvt    vt_s   vt     1k
 vb0    b0_s   0      {vdd*(band - 2*floor(band/2))}
 vb1    b1_s   0      {vdd*(floor(band/2) - 2*floor(band/4))}
@@ -43,8 +43,11 @@ cseedp seedp  xvco.dp  1f
 cseedn seedn  xvco.dn  1f
 
 * ---- analysis --------------------------------------------------------------
+* Inner nets carry the flat names of the extracted core (xvar_gp). make writes a
+* copy with hierarchical names for the schematic leaves (build/bench/tune.sp).
 .save v(xvco.dp) v(xvco.dn) v(xvco.gp) v(xvco.gn) v(xvco.tap) v(outp) v(outn) v(vt) v(vdd) vsup#branch
-+ v(xvco.xcore.xvar.gp) v(xvco.xcore.xvar.gn)
++ v(xvco.xcore.xvar_gp) v(xvco.xcore.xvar_gn)
++ v(xvco.xcore.xband_sp1) v(xvco.xcore.xband_sn1) v(xvco.xcore.xband_g0)
 
 .control
 set wr_singlescale
@@ -52,7 +55,7 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
   alterparam band = $code
   reset
-  tran 2p 110n 0 5p
+  tran 2p 87n 0 5p
   let tank = v(xvco.dp) - v(xvco.dn)
   let vout = v(outp) - v(outn)
   let idd = -vsup#branch
@@ -63,9 +66,12 @@ foreach code 0 1 2 3 4 5 6 7
   let gp = v(xvco.gp)
   let gn = v(xvco.gn)
   let vdd = v(vdd)
-  let vgp = v(xvco.xcore.xvar.gp)
-  let vgn = v(xvco.xcore.xvar.gn)
-  wrdata band{$code}.dat tank vout idd vtune tap dp dn gp gn vdd vgp vgn
+  let vgp = v(xvco.xcore.xvar_gp)
+  let vgn = v(xvco.xcore.xvar_gn)
+  let sp1 = v(xvco.xcore.xband_sp1)
+  let sn1 = v(xvco.xcore.xband_sn1)
+  let sw0 = v(xvco.xcore.xband_g0)
+  wrdata band{$code}.dat tank vout idd vtune tap dp dn gp gn vdd vgp vgn sp1 sn1 sw0
   destroy all
 end
 .endc

@@ -27,7 +27,8 @@ A finding whose test is not built yet says so.
        differential and inside 3 to 5 GHz, else the run length is printed.
      - tests/test_tune.py and tests/test_startup.py (decaying 0.9 V ring not counted, decaying
        1 mV ring prints the run length, logistic envelope gives its 90% point within a cycle).
-       The fault that shrinks the pair until ss_cold band 7 cannot start is not built yet.
+       The fault pair_shrunk (4 um pair in schematic and layout) stops the low bands at tt and
+       must fail osc_tt.
    * - DR-2
      - Varactor gate-bias resistors of 100 kohm add FM noise of about -103 dBc/Hz at 1 MHz that the
        Leeson estimate leaves out, and their 130 ns node time constant drifts the frequency.
@@ -46,8 +47,8 @@ A finding whose test is not built yet says so.
      - The varactor leaf had no vss pin, so its gate bias had no DC return.
      - serious
      - Varactor ports dp dn vtune vdd vss, with the coupling capacitors and bias resistors inside.
-     - The varactor block bench solves the leaf's operating point with every port driven. LVS of
-       the drawn core is not built yet.
+     - The varactor block bench solves the leaf's operating point with every port driven, and
+       the drawn core passes LVS.
    * - DR-5
      - A 1 mV seed forced by .ic drives 0.2 mA through the 5 ohm primary and starts the tank near
        10 mV.
@@ -75,18 +76,19 @@ A finding whose test is not built yet says so.
      - The core's analog configuration had no locked limits.
      - minor
      - signoff/core.limits.toml locked with the row tune_high_core.
-     - lock check of every signoff run. signoff/core.toml is not written yet.
+     - lock check of every signoff run, and signoff/core.toml with tune_high_core.
    * - DR-9
      - The Kvco ratio at 0.6 V is 1.80 at tt and about 1.89 at ss, not 1.7.
      - minor
      - Budget corrected. Margin is won in the design, never at the limit.
-     - kvco row at every corner. The crossings are not run yet.
+     - kvco row at every corner, and the whole-VCO tune at the passive crossings (make
+       crossings, design notes).
    * - DR-10
      - A band whose frequency rises with vtune passes every row.
      - minor
      - bands_ok counts a band only if its frequency falls at each vtune step.
-     - tests/test_tune.py (a rising band is not counted). The fault that swaps the varactor
-       terminals is not built yet.
+     - tests/test_tune.py (a rising band is not counted), and the fault varactor_swapped (gate
+       and channel swapped in schematic and layout), which must fail osc_tt.
    * - DR-11
      - Of the plan's filter ranges only 200 kohm with 10 pF meets the 100 kHz pole.
      - minor
@@ -140,3 +142,119 @@ A second reading of the plan and the specification found the two cases below, bo
      - shuvik_xfmr is four coupled half-windings with a stated half-to-half coupling of 0.6 and
        signed primary-to-secondary half couplings, giving Lp 2.0 nH, Ls 6.0 nH and k 0.85.
      - tune, startup and push benches run on it. The transformer tool is not built yet.
+
+3. Review of the first circuit
+==============================
+
+The first whole circuit was read as netlists and waveforms, with one run of the tune bench at tt
+and an independent deck on shuvik_vco that agreed with it within 0.1% in frequency and found the
+same pair peaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - tt band 0: gates -0.72 to 1.79 V, drains -0.02 to 1.22 V, so Vgs 1.79 V and Vgd 1.88 V,
+       above the 1.6 V bounds of the sg13_lv model cards.
+     - serious
+     - Secondary of 3.5 nH, loaded gate gain 1.35 in band 0 and 1.25 in band 7, amplitude still
+       voltage-limited near tap.
+     - Project row pair_vpeak (tune.pair_vpeak_v, at most 1.6 V) at every corner.
+   * - F2
+     - f_low 3.679 GHz at ff_hot and Kvco ratio 1.87 at ss_hot, with every band to move up once F1
+       is fixed.
+     - serious
+     - Range centred again with a fixed cap_cmim pair across the tank, and a varactor segment
+       switched with b2 for the low bands.
+     - Locked tune and kvco rows at every corner on the extracted core.
+   * - F3
+     - The mirror and cascode are 280 um at 0.13 um and their flicker noise reaches tap unfiltered.
+     - serious
+     - FM term printed by the tail block bench. It was -98 dBc/Hz at tt, so the mirror, its side
+       branches and the cascode bias chain were lengthened to 1.0 to 1.3 um and the filter resistor
+       doubled (-116.5 dBc/Hz at tt).
+     - tail block bench (fm_tail_dbc, make blocks). The model's tail term is not built yet.
+   * - F4
+     - The steered enable keeps the tail's 4.0 mA with en low, unstated.
+     - minor
+     - Standby current printed from a transient.
+     - tail_enable bench (idd_standby_ma) at every corner.
+   * - F5
+     - A fresh machine without numpy fails every post.
+     - minor
+     - .ci/run installs numpy.
+     - CI on a clean clone.
+
+4. Review of the revised plan
+=============================
+
+The plan revised after F1 to F5 was read again with the specification, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Pair stress projected from tap: the first cut's Vgd of 1.88 V is (1 + G) A, not (1 + G) T.
+     - serious
+     - The figure is measured on the waveforms of every band and tuning point, never projected.
+     - pair_vpeak row at every corner.
+   * - RV-2
+     - Gate swing above vdd at ff band 7 needs A of 0.53 V, while band 0 at ss_cold allows about
+       0.63 to 0.70 V.
+     - serious
+     - With G near 1.3 and the drains voltage-limited, the amplitude follows tap and moves only 11%
+       across the bands, so no band-switched tail segment was needed. Gate swing over vdd is a row
+       at tt and printed at every corner.
+     - Project row gate_swing (tune.gate_swing_ratio, at least 1.0) at tt, and the figure at
+       every corner in the datasheet tables.
+   * - RV-3
+     - A fault patched into a drawn leaf's schematic leaves the GDS as it was.
+     - serious
+     - The faults inside the core patch the layout script too, and their build step redraws the
+       core.
+     - pair_shrunk and varactor_swapped faults (signoff/shuvik.toml), caught on the extracted core.
+   * - RV-4
+     - About 305 CPU-minutes of counted runs before extraction.
+     - serious
+     - Lean tune windows (87 ns a band), identical extracted fingers folded with m, KLU. The core
+       configuration runs band 0 at vtune 0.2 V only.
+     - Run times printed by make test and kept in the README.
+   * - RV-5
+     - The pin table said the core tail is off with en low.
+     - minor
+     - The pin table says steered, with its standby current.
+     - README pin table.
+   * - RV-6
+     - Range and Kvco targets contradicted the measured 1% corner spread.
+     - minor
+     - Targets restated: f_low at most 3.64 GHz, f_high at least 4.40 GHz, overlap 25 MHz, Kvco
+       ratio 1.85.
+     - tune rows at every corner.
+   * - RV-7
+     - The phase-noise budget left out its FM terms.
+     - minor
+     - Budget of about -111 dBc/Hz with the tail and varactor-bias terms.
+     - The model bench is not built yet (signoff/pending).
+   * - RV-8
+     - Start-up loop gain scales with G and band 7 loses about 30%.
+     - minor
+     - Start-up rechecked at ss after the secondary change.
+     - startup row at ss_cold and ss_hot in every band.
+   * - RV-9
+     - tail_enable drove a leaf that the flat extracted core no longer has.
+     - minor
+     - tail_enable drives the tail through shuvik_core's ports, with dp, dn, gp and gn tied to tap
+       through an ammeter.
+     - tail_step row at every corner on the extracted core.

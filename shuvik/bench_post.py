@@ -38,15 +38,18 @@ def emit(name, value):
 # ---- tune ---------------------------------------------------------------------
 
 def peak_voltages(point):
-    """Peak pair and varactor voltages of one window, where the signals were saved."""
+    """Peak pair, band switch and varactor voltages of one window, where the signals were saved."""
     peaks = {}
-    if all(name in point for name in ("dp", "dn", "gp", "gn")):
+    if all(name in point for name in tune.PAIR_NODES):
         peaks["vgs_peak_v"] = max(point["gp"].max(), point["gn"].max())
         peaks["vds_peak_v"] = max(point["dp"].max(), point["dn"].max())
         peaks["vgd_peak_v"] = max(np.abs(point["gp"] - point["dp"]).max(),
                                   np.abs(point["gn"] - point["dn"]).max())
         peaks["drain_min_v"] = min(point["dp"].min(), point["dn"].min())
         peaks["gate_pp_v"] = max(np.ptp(point["gp"]), np.ptp(point["gn"]))
+        peaks["pair_peak_v"] = tune.pair_peak_v(point)
+    if all(name in point for name in tune.SWITCH_NODES):
+        peaks["switch_dg_peak_v"] = tune.switch_drain_gate_peak_v(point)
     if all(name in point for name in ("vgp", "vgn", "vdd", "vtune")):
         gate_low = np.minimum(point["vgp"], point["vgn"])
         peaks["var_gate_well_peak_v"] = float(np.max(point["vdd"] - gate_low))
@@ -84,8 +87,9 @@ def post_tune():
         emit(f"band{code}_idd_ma", np.mean([p["idd_a"] for p in bands[code]]) * 1e3)
 
     figures = tune.tune_figures(bands)
+    figures.update(tune.stress_figures(bands))
     for name in ("bands_ok", "f_low_ghz", "f_high_ghz", "overlap_min_mhz", "kvco_ratio",
-                 "vout_min_mv", "idd_ma"):
+                 "vout_min_mv", "idd_ma", "pair_vpeak_v", "gate_swing_ratio"):
         if name in figures:
             emit(name, figures[name])
         else:

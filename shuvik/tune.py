@@ -7,10 +7,11 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
                        window)
 
 # ---- band schedule ------------------------------------------------------------
-# Times in seconds. vtune steps at the end of each window; each window follows
-# five of the slowest tank time constants (varactor gate bias, near 3 ns).
+# Times in seconds. vtune steps at the end of each window. A window follows its
+# step by 15 ns, five of the slowest tank time constants (vtune node and varactor
+# gate bias, near 3 ns), and holds at least 28 cycles.
 VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
-WINDOWS = ((25e-9, 35e-9), (50e-9, 60e-9), (75e-9, 85e-9), (100e-9, 110e-9))
+WINDOWS = ((10e-9, 18e-9), (33e-9, 41e-9), (56e-9, 64e-9), (79e-9, 87e-9))
 
 F_MIN_HZ = 3.0e9
 F_MAX_HZ = 5.0e9
@@ -53,10 +54,45 @@ def measure_point(waves, start, stop, vtune=None):
     t_idd, idd = window(time, column(waves, "idd"), start, stop)
     result["idd_a"] = average(t_idd, idd)
 
-    for name in ("tap", "dp", "dn", "gp", "gn", "vgp", "vgn", "vdd", "vtune"):
+    for name in ("tap", "dp", "dn", "gp", "gn", "vgp", "vgn", "vdd", "vtune") + SWITCH_NODES:
         if name in waves:
             result[name] = window(time, waves[name], start, stop)[1]
     return result
+
+
+# ---- device voltages ----------------------------------------------------------
+# Sources and bulks of the pair sit on vss, the bench ground, so Vgb equals Vgs.
+PAIR_NODES = ("dp", "dn", "gp", "gn")
+SWITCH_NODES = ("sp1", "sn1", "sw0")
+
+
+def pair_peak_v(point):
+    """Largest |Vgs|, |Vgd|, |Vgb| and |Vds| of either pair device in one window."""
+    missing = [name for name in PAIR_NODES if name not in point]
+    if missing:
+        raise MeasurementError(f"pair nodes {', '.join(missing)} not saved")
+    peaks = []
+    for drain, gate in ((point["dp"], point["gp"]), (point["dn"], point["gn"])):
+        peaks += [np.abs(gate).max(), np.abs(gate - drain).max(), np.abs(drain).max()]
+    return float(max(peaks))
+
+
+def gate_swing_ratio(point):
+    """Least gate peak-to-peak swing of the two pair devices over the mean supply."""
+    missing = [name for name in ("gp", "gn", "vdd") if name not in point]
+    if missing:
+        raise MeasurementError(f"nodes {', '.join(missing)} not saved")
+    swing = min(np.ptp(point["gp"]), np.ptp(point["gn"]))
+    return float(swing / np.mean(point["vdd"]))
+
+
+def switch_drain_gate_peak_v(point):
+    """Largest drain-to-gate voltage of the unit 1 band switch."""
+    missing = [name for name in SWITCH_NODES if name not in point]
+    if missing:
+        raise MeasurementError(f"switch nodes {', '.join(missing)} not saved")
+    peaks = [np.abs(point[side] - point["sw0"]).max() for side in ("sp1", "sn1")]
+    return float(max(peaks))
 
 
 def oscillating(point):
@@ -118,3 +154,12 @@ def tune_figures(bands):
     figures["vout_min_mv"] = min(p["vout_v"] for code in codes for p in bands[code]) * 1e3
     figures["idd_ma"] = max(np.mean([p["idd_a"] for p in bands[code]]) for code in codes) * 1e3
     return figures
+
+
+def stress_figures(bands):
+    """pair_vpeak_v (largest) and gate_swing_ratio (least) over every band and tuning point."""
+    points = [p for code in sorted(bands) for p in bands[code]]
+    if not points:
+        raise MeasurementError("no tuning points")
+    return {"pair_vpeak_v": max(pair_peak_v(p) for p in points),
+            "gate_swing_ratio": min(gate_swing_ratio(p) for p in points)}

@@ -5,7 +5,7 @@
 
 * ---- tank devices ----------------------------------------------------------
 xpair  dp  dn  gp  gn  vss                     shuvik_pair
-xvar   dp  dn  vtune  vdd  vss                 shuvik_varactor
+xvar   dp  dn  vtune  vdd  vss  b2             shuvik_varactor
 xband  dp  dn  b0  b1  b2  vdd  vss            shuvik_band
 
 * ---- bias ------------------------------------------------------------------

@@ -169,3 +169,68 @@ def test_measure_point_missing_signal_fails():
     del waves["idd"]
     with pytest.raises(MeasurementError):
         tune.measure_point(waves, 25e-9, 35e-9, vtune=0.55)
+
+
+# ---- device voltages ----------------------------------------------------------
+
+def pair_point(tap=0.55, drain_v=0.6, gain=1.4, vdd=1.2, cycles=20):
+    """Drains and gates about tap, each gate following the far drain with the given gain."""
+    phase = np.linspace(0, 2 * math.pi * cycles, 4000)
+    wave = np.sin(phase)
+    return {"dp": tap + drain_v * wave, "dn": tap - drain_v * wave,
+            "gp": tap - gain * drain_v * wave, "gn": tap + gain * drain_v * wave,
+            "vdd": vdd + 0 * wave}
+
+
+def test_pair_peak_is_gate_to_drain():
+    # Vgd peaks at (1 + G) A = 2.4 x 0.6; Vgs at T + G A = 1.39
+    assert tune.pair_peak_v(pair_point()) == pytest.approx(1.44, rel=1e-3)
+
+
+def test_pair_peak_is_gate_to_source_at_high_tap():
+    # T + G A = 1.1 + 0.42 beats (1 + G) A = 0.72
+    assert tune.pair_peak_v(pair_point(tap=1.1, drain_v=0.3)) == pytest.approx(1.52, rel=1e-3)
+
+
+def test_pair_peak_counts_negative_gate():
+    point = pair_point(tap=0.0, drain_v=0.5, gain=0.2)
+    point["gp"] = point["gp"] - 1.7
+    assert tune.pair_peak_v(point) >= 1.7
+
+
+def test_gate_swing_ratio_known_value():
+    # gate peak to peak 2 G A = 1.68 V over 1.2 V
+    assert tune.gate_swing_ratio(pair_point()) == pytest.approx(1.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_worst_in_both_orders(order):
+    bands = {code: [pair_point(gain=1.3) for _ in range(4)] for code in range(8)}
+    high, low = (2, 6)[::order]
+    bands[high][1] = pair_point(gain=1.6)
+    bands[low][3] = pair_point(gain=1.0)
+    figures = tune.stress_figures(bands)
+    assert figures["pair_vpeak_v"] == pytest.approx(2.6 * 0.6, rel=1e-3)
+    assert figures["gate_swing_ratio"] == pytest.approx(2 * 1.0 * 0.6 / 1.2, rel=1e-3)
+
+
+def test_switch_peak_known_value():
+    point = {name: np.zeros(100) for name in tune.SWITCH_NODES}
+    point["sn1"] = 0.8 + 0.4 * np.sin(np.linspace(0, 20, 100))
+    assert tune.switch_drain_gate_peak_v(point) == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["gp", "dn"])
+def test_stress_missing_node_fails(name):
+    point = pair_point()
+    del point[name]
+    with pytest.raises(MeasurementError):
+        tune.pair_peak_v(point)
+    with pytest.raises(MeasurementError):
+        tune.stress_figures({0: [point]})
+
+
+def test_switch_missing_node_fails():
+    point = {name: np.zeros(10) for name in tune.SWITCH_NODES if name != "sw0"}
+    with pytest.raises(MeasurementError):
+        tune.switch_drain_gate_peak_v(point)

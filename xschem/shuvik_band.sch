@@ -24,8 +24,6 @@ T {4u, 0.4 pF gates, 0.5 ns} 370 -1180 0 0 0.2 0.2 {}
 T {2u, holds gates low} 370 -945 0 0 0.2 0.2 {}
 T {40 kohm, vb at 2/3 vdd} 590 -1180 0 0 0.2 0.2 {}
 T {80 kohm, 10 uA when off} 590 -945 0 0 0.2 0.2 {}
-T {wire 2 fF} 740 -1005 0 0 0.2 0.2 {}
-T {wire 3 fF} 840 -1005 0 0 0.2 0.2 {}
 T {vb0 ~0.79 V off, 0 V on} 920 -1060 0 0 0.2 0.2 {}
 T {nb0 1.2 V off, 0 V on} 920 -1035 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1110 0 0 {name=MI0P
@@ -98,20 +96,6 @@ m=1
 }
 C {lab_pin.sym} 640 -1020 0 1 {name=l19 lab=vb0}
 C {lab_pin.sym} 640 -960 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 -1050 0 0 {name=CWB0
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -1080 0 1 {name=l21 lab=vb0}
-C {lab_pin.sym} 760 -1020 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -1050 0 0 {name=CWG0
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 860 -1080 0 1 {name=l23 lab=g0}
-C {lab_pin.sym} 860 -1020 0 1 {name=l24 lab=vss}
 T {bit 1: inverter, gate driver, off-bias divider} 150 -915 0 0 0.25 0.25 {}
 T {2u, 10 mV drop at 10 uA} 150 -880 0 0 0.2 0.2 {}
 T {1u, light input load} 150 -645 0 0 0.2 0.2 {}
@@ -119,8 +103,6 @@ T {4u, 0.4 pF gates, 0.5 ns} 370 -880 0 0 0.2 0.2 {}
 T {2u, holds gates low} 370 -645 0 0 0.2 0.2 {}
 T {40 kohm, vb at 2/3 vdd} 590 -880 0 0 0.2 0.2 {}
 T {80 kohm, 10 uA when off} 590 -645 0 0 0.2 0.2 {}
-T {wire 2 fF} 740 -705 0 0 0.2 0.2 {}
-T {wire 3 fF} 840 -705 0 0 0.2 0.2 {}
 T {vb1 ~0.79 V off, 0 V on} 920 -760 0 0 0.2 0.2 {}
 T {nb1 1.2 V off, 0 V on} 920 -735 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -810 0 0 {name=MI1P
@@ -193,20 +175,6 @@ m=1
 }
 C {lab_pin.sym} 640 -720 0 1 {name=l43 lab=vb1}
 C {lab_pin.sym} 640 -660 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 -750 0 0 {name=CWB1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -780 0 1 {name=l45 lab=vb1}
-C {lab_pin.sym} 760 -720 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -750 0 0 {name=CWG1
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 860 -780 0 1 {name=l47 lab=g1}
-C {lab_pin.sym} 860 -720 0 1 {name=l48 lab=vss}
 T {bit 2: inverter, gate driver, off-bias divider} 150 -615 0 0 0.25 0.25 {}
 T {2u, 10 mV drop at 10 uA} 150 -580 0 0 0.2 0.2 {}
 T {1u, light input load} 150 -345 0 0 0.2 0.2 {}
@@ -214,8 +182,6 @@ T {4u, 0.4 pF gates, 0.5 ns} 370 -580 0 0 0.2 0.2 {}
 T {2u, holds gates low} 370 -345 0 0 0.2 0.2 {}
 T {40 kohm, vb at 2/3 vdd} 590 -580 0 0 0.2 0.2 {}
 T {80 kohm, 10 uA when off} 590 -345 0 0 0.2 0.2 {}
-T {wire 2 fF} 740 -405 0 0 0.2 0.2 {}
-T {wire 3 fF} 840 -405 0 0 0.2 0.2 {}
 T {vb2 ~0.79 V off, 0 V on} 920 -460 0 0 0.2 0.2 {}
 T {nb2 1.2 V off, 0 V on} 920 -435 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -510 0 0 {name=MI2P
@@ -288,37 +254,6 @@ m=1
 }
 C {lab_pin.sym} 640 -420 0 1 {name=l67 lab=vb2}
 C {lab_pin.sym} 640 -360 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 -450 0 0 {name=CWB2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -480 0 1 {name=l69 lab=vb2}
-C {lab_pin.sym} 760 -420 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -450 0 0 {name=CWG2
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 860 -480 0 1 {name=l71 lab=g2}
-C {lab_pin.sym} 860 -420 0 1 {name=l72 lab=vss}
-T {tank wires} 1230 -1240 0 0 0.25 0.25 {}
-T {wire 5 fF} 1265 -1112 0 0 0.2 0.2 {}
-T {wire 5 fF} 1265 -812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 -1100 0 0 {name=CWDP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1250 -1130 0 1 {name=l73 lab=dp}
-C {lab_pin.sym} 1250 -1070 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 -800 0 0 {name=CWDN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1250 -830 0 1 {name=l75 lab=dn}
-C {lab_pin.sym} 1250 -770 0 1 {name=l76 lab=vss}
 T {unit 1, bit 0} 1360 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 1370 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 1445 -975 0 0 0.2 0.2 {}
@@ -327,8 +262,6 @@ T {1.3 mA peak when on} 1445 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 1370 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1525 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1525 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 1715 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 1715 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -1100 0 0 {name=CP1
 model=cap_cmim
 w=8.84e-6
@@ -381,20 +314,6 @@ m=1
 }
 C {lab_pin.sym} 1510 -830 0 1 {name=l87 lab=sn1}
 C {lab_pin.sym} 1510 -770 0 1 {name=l88 lab=vb0}
-C {sg13g2_pr/cap_cpara.sym} 1700 -1100 0 0 {name=CWP1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 -1130 0 1 {name=l89 lab=sp1}
-C {lab_pin.sym} 1700 -1070 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -800 0 0 {name=CWN1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 -830 0 1 {name=l91 lab=sn1}
-C {lab_pin.sym} 1700 -770 0 1 {name=l92 lab=vss}
 T {unit 2, bit 1} 1800 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 1810 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 1885 -975 0 0 0.2 0.2 {}
@@ -403,8 +322,6 @@ T {1.3 mA peak when on} 1885 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 1810 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1965 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1965 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 2155 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 2155 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1840 -1100 0 0 {name=CP2
 model=cap_cmim
 w=8.84e-6
@@ -457,20 +374,6 @@ m=1
 }
 C {lab_pin.sym} 1950 -830 0 1 {name=l103 lab=sn2}
 C {lab_pin.sym} 1950 -770 0 1 {name=l104 lab=vb1}
-C {sg13g2_pr/cap_cpara.sym} 2140 -1100 0 0 {name=CWP2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2140 -1130 0 1 {name=l105 lab=sp2}
-C {lab_pin.sym} 2140 -1070 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2140 -800 0 0 {name=CWN2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2140 -830 0 1 {name=l107 lab=sn2}
-C {lab_pin.sym} 2140 -770 0 1 {name=l108 lab=vss}
 T {unit 3, bit 1} 2240 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 2250 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 2325 -975 0 0 0.2 0.2 {}
@@ -479,8 +382,6 @@ T {1.3 mA peak when on} 2325 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 2250 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2405 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2405 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 2595 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 2595 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2280 -1100 0 0 {name=CP3
 model=cap_cmim
 w=8.84e-6
@@ -533,20 +434,6 @@ m=1
 }
 C {lab_pin.sym} 2390 -830 0 1 {name=l119 lab=sn3}
 C {lab_pin.sym} 2390 -770 0 1 {name=l120 lab=vb1}
-C {sg13g2_pr/cap_cpara.sym} 2580 -1100 0 0 {name=CWP3
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2580 -1130 0 1 {name=l121 lab=sp3}
-C {lab_pin.sym} 2580 -1070 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2580 -800 0 0 {name=CWN3
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2580 -830 0 1 {name=l123 lab=sn3}
-C {lab_pin.sym} 2580 -770 0 1 {name=l124 lab=vss}
 T {unit 4, bit 2} 2680 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 2690 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 2765 -975 0 0 0.2 0.2 {}
@@ -555,8 +442,6 @@ T {1.3 mA peak when on} 2765 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 2690 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2845 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2845 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 3035 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 3035 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 -1100 0 0 {name=CP4
 model=cap_cmim
 w=8.84e-6
@@ -609,20 +494,6 @@ m=1
 }
 C {lab_pin.sym} 2830 -830 0 1 {name=l135 lab=sn4}
 C {lab_pin.sym} 2830 -770 0 1 {name=l136 lab=vb2}
-C {sg13g2_pr/cap_cpara.sym} 3020 -1100 0 0 {name=CWP4
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3020 -1130 0 1 {name=l137 lab=sp4}
-C {lab_pin.sym} 3020 -1070 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3020 -800 0 0 {name=CWN4
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3020 -830 0 1 {name=l139 lab=sn4}
-C {lab_pin.sym} 3020 -770 0 1 {name=l140 lab=vss}
 T {unit 5, bit 2} 3120 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 3130 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 3205 -975 0 0 0.2 0.2 {}
@@ -631,8 +502,6 @@ T {1.3 mA peak when on} 3205 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 3130 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3285 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3285 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 3475 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 3475 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3160 -1100 0 0 {name=CP5
 model=cap_cmim
 w=8.84e-6
@@ -685,20 +554,6 @@ m=1
 }
 C {lab_pin.sym} 3270 -830 0 1 {name=l151 lab=sn5}
 C {lab_pin.sym} 3270 -770 0 1 {name=l152 lab=vb2}
-C {sg13g2_pr/cap_cpara.sym} 3460 -1100 0 0 {name=CWP5
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3460 -1130 0 1 {name=l153 lab=sp5}
-C {lab_pin.sym} 3460 -1070 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3460 -800 0 0 {name=CWN5
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3460 -830 0 1 {name=l155 lab=sn5}
-C {lab_pin.sym} 3460 -770 0 1 {name=l156 lab=vss}
 T {unit 6, bit 2} 3560 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 3570 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 3645 -975 0 0 0.2 0.2 {}
@@ -707,8 +562,6 @@ T {1.3 mA peak when on} 3645 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 3570 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3725 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3725 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 3915 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 3915 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -1100 0 0 {name=CP6
 model=cap_cmim
 w=8.84e-6
@@ -761,20 +614,6 @@ m=1
 }
 C {lab_pin.sym} 3710 -830 0 1 {name=l167 lab=sn6}
 C {lab_pin.sym} 3710 -770 0 1 {name=l168 lab=vb2}
-C {sg13g2_pr/cap_cpara.sym} 3900 -1100 0 0 {name=CWP6
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3900 -1130 0 1 {name=l169 lab=sp6}
-C {lab_pin.sym} 3900 -1070 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3900 -800 0 0 {name=CWN6
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3900 -830 0 1 {name=l171 lab=sn6}
-C {lab_pin.sym} 3900 -770 0 1 {name=l172 lab=vss}
 T {unit 7, bit 2} 4000 -1240 0 0 0.25 0.25 {}
 T {119 fF, 45 fF step} 4010 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 4085 -975 0 0 0.2 0.2 {}
@@ -783,8 +622,6 @@ T {1.3 mA peak when on} 4085 -920 0 0 0.2 0.2 {}
 T {119 fF, 45 fF step} 4010 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 4165 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 4165 -812 0 0 0.2 0.2 {}
-T {wire 2 fF} 4355 -1112 0 0 0.2 0.2 {}
-T {wire 2 fF} 4355 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4040 -1100 0 0 {name=CP7
 model=cap_cmim
 w=8.84e-6
@@ -837,17 +674,24 @@ m=1
 }
 C {lab_pin.sym} 4150 -830 0 1 {name=l183 lab=sn7}
 C {lab_pin.sym} 4150 -770 0 1 {name=l184 lab=vb2}
-C {sg13g2_pr/cap_cpara.sym} 4340 -1100 0 0 {name=CWP7
-model=cparasitic
-C=2f
+T {fixed tank capacitance} 4600 -1240 0 0 0.25 0.25 {}
+T {2 x 81 fF, antiparallel} 4610 -1185 0 0 0.2 0.2 {}
+T {sets band 0 near 4.45 GHz} 4610 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4640 -1100 0 0 {name=CF1
+model=cap_cmim
+w=7.3e-6
+l=7.3e-6
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4340 -1130 0 1 {name=l185 lab=sp7}
-C {lab_pin.sym} 4340 -1070 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4340 -800 0 0 {name=CWN7
-model=cparasitic
-C=2f
+C {lab_pin.sym} 4640 -1130 0 0 {name=l189 lab=dp}
+C {lab_pin.sym} 4640 -1070 0 0 {name=l190 lab=dn}
+C {sg13g2_pr/cap_cmim.sym} 4640 -800 0 0 {name=CF2
+model=cap_cmim
+w=7.3e-6
+l=7.3e-6
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4340 -830 0 1 {name=l187 lab=sn7}
-C {lab_pin.sym} 4340 -770 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 4640 -830 0 0 {name=l191 lab=dn}
+C {lab_pin.sym} 4640 -770 0 0 {name=l192 lab=dp}

@@ -10,8 +10,6 @@ T {2.0 mA each, Vgs ~0.60 V tt} 140 -290 0 0 0.22 0.22 {}
 T {tap 0.66 V at ss_cold} 140 -270 0 0 0.22 0.22 {}
 T {2.0 mA each, Vgs ~0.60 V tt} 440 -290 0 0 0.22 0.22 {}
 T {50 fingers of 2 um, ABBA row} 440 -270 0 0 0.22 0.22 {}
-T {drain wires to tank bus} 140 -80 0 0 0.22 0.22 {}
-T {gate wires to secondary} 440 -80 0 0 0.22 0.22 {}
 C {devices/iopin.sym} 20 -360 0 0 {name=p1 lab=dp}
 C {devices/iopin.sym} 20 -330 0 0 {name=p2 lab=dn}
 C {devices/iopin.sym} 20 -300 0 0 {name=p3 lab=gp}
@@ -41,15 +39,3 @@ C {lab_pin.sym} 520 -230 0 1 {name=l5 lab=dn}
 C {lab_pin.sym} 480 -200 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 520 -170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 -200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 -100 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 160 -130 0 0 {name=l9 lab=dp}
-C {lab_pin.sym} 160 -70 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 -100 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 240 -130 0 0 {name=l11 lab=dn}
-C {lab_pin.sym} 240 -70 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 -100 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 460 -130 0 0 {name=l13 lab=gp}
-C {lab_pin.sym} 460 -70 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 -100 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 540 -130 0 0 {name=l15 lab=gn}
-C {lab_pin.sym} 540 -70 0 0 {name=l16 lab=vss}

@@ -23,13 +23,13 @@ T {tail and steering} 500 -520 0 0 0.3 0.3 {}
 T {vbn and sink bias branches} 1300 -520 0 0 0.3 0.3 {}
 T {cascode bias and reservoir} 1900 -520 0 0 0.3 0.3 {}
 T {enable chain and cascode gate drivers} 100 120 0 0 0.3 0.3 {}
-T {7u finger, 1:40 to M3} 40 -480 0 0 0.2 0.2 {}
+T {10 x 7u at 1.3u, 1:40 to M3} 40 -480 0 0 0.2 0.2 {}
 T {Vds matched to M3} 40 -320 0 0 0.2 0.2 {}
 T {iref ~0.56 V, 100 uA} 240 -215 0 0 0.2 0.2 {}
-T {205 kohm, RC 2.0 us} 40 -160 0 0 0.2 0.2 {}
+T {410 kohm, RC 4 us, 40 kHz} 40 -160 0 0 0.2 0.2 {}
 T {2 x 5 pF to vdd} 290 -160 0 0 0.2 0.2 {}
 T {filtered ~0.56 V} 290 -30 0 0 0.2 0.2 {}
-T {40 x 7u, 4.0 mA} 440 -480 0 0 0.2 0.2 {}
+T {400 x 7u at 1.3u, 4.0 mA, low 1/f} 440 -480 0 0 0.2 0.2 {}
 T {mirror_drain ~0.94 V} 640 -345 0 0 0.2 0.2 {}
 T {main cascode, on with en} 440 -320 0 0 0.2 0.2 {}
 T {tap ~0.59 V, 4.0 mA} 640 -215 0 0 0.2 0.2 {}
@@ -43,16 +43,10 @@ T {25 uA} 1540 -480 0 0 0.2 0.2 {}
 T {Vds matched to M3} 1540 -320 0 0 0.2 0.2 {}
 T {sink diode} 1540 -160 0 0 0.2 0.2 {}
 T {25 uA into M14} 1840 -160 0 0 0.2 0.2 {}
-T {sets mirror Vds ~0.26 V} 1840 -480 0 0 0.2 0.2 {}
+T {1.2u at 1u, low 1/f on cascode_bias} 1840 -480 0 0 0.2 0.2 {}
 T {cascode_bias ~0.31 V} 2040 -345 0 0 0.2 0.2 {}
 T {reservoir, 4 x 9.6 pF MOS} 2200 -480 0 0 0.2 0.2 {}
 T {0.22 pF charge return} 2140 -160 0 0 0.2 0.2 {}
-T {wire 3 fF} 260 -20 0 0 0.2 0.2 {}
-T {wire 10 fF} 560 100 0 0 0.2 0.2 {}
-T {wire 5 fF} 680 100 0 0 0.2 0.2 {}
-T {wire 5 fF} 860 100 0 0 0.2 0.2 {}
-T {wire 5 fF} 1360 100 0 0 0.2 0.2 {}
-T {wire 3 fF} 1960 100 0 0 0.2 0.2 {}
 T {light load on en} 40 140 0 0 0.2 0.2 {}
 T {drives M25, M26} 340 140 0 0 0.2 0.2 {}
 T {drives M27, M28, C4} 640 140 0 0 0.2 0.2 {}
@@ -61,9 +55,9 @@ T {20u, gate settles in 0.3 ns} 940 420 0 0 0.2 0.2 {}
 T {weak pull-up} 1240 140 0 0 0.2 0.2 {}
 T {10u to cascode_bias} 1240 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=M1
-l=0.13u
-w=7u
-ng=1
+l=1.3u
+w=70u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -86,7 +80,7 @@ C {lab_pin.sym} 220 -290 0 1 {name=l7 lab=ref_drain}
 C {lab_pin.sym} 220 -260 0 1 {name=l8 lab=ref_drain}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=R1
 w=0.5e-6
-l=400e-6
+l=800e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -112,9 +106,9 @@ spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 0 {name=l13 lab=filtered}
 C {lab_pin.sym} 400 -70 0 0 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M3
-l=0.13u
-w=280u
-ng=40
+l=1.3u
+w=2800u
+ng=400
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -168,9 +162,9 @@ spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=tap}
 C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -420 0 0 {name=M7
-l=0.13u
-w=3.5u
-ng=1
+l=1.3u
+w=35u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -204,9 +198,9 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 1420 -70 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 -100 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -420 0 0 {name=M10
-l=0.13u
-w=1.75u
-ng=1
+l=1.3u
+w=17.5u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -228,8 +222,8 @@ C {lab_pin.sym} 1680 -260 0 0 {name=l50 lab=cascode_bias}
 C {lab_pin.sym} 1720 -290 0 1 {name=l51 lab=sink_drain}
 C {lab_pin.sym} 1720 -260 0 1 {name=l52 lab=sink_drain}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M12
-l=0.5u
-w=1u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,8 +234,8 @@ C {lab_pin.sym} 1680 -100 0 0 {name=l54 lab=sink_bias}
 C {lab_pin.sym} 1720 -70 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1720 -100 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M13
-l=0.5u
-w=1u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -252,8 +246,8 @@ C {lab_pin.sym} 1980 -100 0 0 {name=l58 lab=sink_bias}
 C {lab_pin.sym} 2020 -70 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2020 -100 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -420 0 0 {name=M14
-l=0.13u
-w=0.3u
+l=1u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -319,24 +313,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2300 -130 0 0 {name=l81 lab=cascode_bias}
 C {lab_pin.sym} 2300 -70 0 0 {name=l82 lab=en_late}
-C {sg13g2_pr/cap_cpara.sym} 300 40 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 10 0 0 {name=l83 lab=filtered}
-C {lab_pin.sym} 300 70 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 40 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 10 0 0 {name=l85 lab=tap}
-C {lab_pin.sym} 600 70 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 40 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 10 0 0 {name=l87 lab=cascode_gate}
-C {lab_pin.sym} 700 70 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 40 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 10 0 0 {name=l89 lab=dummy_gate}
-C {lab_pin.sym} 900 70 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 40 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 10 0 0 {name=l91 lab=vbn}
-C {lab_pin.sym} 1400 70 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 40 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 10 0 0 {name=l93 lab=cascode_bias}
-C {lab_pin.sym} 2000 70 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M19
 l=0.13u
 w=2u

@@ -7,13 +7,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ---- sizes -----------------------------------------------------------------
 VARACTORS_PER_SIDE = 12
+SWITCHED_PER_SIDE = 3
 VARACTOR = dict(l="0.4u", w="16u", ng=4)
 COUPLING = dict(w="27e-6", l="27e-6")
 BIAS = dict(w="1e-6", l="8.5e-6")
-WIRE_TANK = "8f"
-WIRE_GATE = "4f"
-WIRE_TUNE = "3f"
 DECOUPLING = dict(w="36.5e-6", l="36.5e-6")
+SEGMENT_DECOUPLING = dict(w="18e-6", l="18e-6")
 
 HEADER = """v {xschem version=3.4.8RC file_version=1.3}
 G {}
@@ -42,14 +41,24 @@ class Sheet:
         self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{body}\n}}")
 
 
-def pmos(sheet, name, x, y, gate):
+def pmos(sheet, name, x, y, gate, channel="vtune"):
     sheet.device("sg13g2_pr/sg13_hv_pmos.sym", x, y, [
         f"name={name}", f"l={VARACTOR['l']}", f"w={VARACTOR['w']}", f"ng={VARACTOR['ng']}",
         "m=1", "model=sg13_hv_pmos", "spiceprefix=X"])
-    sheet.label("vtune", x + 20, y - 30)
+    sheet.label(channel, x + 20, y - 30)
     sheet.label(gate, x - 20, y, left=True)
-    sheet.label("vtune", x + 20, y + 30)
+    sheet.label(channel, x + 20, y + 30)
     sheet.label("vdd", x + 20, y)
+
+
+def switch(sheet, symbol, name, x, y, size, drain, gate, source, body):
+    sheet.device(f"sg13g2_pr/{symbol}.sym", x, y, [
+        f"name={name}", "l=0.13u", f"w={size[0]}", f"ng={size[1]}", "m=1", f"model={symbol}",
+        "spiceprefix=X"])
+    sheet.label(drain, x + 20, y - 30)
+    sheet.label(gate, x - 20, y, left=True)
+    sheet.label(source, x + 20, y + 30)
+    sheet.label(body, x + 20, y)
 
 
 def two_pin(sheet, symbol, x, y, properties, top, bottom):
@@ -66,22 +75,20 @@ def side(sheet, tank, gate, row, index):
     two_pin(sheet, "sg13g2_pr/rppd.sym", 340, y,
             [f"name=R{index}", f"w={BIAS['w']}", f"l={BIAS['l']}", "model=rppd", "body=vss",
              "spiceprefix=X", "b=0", "m=1"], gate, "vss")
-    two_pin(sheet, "sg13g2_pr/cap_cpara.sym", 480, y,
-            [f"name=C{index + 2} model=cparasitic C={WIRE_TANK} spiceprefix=X"], tank, "vss")
-    two_pin(sheet, "sg13g2_pr/cap_cpara.sym", 580, y,
-            [f"name=C{index + 4} model=cparasitic C={WIRE_GATE} spiceprefix=X"], gate, "vss")
     first = (index - 1)*VARACTORS_PER_SIDE
     columns = VARACTORS_PER_SIDE//2
     for i in range(VARACTORS_PER_SIDE):
         row, column = divmod(i, columns)
         pmos(sheet, f"M{first + i + 1}", 760 + 200*column, y + 120*row, gate)
 
+    first = 2*VARACTORS_PER_SIDE + (index - 1)*SWITCHED_PER_SIDE
+    for i in range(SWITCHED_PER_SIDE):
+        pmos(sheet, f"M{first + i + 1}", 2100 + 200*i, y, gate, channel="vband")
+
     sheet.text("Cc 1.10 pF", 150, y + 60)
     sheet.text("coupling 0.75 to 0.88", 150, y + 80)
     sheet.text("Rb 2.27 kohm", 300, y + 60)
     sheet.text("tau 3.3 ns, low FM noise", 300, y + 80)
-    sheet.text("tank wire, MIM bottom plate", 440, y + 60)
-    sheet.text("gate wire", 560, y + 100)
     sheet.text(f"{gate} 0 V DC, {tank} 0.55 V DC", 150, y - 80)
 
 
@@ -90,7 +97,7 @@ def schematic():
     sheet.text("shuvik_varactor    AC-coupled inversion-mode PMOS varactor pair", 0, -620, 0.4)
     sheet.text("thick-oxide gates on the tank side, channel on vtune, n-well on vdd", 0, -580, 0.25)
     sheet.text("typed out by xschem/varactor_schematic.py", 0, -550, 0.2)
-    for number, net in enumerate(("dp", "dn", "vtune", "vdd", "vss"), start=1):
+    for number, net in enumerate(("dp", "dn", "vtune", "vdd", "vss", "b2"), start=1):
         sheet.lines.append(
             f"C {{devices/iopin.sym}} 20 {-520 + 30*(number - 1)} 0 0 {{name=p{number} lab={net}}}")
 
@@ -102,9 +109,6 @@ def schematic():
     sheet.text("thick oxide, 1.65 V gate to well", 740, -380)
     sheet.text("C-V midpoint ~0.76 V tt", 740, -360)
 
-    two_pin(sheet, "sg13g2_pr/cap_cpara.sym", 200, 420,
-            [f"name=C7 model=cparasitic C={WIRE_TUNE} spiceprefix=X"], "vtune", "vss")
-    sheet.text("vtune wire", 160, 480)
     two_pin(sheet, "sg13g2_pr/cap_cmim.sym", 200, 560,
             ["name=C8", "model=cap_cmim", f"w={DECOUPLING['w']}", f"l={DECOUPLING['l']}",
              "m=1", "spiceprefix=X"], "vtune", "vss")
@@ -112,17 +116,37 @@ def schematic():
     sheet.text("80 mV ripple on 1 kohm without it", 160, 640)
     sheet.text("no DC branch current", 300, 420)
     sheet.text("vtune load under 1 nA", 300, 440)
+
+    sheet.text("b2 segment: vband follows vtune in bands 4 to 7, held at vss in 0 to 3", 2060, -420, 0.25)
+    sheet.text("3 per side, Kvco +25% in the low bands", 2060, -380)
+    sheet.text("minimum C at vss, so band 3 to 4 overlap holds", 2060, -360)
+    base = 2 + 2*VARACTORS_PER_SIDE + 2*SWITCHED_PER_SIDE
+    switch(sheet, "sg13_lv_pmos", f"M{base - 1}", 2100, 420, ("2u", 1), "vdd", "b2", "b2_n", "vdd")
+    switch(sheet, "sg13_lv_nmos", f"M{base}", 2100, 560, ("1u", 1), "b2_n", "b2", "vss", "vss")
+    sheet.text("b2 inverter", 2060, 620)
+    switch(sheet, "sg13_lv_nmos", f"M{base + 1}", 2300, 420, ("4u", 2), "vtune", "b2", "vband", "vss")
+    switch(sheet, "sg13_lv_pmos", f"M{base + 2}", 2300, 560, ("8u", 4), "vtune", "b2_n", "vband",
+           "vdd")
+    sheet.text("pass gate, ~0.5 kohm", 2260, 620)
+    switch(sheet, "sg13_lv_nmos", f"M{base + 3}", 2500, 420, ("2u", 1), "vband", "b2_n", "vss",
+           "vss")
+    sheet.text("holds vband at vss", 2460, 480)
+    two_pin(sheet, "sg13g2_pr/cap_cmim.sym", 2700, 420,
+            ["name=C9", "model=cap_cmim", f"w={SEGMENT_DECOUPLING['w']}",
+             f"l={SEGMENT_DECOUPLING['l']}", "m=1", "spiceprefix=X"], "vband", "vss")
+    sheet.text("0.5 pF, second-harmonic return", 2660, 480)
     return HEADER + "\n".join(sheet.lines) + "\n"
 
 
 def symbol():
-    pins = ("dp", "dn", "vtune", "vdd", "vss")
+    pins = ("dp", "dn", "vtune", "vdd", "vss", "b2")
     lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}",
              "L 4 -80 -70 80 -70 {}", "L 4 80 -70 80 70 {}",
              "L 4 80 70 -80 70 {}", "L 4 -80 70 -80 -70 {}"]
-    places = {"dp": (-1, -50), "dn": (-1, -30), "vtune": (-1, 30), "vdd": (1, -50), "vss": (1, 50)}
+    places = {"dp": (-1, -50), "dn": (-1, -30), "vtune": (-1, 30), "vdd": (1, -50), "vss": (1, 50),
+              "b2": (-1, 50)}
     for pin in pins:
         side, y = places[pin]
         outer = 100*side

@@ -14,6 +14,8 @@ rground  ground   vss     1
 
 vtsrc    tunesrc  0       dc 1.0
 rtune    tunesrc  vtune   1k
+vb2      b2src    0       {vdd}
+rb2      b2src    b2      1k
 
 * tank drive: DC with ac, 4 GHz sine, 10 mV step, 1 ohm source
 vdpdc    dp1      0       dc 0.55 ac 0.5
@@ -27,7 +29,7 @@ vdnkick  dn3      dn2     pwl(0 0 100p 0 150p {-kick})
 rdn      dn3      dn      1
 
 * ---- device under test -----------------------------------------------------
-x1       dp dn vtune vdd vss  shuvik_varactor
+x1       dp dn vtune vdd vss b2  shuvik_varactor
 
 * ---- analysis and measurements ---------------------------------------------
 .control
