@@ -17,6 +17,9 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CROSSINGS := bench/crossings/crossings.toml
+# The transformer and pair benches use neither the supply nor the kit's passives, so at a
+# crossing they repeat a locked corner.
+CROSS_BLOCKS := band varactor tail buf tail_enable
 JOBS      ?= 4
 
 .PHONY: all netlists sim test pytest rules signoff blocks crossings clean
@@ -51,7 +54,7 @@ blocks: netlists build/bench/tune.sp build/bench/tail_enable.sp
 # Block benches at every crossing, whole-VCO tune at the two passive crossings
 crossings: netlists build/bench/tune.sp build/bench/tail_enable.sp
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) $(BLOCKS) tail_enable -j $(JOBS) --out build/crossings/blocks \
+	signoff sim $(CROSSINGS) $(CROSS_BLOCKS) -j $(JOBS) --out build/crossings/blocks \
 	  > build/crossings/blocks.log 2>&1; status=$$?; cat build/crossings/blocks.log; exit $$status
 	@for corner in ss_bcs ff_wcs; do \
 	  signoff sim $(CROSSINGS) tune --corner $$corner --out build/crossings/tune_$$corner \

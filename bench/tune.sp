@@ -3,7 +3,7 @@ Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
 * tune.sp    band and tuning sweep of the whole VCO
 * ============================================================================
 * Each band grows from a charge seed with en high from the DC operating point.
-* vtune steps at 18, 41 and 64 ns; the post measures the last 8 ns before each
+* vtune steps at 18, 46 and 74 ns; the post measures the last 8 ns before each
 * step and the end (shuvik/tune.py holds the same windows).
 
 .param band = 0
@@ -15,7 +15,7 @@ rsup   vsup   vdd    0.5
 iref   iref   0      100u
 ven    en_s   0      {vdd}
 ren    en_s   en     100
-vvt    vt_s   0      pwl(0 0.2 18n 0.2 18.05n 0.55 41n 0.55 41.05n 0.65 64n 0.65 64.05n 1.0)
+vvt    vt_s   0      pwl(0 0.2 18n 0.2 18.05n 0.55 46n 0.55 46.05n 0.65 74n 0.65 74.05n 1.0)
 rvt    vt_s   vt     1k
 vb0    b0_s   0      {vdd*(band - 2*floor(band/2))}
 vb1    b1_s   0      {vdd*(floor(band/2) - 2*floor(band/4))}
@@ -55,7 +55,7 @@ set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
   alterparam band = $code
   reset
-  tran 2p 87n 0 5p
+  tran 2p 102n 0 5p
   let tank = v(xvco.dp) - v(xvco.dn)
   let vout = v(outp) - v(outn)
   let idd = -vsup#branch

@@ -150,6 +150,20 @@ check of the en-low operating point is 20 mV rather than 1 mV. The filter pole f
 10 kHz. The cascodes keep their sizes, because at 0.3 um their gate charge at enable raised
 tail_step_pct to 1.3%, and their own noise is below 25 pA/rtHz.
 
+1.10 Drawn core against its schematic
+-------------------------------------
+
+The first extraction of the drawn core put band 0 at vtune 0.2 V at 4.215 GHz against 4.485 GHz on
+the schematic leaves with their estimated wire loads (tune bench at tt, one run each). The tank
+nets carry 89 fF (dp) and 109 fF (dn) of wiring, tap 92 fF, and each varactor gate node 54 fF,
+which also lowers the varactor's coupling ratio. The bands' tuning range fell from about 1.5 to
+1.25 band steps, the least overlap to 19.6 MHz, and band 0's Kvco to 220 MHz/V.
+
+The varactor now has 16 devices a side and 4 in the b2 segment, with 30 um coupling capacitors,
+the band units are 9.4 um, and the fixed tank capacitors are 4 um, chosen on copies of the
+extracted netlist with the changes applied before the layout was redrawn. The dn trunk still
+carries about 20 fF more than dp, because its strap crosses the pair row.
+
 2. Benches
 ==========
 
@@ -184,3 +198,32 @@ The following cost time once while the blocks were built:
 * The cap_cmim PCell stops at 8 pF, so the 10 pF filter is two 5 pF units.
 * Two signoff sim runs of one configuration share a run folder, so a second one takes its own
   --out.
+
+2.4 Tune bench run time
+-----------------------
+
+The tune bench took 7.5 CPU-minutes a run on the first cut. Its windows are now 8 ns long (at least
+28 cycles) and follow each vtune step by 15 ns, so a band runs 87 ns rather than 110 ns. On the same
+schematic at tt the figures moved by less than their last digit of interest: f_low 3.56949 to
+3.56959 GHz, f_high 4.48547 to 4.48502 GHz, least overlap 37.63 to 37.21 MHz, Kvco ratio 1.5223 to
+1.5249, output 707.32 to 707.35 mV, supply 6.0585 to 6.0579 mA, pair peak 1.39468 to 1.39473 V and
+gate swing ratio 1.11113 to 1.11111 (two tune runs at tt, one per schedule). A band took about 62 s
+rather than 80 s under the same load.
+
+2.5 Extracted core in ngspice
+-----------------------------
+
+Magic writes one device a finger, so the extracted core holds about 1200 MOS instances. With
+ngspice's default sparse solver the extracted core ran band 0 for 36 ns in 500 s. KLU took 197 s,
+and KLU with identical fingers folded into one instance with m took 30 s, at a frequency 0.04% from
+the unfolded netlist (layout/merge_fingers.py, core tune deck at tt). Folding with m is exact for
+identical fingers, and the kit's mismatch sigma scales with the square root of m w l.
+
+Folding with ng instead of m is not exact. PSP spreads the given junction areas over the fingers,
+and a 10 um device in five fingers showed 5.15 fF of drain capacitance with ng against 6.76 fF as
+five devices (ac at 4 GHz, tt). That version read 8% high in frequency and was dropped.
+
+The extracted core names its inner nets flat (xvar_gp rather than xvar.gp), and the sign-off
+command passes probe names through as written. The decks use the flat names, and make writes
+copies with hierarchical names for the schematic configurations (build/bench/).
+

@@ -11,12 +11,12 @@ PAIR_L            = 0.13
 PAIR_FINGER_W     = 2.0
 PAIR_DUMMY_NG     = 2
 
-VARACTOR_COUNT    = 12                       # devices on each side
+VARACTOR_COUNT    = 16                       # devices on each side
 VARACTOR_ROWS     = 2
 VARACTOR_DEVICE   = (16.0, 0.4, 4)           # w, l, ng
-VARACTOR_CAP      = 27.0
+VARACTOR_CAP      = 30.0
 VARACTOR_BIAS     = (1.0, 8.5, 1)
-VARACTOR_SWITCHED = 3                        # devices on each side switched with b2
+VARACTOR_SWITCHED = 4                        # devices on each side switched with b2
 TUNE_CAP          = 36.5
 SEGMENT_CAP       = 18.0
 # model           w     l     ng  gate   even    odd      body
@@ -73,12 +73,12 @@ TAIL_SMALL = (
 )
 
 BAND_UNIT_BITS    = (0, 1, 1, 2, 2, 2, 2)
-BAND_CAP          = 8.84
+BAND_CAP          = 9.4
 BAND_SWITCH       = (60.0, 0.13, 25)         # w, l, ng
 BAND_BIAS         = (0.5, 57.0, 3)           # w, l, segments
 BAND_TOP_BIAS     = (0.5, 77.0, 7)
 BAND_BOTTOM_BIAS  = (0.5, 154.0, 7)
-BAND_FIXED_CAP    = 7.3                      # antiparallel pair across dp and dn; 0 for none
+BAND_FIXED_CAP    = 4.0                      # antiparallel pair across dp and dn; 0 for none
 BAND_INVERTER     = (("sg13_lv_nmos", 1.0, 0.13, 1), ("sg13_lv_pmos", 2.0, 0.13, 1))
 BAND_GATE_DRIVER  = (("sg13_lv_nmos", 2.0, 0.13, 1), ("sg13_lv_pmos", 4.0, 0.13, 2))
 
@@ -462,11 +462,12 @@ def fixed_caps(core, y):
     low = y + 6.0 - size / 2
     for x in (-right_cap - size, right_cap):
         core.place("cmim", {"w": microns(size), "l": microns(size)}, x, low)
-        core.stack(x + 1.0, low + 3.0, x + size - 1.0, low + size - 1.0, "TopMetal1", "TopMetal2")
-    for side, level in ((1, low + 0.2), (-1, low + size - 1.9)):
-        core.rect("Metal5", -side * (right_cap - 0.1), level, side * 20.9, level + 1.7)
-        core.stack(side * 19.2, level, side * 20.9, level + 1.7, "Metal5", "TopMetal1")
-        core.rect("TopMetal1", side * 19.2, level, side * (right_cap + 2.0), level + 1.7)
+        core.stack(x + 1.0, low + 1.0, x + size - 1.0, low + size - 1.0, "TopMetal1", "TopMetal2")
+    # leads at the TopMetal1 minimum keep the wide-metal space between them on a 4 um capacitor
+    for side, level in ((1, low + 0.2), (-1, low + size - 1.84)):
+        core.rect("Metal5", -side * (right_cap - 0.1), level, side * 20.9, level + 1.64)
+        core.stack(side * 19.2, level, side * 20.9, level + 1.64, "Metal5", "TopMetal1")
+        core.rect("TopMetal1", side * 19.2, level, side * (right_cap + 2.0), level + 1.64)
 
 
 def draw_band(core, y):

@@ -8,10 +8,10 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
 
 # ---- band schedule ------------------------------------------------------------
 # Times in seconds. vtune steps at the end of each window. A window follows its
-# step by 15 ns, five of the slowest tank time constants (vtune node and varactor
-# gate bias, near 3 ns), and holds at least 28 cycles.
+# step by 20 ns, about five of the slowest tank time constants (the varactor gate
+# node, near 4 ns on the extracted core), and holds at least 28 cycles.
 VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
-WINDOWS = ((10e-9, 18e-9), (33e-9, 41e-9), (56e-9, 64e-9), (79e-9, 87e-9))
+WINDOWS = ((10e-9, 18e-9), (38e-9, 46e-9), (66e-9, 74e-9), (94e-9, 102e-9))
 
 F_MIN_HZ = 3.0e9
 F_MAX_HZ = 5.0e9

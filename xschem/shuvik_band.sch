@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {shuvik_band    3-bit switched MIM band array} 0 -1640 0 0 0.4 0.4 {}
-T {a high bit adds 1, 2 or 4 units of 45 fF between dp and dn} 0 -1600 0 0 0.25 0.25 {}
+T {a high bit adds 1, 2 or 4 units of 51 fF between dp and dn} 0 -1600 0 0 0.25 0.25 {}
 T {An off unit holds sp and sn at 2/3 of vdd, not at vdd. The tank couples about 0.35 V onto them,
 so this keeps the junctions reverse biased and the switch gate-to-drain voltage within 1.32 V at ff.
 A unit that turns off recharges through the shared divider, and bit 2 takes about 60 ns to reach 90%
@@ -255,17 +255,17 @@ m=1
 C {lab_pin.sym} 640 -420 0 1 {name=l67 lab=vb2}
 C {lab_pin.sym} 640 -360 0 1 {name=l68 lab=vss}
 T {unit 1, bit 0} 1360 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 1370 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 1370 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 1445 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 1445 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 1445 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 1370 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 1370 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1525 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1525 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -1100 0 0 {name=CP1
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -285,8 +285,8 @@ C {lab_pin.sym} 1400 -920 0 1 {name=l81 lab=sn1}
 C {lab_pin.sym} 1400 -950 0 1 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 -800 0 0 {name=CN1
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -315,17 +315,17 @@ m=1
 C {lab_pin.sym} 1510 -830 0 1 {name=l87 lab=sn1}
 C {lab_pin.sym} 1510 -770 0 1 {name=l88 lab=vb0}
 T {unit 2, bit 1} 1800 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 1810 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 1810 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 1885 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 1885 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 1885 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 1810 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 1810 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1965 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1965 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1840 -1100 0 0 {name=CP2
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -345,8 +345,8 @@ C {lab_pin.sym} 1840 -920 0 1 {name=l97 lab=sn2}
 C {lab_pin.sym} 1840 -950 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1840 -800 0 0 {name=CN2
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -375,17 +375,17 @@ m=1
 C {lab_pin.sym} 1950 -830 0 1 {name=l103 lab=sn2}
 C {lab_pin.sym} 1950 -770 0 1 {name=l104 lab=vb1}
 T {unit 3, bit 1} 2240 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 2250 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 2250 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 2325 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 2325 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 2325 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 2250 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 2250 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2405 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2405 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2280 -1100 0 0 {name=CP3
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -405,8 +405,8 @@ C {lab_pin.sym} 2280 -920 0 1 {name=l113 lab=sn3}
 C {lab_pin.sym} 2280 -950 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2280 -800 0 0 {name=CN3
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -435,17 +435,17 @@ m=1
 C {lab_pin.sym} 2390 -830 0 1 {name=l119 lab=sn3}
 C {lab_pin.sym} 2390 -770 0 1 {name=l120 lab=vb1}
 T {unit 4, bit 2} 2680 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 2690 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 2690 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 2765 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 2765 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 2765 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 2690 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 2690 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2845 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2845 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 -1100 0 0 {name=CP4
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -465,8 +465,8 @@ C {lab_pin.sym} 2720 -920 0 1 {name=l129 lab=sn4}
 C {lab_pin.sym} 2720 -950 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2720 -800 0 0 {name=CN4
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -495,17 +495,17 @@ m=1
 C {lab_pin.sym} 2830 -830 0 1 {name=l135 lab=sn4}
 C {lab_pin.sym} 2830 -770 0 1 {name=l136 lab=vb2}
 T {unit 5, bit 2} 3120 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 3130 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 3130 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 3205 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 3205 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 3205 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 3130 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 3130 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3285 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3285 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3160 -1100 0 0 {name=CP5
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -525,8 +525,8 @@ C {lab_pin.sym} 3160 -920 0 1 {name=l145 lab=sn5}
 C {lab_pin.sym} 3160 -950 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3160 -800 0 0 {name=CN5
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -555,17 +555,17 @@ m=1
 C {lab_pin.sym} 3270 -830 0 1 {name=l151 lab=sn5}
 C {lab_pin.sym} 3270 -770 0 1 {name=l152 lab=vb2}
 T {unit 6, bit 2} 3560 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 3570 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 3570 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 3645 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 3645 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 3645 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 3570 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 3570 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3725 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3725 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -1100 0 0 {name=CP6
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -585,8 +585,8 @@ C {lab_pin.sym} 3600 -920 0 1 {name=l161 lab=sn6}
 C {lab_pin.sym} 3600 -950 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3600 -800 0 0 {name=CN6
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -615,17 +615,17 @@ m=1
 C {lab_pin.sym} 3710 -830 0 1 {name=l167 lab=sn6}
 C {lab_pin.sym} 3710 -770 0 1 {name=l168 lab=vb2}
 T {unit 7, bit 2} 4000 -1240 0 0 0.25 0.25 {}
-T {119 fF, 45 fF step} 4010 -1185 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 4010 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 4085 -975 0 0 0.2 0.2 {}
 T {sp, sn ~0.79 V off, 0 V on} 4085 -945 0 0 0.2 0.2 {}
 T {1.3 mA peak when on} 4085 -920 0 0 0.2 0.2 {}
-T {119 fF, 45 fF step} 4010 -752 0 0 0.2 0.2 {}
+T {134 fF, 51 fF step} 4010 -752 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 4165 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 4165 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4040 -1100 0 0 {name=CP7
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -645,8 +645,8 @@ C {lab_pin.sym} 4040 -920 0 1 {name=l177 lab=sn7}
 C {lab_pin.sym} 4040 -950 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 4040 -800 0 0 {name=CN7
 model=cap_cmim
-w=8.84e-6
-l=8.84e-6
+w=9.4e-6
+l=9.4e-6
 m=1
 spiceprefix=X
 }
@@ -675,12 +675,12 @@ m=1
 C {lab_pin.sym} 4150 -830 0 1 {name=l183 lab=sn7}
 C {lab_pin.sym} 4150 -770 0 1 {name=l184 lab=vb2}
 T {fixed tank capacitance} 4600 -1240 0 0 0.25 0.25 {}
-T {2 x 81 fF, antiparallel} 4610 -1185 0 0 0.2 0.2 {}
-T {sets band 0 near 4.45 GHz} 4610 -1160 0 0 0.2 0.2 {}
+T {2 x 25 fF, antiparallel} 4610 -1185 0 0 0.2 0.2 {}
+T {trims band 0 near 4.5 GHz} 4610 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4640 -1100 0 0 {name=CF1
 model=cap_cmim
-w=7.3e-6
-l=7.3e-6
+w=4.0e-6
+l=4.0e-6
 m=1
 spiceprefix=X
 }
@@ -688,8 +688,8 @@ C {lab_pin.sym} 4640 -1130 0 0 {name=l189 lab=dp}
 C {lab_pin.sym} 4640 -1070 0 0 {name=l190 lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 4640 -800 0 0 {name=CF2
 model=cap_cmim
-w=7.3e-6
-l=7.3e-6
+w=4.0e-6
+l=4.0e-6
 m=1
 spiceprefix=X
 }

@@ -6,10 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- sizes -----------------------------------------------------------------
-VARACTORS_PER_SIDE = 12
-SWITCHED_PER_SIDE = 3
+VARACTORS_PER_SIDE = 16
+SWITCHED_PER_SIDE = 4
 VARACTOR = dict(l="0.4u", w="16u", ng=4)
-COUPLING = dict(w="27e-6", l="27e-6")
+COUPLING = dict(w="30e-6", l="30e-6")
 BIAS = dict(w="1e-6", l="8.5e-6")
 DECOUPLING = dict(w="36.5e-6", l="36.5e-6")
 SEGMENT_DECOUPLING = dict(w="18e-6", l="18e-6")
@@ -85,7 +85,7 @@ def side(sheet, tank, gate, row, index):
     for i in range(SWITCHED_PER_SIDE):
         pmos(sheet, f"M{first + i + 1}", 2100 + 200*i, y, gate, channel="vband")
 
-    sheet.text("Cc 1.10 pF", 150, y + 60)
+    sheet.text("Cc 1.35 pF", 150, y + 60)
     sheet.text("coupling 0.75 to 0.88", 150, y + 80)
     sheet.text("Rb 2.27 kohm", 300, y + 60)
     sheet.text("tau 3.3 ns, low FM noise", 300, y + 80)
@@ -104,7 +104,7 @@ def schematic():
     side(sheet, "dp", "gp", -300, 1)
     side(sheet, "dn", "gn", 100, 2)
 
-    sheet.text("12 per side for 67 fF range", 740, -420)
+    sheet.text("16 per side, range 1.5 band steps", 740, -420)
     sheet.text("4 fingers for low well R", 740, -400)
     sheet.text("thick oxide, 1.65 V gate to well", 740, -380)
     sheet.text("C-V midpoint ~0.76 V tt", 740, -360)
@@ -118,7 +118,7 @@ def schematic():
     sheet.text("vtune load under 1 nA", 300, 440)
 
     sheet.text("b2 segment: vband follows vtune in bands 4 to 7, held at vss in 0 to 3", 2060, -420, 0.25)
-    sheet.text("3 per side, Kvco +25% in the low bands", 2060, -380)
+    sheet.text("4 per side, Kvco +25% in the low bands", 2060, -380)
     sheet.text("minimum C at vss, so band 3 to 4 overlap holds", 2060, -360)
     base = 2 + 2*VARACTORS_PER_SIDE + 2*SWITCHED_PER_SIDE
     switch(sheet, "sg13_lv_pmos", f"M{base - 1}", 2100, 420, ("2u", 1), "vdd", "b2", "b2_n", "vdd")
