@@ -17,6 +17,7 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CROSSINGS := bench/crossings/crossings.toml
+CROSSINGS_CORE := bench/crossings/crossings_core.toml
 # The transformer and pair benches use neither the supply nor the kit's passives, so at a
 # crossing they repeat a locked corner.
 CROSS_BLOCKS := band varactor tail buf tail_enable
@@ -51,13 +52,13 @@ blocks: netlists build/bench/tune.sp build/bench/tail_enable.sp
 	@for bench in $(BLOCKS); do signoff sim $(BLOCKS_CONFIG) $$bench --corner tt || exit 1; done
 
 # ---- crossings, outside CI ---------------------------------------------------
-# Block benches at every crossing, whole-VCO tune at the two passive crossings
-crossings: netlists build/bench/tune.sp build/bench/tail_enable.sp
+# Block benches at every crossing, whole-VCO tune on the extracted core at the passive crossings
+crossings: netlists layout build/bench/tail_enable.sp
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSS_BLOCKS) -j $(JOBS) --out build/crossings/blocks \
 	  > build/crossings/blocks.log 2>&1; status=$$?; cat build/crossings/blocks.log; exit $$status
 	@for corner in ss_bcs ff_wcs; do \
-	  signoff sim $(CROSSINGS) tune --corner $$corner --out build/crossings/tune_$$corner \
+	  signoff sim $(CROSSINGS_CORE) tune --corner $$corner --out build/crossings/tune_$$corner \
 	    > build/crossings/tune_$$corner.log 2>&1; status=$$?; \
 	  cat build/crossings/tune_$$corner.log; [ $$status -eq 0 ] || exit 1; done
 

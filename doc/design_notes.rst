@@ -227,3 +227,45 @@ The extracted core names its inner nets flat (xvar_gp rather than xvar.gp), and 
 command passes probe names through as written. The decks use the flat names, and make writes
 copies with hierarchical names for the schematic configurations (build/bench/).
 
+3. Crossings
+============
+
+The block benches were run once at four corners that cross the ranges the locked corners keep
+together (make crossings, schematic leaves, one run each): ss_cold_x (ss, 1.08 V, 0 C, wcs passives,
+equal to ss_cold), ff_hot_low (ff, 1.08 V, 100 C, bcs), ss_bcs (ss, 1.08 V, 0 C, bcs passives) and
+ff_wcs (ff, 1.32 V, 100 C, wcs passives). The transformer and pair benches use neither the supply
+nor the kit's passives, so at a crossing they repeat a locked corner and were not run again.
+
+Every block kept working at every crossing. The table gives the figures that move most.
+
+===============================  ==========  ==========  ==========  ==========
+Block bench figure               ss_cold_x   ff_hot_low  ss_bcs      ff_wcs
+===============================  ==========  ==========  ==========  ==========
+Band step, least (fF)            59.1        46.6        46.4        59.6
+Band Q at 4.5 GHz, code 7        39.7        45.7        48.5        46.2
+Varactor C-V midpoint (V)        0.79        0.63        0.79        0.69
+Varactor range (fF)              100         99          91          109
+Varactor gate to well peak (V)   1.41        1.38        1.39        1.64
+Tail current (mA)                3.92        3.80        3.93        3.78
+Tail filter pole (kHz)           8.4         10.4        10.8        8.5
+Tail FM term (dBc/Hz)            -114.6      -117.1      -112.5      -117.8
+Buffer output (mV pk diff)       673         548         583         682
+tail_step_pct (%)                0.081       0.063       0.159       0.009
+Core standby current (mA)        4.14        4.02        4.15        4.01
+===============================  ==========  ==========  ==========  ==========
+
+The tail's FM term misses its -115 dBc/Hz budget at ss with either passive corner (-114.6 dBc/Hz at
+ss_cold, -112.5 dBc/Hz at ss_bcs), because the frequency's sensitivity to tail current rises there
+(-5.4e10 and -6.6e10 Hz/A in band 0, against -4.6e10 at tt). The budget is met at tt and at the ff
+crossings. It stays open in signoff/pending until the phase-noise model weighs the term at every
+corner.
+
+The whole-VCO tune ran on the extracted core at the two passive crossings (make crossings, one run
+each). Every band oscillated and every locked tune row held. At ss_bcs the range is 3.671 to
+4.510 GHz with a least overlap of 36.5 MHz, a Kvco ratio of 1.56 and a pair peak of 1.482 V. At
+ff_wcs it is 3.433 to 4.434 GHz, 43.0 MHz, 1.30 and 1.259 V. The low end at ss_bcs keeps 29 MHz to
+the 3.7 GHz limit, the least margin met in any run.
+
+The least overlap on the extracted core is 14.4 MHz at ss_cold (bands 0 to 3), below the 25 MHz
+design target though above the limit of 0. The varactor's C-V midpoint sits near 0.79 V at ss, so
+the tuning range covers less of its slope there. More varactor in the high bands is the lever.
