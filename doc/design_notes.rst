@@ -99,7 +99,8 @@ law gives. A varactor segment switched with b2 lifts the low bands: three more h
 whose channel node follows vtune through a pass gate when b2 is high and is held at vss, where
 their capacitance is least, when b2 is low. The band 3 to band 4 overlap is kept because band 4 at
 vtune 0.2 V sees the segment near its minimum. The ratio fell to 1.52 at tt and 1.58 worst
-(ss_cold) on the schematic.
+(ss_cold) on the schematic leaves with their wire loads, and it is 1.23 to 1.60 on the drawn core
+with the final sizes (section 1.10).
 
 1.9 Tail flicker noise
 ----------------------
@@ -163,6 +164,12 @@ The varactor now has 16 devices a side and 4 in the b2 segment, with 30 um coupl
 the band units are 9.4 um, and the fixed tank capacitors are 4 um, chosen on copies of the
 extracted netlist with the changes applied before the layout was redrawn. The dn trunk still
 carries about 20 fF more than dp, because its strap crosses the pair row.
+
+On the redrawn core every locked tune row holds at every corner (tune bench, one run a corner,
+README section 3). The range is 3.473 to 4.494 GHz over the corners, the lowest f_low at ff is
+3.617 GHz and the lowest f_high 4.446 GHz (ss_cold), inside the 3.64 and 4.40 GHz design targets.
+The Kvco ratio is at most 1.60 and the pair peak at most 1.476 V (ss_cold). The least overlap is
+14.4 MHz at ss_cold, below its 25 MHz target (section 3).
 
 2. Benches
 ==========

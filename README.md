@@ -50,9 +50,73 @@ The macro's pins are listed below in the port order of shuvik_vco.
 
 ## 3. Results
 
-RESULTS_PLACEHOLDER
+The table below gives each band's range over vtune 0.2 to 1.0 V at tt (1.2 V, 27 C) on the
+extracted core, from `make sim` (signoff sim signoff/shuvik.toml tune --corner tt --samples 0),
+written by `python3 -m shuvik.summary` from that run.
 
-## 4. Commands
+| Band | Frequency (GHz) | Kvco at 0.6 V (MHz/V) | Tank, least (mV pk diff) | Output, least (mV pk diff) | Supply (mA) |
+|---|---|---|---|---|---|
+| 0 | 4.272 to 4.468 | 326 | 1187 | 701 | 5.94 |
+| 1 | 4.144 to 4.320 | 299 | 1179 | 701 | 5.93 |
+| 2 | 4.028 to 4.188 | 270 | 1166 | 700 | 5.93 |
+| 3 | 3.923 to 4.070 | 248 | 1151 | 700 | 5.92 |
+| 4 | 3.798 to 3.962 | 278 | 1132 | 700 | 5.93 |
+| 5 | 3.709 to 3.863 | 255 | 1112 | 700 | 5.92 |
+| 6 | 3.626 to 3.771 | 241 | 1092 | 699 | 5.92 |
+| 7 | 3.549 to 3.684 | 230 | 1071 | 698 | 5.90 |
+
+The tune figures at every corner follow, each cell giving the extracted core first and the
+schematic leaves second. The extracted figures come from one run of `signoff sim
+signoff/shuvik.toml tune --corner CORNER --samples 0` a corner, on the netlist and deck that the
+sign-off simulates. The schematic figures come from one run of `signoff sim bench/blocks/blocks.toml
+tune --corner CORNER` a corner, on the leaves without estimated wire loads, which is why they sit
+about 0.4 GHz higher at the top of the range.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| bands_ok | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 |
+| f_low_ghz | at most 3.7 | 3.549 / 3.621 | 3.486 / 3.555 | 3.473 / 3.544 | 3.617 / 3.691 | 3.612 / 3.689 |
+| f_high_ghz | at least 4.3 | 4.468 / 4.915 | 4.446 / 4.904 | 4.455 / 4.916 | 4.480 / 4.908 | 4.494 / 4.927 |
+| overlap_min_mhz | at least 0 | 38.7 / 70.7 | 14.4 / 40.7 | 22.9 / 51.0 | 60.9 / 98.7 | 66.3 / 102.6 |
+| kvco_ratio | at most 2 | 1.42 / 1.72 | 1.60 / 1.98 | 1.38 / 1.67 | 1.39 / 1.67 | 1.23 / 1.50 |
+| vout_min_mv | at least 400 | 698 / 695 | 726 / 723 | 693 / 690 | 661 / 658 | 640 / 637 |
+| idd_ma | at most 8 (tt) | 5.94 / 5.94 | 5.87 / 5.88 | 5.78 / 5.78 | 5.96 / 5.95 | 5.89 / 5.87 |
+| pair_vpeak_v | at most 1.6 (project) | 1.391 / 1.420 | 1.476 / 1.509 | 1.439 / 1.465 | 1.321 / 1.348 | 1.268 / 1.290 |
+| gate_swing_ratio | at least 1.0 at tt (project) | 1.08 / 1.09 | 1.26 / 1.26 | 1.17 / 1.18 | 0.98 / 0.97 | 0.91 / 0.90 |
+
+The gate swing is a row at tt only. At ff (1.32 V) the least gate swing is 0.91 to 0.98 of the
+supply, in band 7. The drawn core lowers the top of the range by about 9%, mostly through the
+tank and varactor-gate wiring (section 4).
+
+SIGNOFF_PLACEHOLDER
+
+## 4. Drawn core
+
+The core is drawn by layout/shuvik_core_layout.py with the kit's PCells (`make layout`), and its
+layout is shown in doc/shuvik_core_layout.png (`make layout-png`). The figures below come from
+`signoff run signoff/core.toml` in the run named in section 3.
+
+The core configuration ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched
+(131 devices and 14 ports), the own LU.b and wide-metal checks at zero (`make rules`), the planted
+layout fault caught by LVS, and the row tune_high_core met at every corner (4.446 GHz worst, at
+ss_cold, band 0 at vtune 0.2 V on the extracted core).
+
+| Figure | Value |
+|---|---|
+| Area | 72,406 um2 (132.6 by 546 um) |
+| Extracted wiring capacitance, all nets | 4,100 fF |
+| dp, dn | 94.4, 114.9 fF |
+| gp, gn | 19.6, 16.6 fF |
+| tap | 91.3 fF |
+| vtune | 85.1 fF |
+| Varactor gate nodes, vband | 66.4, 66.5, 56.4 fF |
+
+The per-net figures are summed from the extracted netlist (build/extracted/shuvik_core.spice) of
+the same run, each capacitor counted on both its nets. Magic writes one device a finger (1,242 MOS
+fingers), and the benches simulate the netlist with identical fingers folded into 97 instances with
+m (layout/merge_fingers.py, design notes section 2.5).
+
+## 5. Commands
 
 | Command | Does |
 |---|---|
@@ -67,14 +131,14 @@ RESULTS_PLACEHOLDER
 CI runs `.ci/run`, which installs pytest, numpy and klayout from PyPI and calls `make test`. The
 kit is read from `PDK_ROOT` (default /opt/pdk).
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project needs the `signoff` command, which judges every bench, corner, mismatch run, layout and
 planted fault against the locked limits in signoff/shuvik.limits.toml and signoff/core.limits.toml.
 Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is
 listed in signoff/pending.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Path | Holds |
 |---|---|
