@@ -88,7 +88,30 @@ The gate swing is a row at tt only. At ff (1.32 V) the least gate swing is 0.91 
 supply, in band 7. The drawn core lowers the top of the range by about 9%, mostly through the
 tank and varactor-gate wiring (section 4).
 
-SIGNOFF_PLACEHOLDER
+The sign-off rows on the extracted core, from the whole `.ci/run` on a clean clone described in
+section 6, are below with the worst value over their corners (the mismatch row over 8 fixed-seed
+samples at tt, start-up over the 16 band and vtune cases at ss_cold and ss_hot).
+
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| osc_tt, osc | tune.bands_ok | at least 8 | 8 | every corner |
+| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.617 | ff_cold |
+| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.446 | ss_cold |
+| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 14.4 | ss_cold |
+| tune_overlap_mismatch | tune.overlap_min_mhz | at least 0 MHz | 37.6 | tt, sample 3 of 8 |
+| startup | startup.t_start_ns | at most 20 ns | 6.23 | ss_hot, band 7, vtune 1.0 V |
+| output | tune.vout_min_mv | at least 400 mV | 640 | ff_hot |
+| idd | tune.idd_ma | at most 8 mA | 5.94 | tt |
+| kvco | tune.kvco_ratio | at most 2 | 1.60 | ss_cold |
+| pushing (stretch) | push.pushing_mhz_per_v | at most 100 MHz/V | 98.7 | ff_hot |
+| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.100 | ss_cold |
+| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.476 | ss_cold |
+| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.08 | tt |
+| tune_high_core | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.446 | ss_cold |
+| phase_noise, model_freq | model | | not built | signoff/pending |
+
+The core draws about 4.1 mA with en low (tail_enable bench, 4.14 mA at tt), because the enable
+steers the tail into a dummy load rather than cutting it (doc/design_notes.rst, section 1.5).
 
 ## 4. Drawn core
 
@@ -137,6 +160,27 @@ The project needs the `signoff` command, which judges every bench, corner, misma
 planted fault against the locked limits in signoff/shuvik.limits.toml and signoff/core.limits.toml.
 Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is
 listed in signoff/pending.
+
+The planted faults are patches applied to a copy of the project. Three sit in circuits and must
+fail osc_tt on the extracted core: the secondary reversed, the pair entered at 4 um (schematic and
+layout script) and the varactor's gate and channel swapped (schematic generator and layout script).
+One sits in the layout script alone, a pair gate strap sent to the wrong net, and must fail the
+core's LVS.
+
+A whole `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 2009 s. The table gives
+the time of each configuration as `make test` prints it. Every fault was caught: the three circuit
+faults left 0 bands at tt, and the layout fault failed LVS.
+
+| Step | Verdict | Time |
+|---|---|---|
+| installs, netlists, layout, extraction, pytest (109 passed), own rule checks | pass | about 9 s |
+| `signoff run signoff/core.toml` | SIGNOFF PASS | 46 s |
+| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN, only phase_noise and model_freq open | 1954 s |
+
+A tune run on the extracted core takes 12 to 19 minutes of one core, depending on how many runs
+share the machine, so the 16 tune runs (five corners, eight mismatch samples, three faults)
+dominate the run. That is over the 4.5 CPU-minute budget of the plan, and the whole run is over its
+30-minute aim.
 
 ## 7. Layout of the repository
 
