@@ -51,8 +51,8 @@ The macro's pins are listed below in the port order of shuvik_vco.
 ## 3. Results
 
 The table below gives each band's range over vtune 0.2 to 1.0 V at tt (1.2 V, 27 C) on the
-extracted core, from `make sim` (signoff sim signoff/shuvik.toml tune --corner tt --samples 0),
-written by `python3 -m shuvik.summary` from that run.
+extracted core, from one run of `signoff sim signoff/shuvik.toml tune --corner tt --samples 0` (the
+command that `make sim` runs), written by `python3 -m shuvik.summary` from that run.
 
 | Band | Frequency (GHz) | Kvco at 0.6 V (MHz/V) | Tank, least (mV pk diff) | Output, least (mV pk diff) | Supply (mA) |
 |---|---|---|---|---|---|
