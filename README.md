@@ -146,7 +146,7 @@ m (layout/merge_fingers.py, design notes section 2.5).
 | `make` | the leaf netlists and the drawn core (GDS, LVS schematic, extracted netlist) |
 | `make sim` | the VCO at typical on the extracted core: frequency per band, swing and current |
 | `make test` | netlists, layout, pytest, the own rule checks, then `signoff run` on each configuration in signoff/ |
-| `make blocks` | the block benches and the whole-VCO tune at typical on the schematic leaves (bench/blocks/blocks.toml) |
+| `make blocks` | the block benches at typical on the schematic leaves (bench/blocks/blocks.toml), and the schematic copies of the tune and tail_enable decks that `signoff sim bench/blocks/blocks.toml tune --corner CORNER` runs |
 | `make crossings` | the block benches at the corner crossings and the tune at the passive crossings (bench/crossings/crossings.toml) |
 | `make rules` | the own LU.b and wide-metal spacing checks on the drawn core |
 | `make layout-png` | the layout picture in doc/ |
