@@ -23,7 +23,7 @@ CROSSINGS_CORE := bench/crossings/crossings_core.toml
 CROSS_BLOCKS := band varactor tail buf tail_enable
 JOBS      ?= 4
 
-.PHONY: all netlists sim test pytest rules signoff blocks crossings clean
+.PHONY: all netlists sim test pytest rules signoff blocks crossings transformer pins plots clean
 .DEFAULT_GOAL := all
 
 include layout/layout.mk
@@ -43,6 +43,12 @@ build/bench/%.sp: bench/%.sp
 	@mkdir -p build/bench
 	sed -E 's/(xcore|x1|x2)\.(xvar|xband|xtail)_/\1.\2./g' $< > $@
 
+# ---- transformer -------------------------------------------------------------
+# Stacked 2:3 turns, TopMetal2 over TopMetal1; writes the committed subcircuit
+transformer:
+	$(PYTHON) -m shuvik.transformer --style stacked --outer 266 --width 14 --spacing 3 \
+	  --turns 2 3 --layers TopMetal2 TopMetal1 --out spice/shuvik_xfmr.spice
+
 # ---- simulation at typical --------------------------------------------------
 sim: netlists layout
 	signoff sim signoff/shuvik.toml tune --corner tt --samples 0
@@ -61,6 +67,18 @@ crossings: netlists layout build/bench/tail_enable.sp
 	  signoff sim $(CROSSINGS_CORE) tune --corner $$corner --out build/crossings/tune_$$corner \
 	    > build/crossings/tune_$$corner.log 2>&1; status=$$?; \
 	  cat build/crossings/tune_$$corner.log; [ $$status -eq 0 ] || exit 1; done
+
+# ---- pin figures at every corner, for the datasheet -------------------------
+pins: netlists layout
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  signoff sim signoff/shuvik.toml pins --corner $$corner --out build/pins/$$corner \
+	    | grep "^pins" || exit 1; done
+
+# ---- datasheet plots, from the folders of a whole sign-off run ----------------
+RUNS ?= build/signoff/shuvik/spec
+plots: layout-png
+	$(PYTHON) -m shuvik.plots --tune $(RUNS)/tune/tt --model $(RUNS)/model/tt \
+	  --startup $(RUNS)/startup/ss_hot_band_7_vtune_1.0 --transformer spice/shuvik_xfmr.spice --out doc
 
 # ---- tests ------------------------------------------------------------------
 pytest:

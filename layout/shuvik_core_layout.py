@@ -38,18 +38,18 @@ TAIL_KICK_CAP     = 12.0
 # name      w       l    ng   gate        drain           all sources on vdd
 TAIL_MIRROR = {
     "M1":  (70.0,   1.3, 10,  "iref",     "ref_drain"),
-    "M3":  (2800.0, 1.3, 400, "filtered", "mirror_drain"),
+    "M3":  (2380.0, 1.3, 340, "filtered", "mirror_drain"),
     "M7":  (35.0,   1.3, 5,   "filtered", "vbn_drain"),
     "M10": (17.5,   1.3, 3,   "filtered", "sink_drain"),
 }
 # fingers from left to right, bottom row first; every row is centred on x = 0
 TAIL_MIRROR_ROWS = (
-    (("M3", 33), ("M7", 5), ("M3", 33)),
-    (("M3", 69),),
-    (("M3", 32), ("M1", 5), ("M3", 32)),
-    (("M3", 32), ("M1", 5), ("M3", 32)),
-    (("M3", 69),),
-    (("M3", 34), ("M10", 3), ("M3", 34)),
+    (("M3", 28), ("M7", 5), ("M3", 28)),
+    (("M3", 59),),
+    (("M3", 27), ("M1", 5), ("M3", 27)),
+    (("M3", 27), ("M1", 5), ("M3", 27)),
+    (("M3", 59),),
+    (("M3", 29), ("M10", 3), ("M3", 29)),
 )
 # name    model           w     l     ng  gate           even           odd            body
 TAIL_SMALL = (
@@ -78,7 +78,7 @@ BAND_SWITCH       = (60.0, 0.13, 25)         # w, l, ng
 BAND_BIAS         = (0.5, 57.0, 3)           # w, l, segments
 BAND_TOP_BIAS     = (0.5, 77.0, 7)
 BAND_BOTTOM_BIAS  = (0.5, 154.0, 7)
-BAND_FIXED_CAP    = 4.0                      # antiparallel pair across dp and dn; 0 for none
+BAND_FIXED_CAP    = 0.0                      # antiparallel pair across dp and dn; 0 for none
 BAND_INVERTER     = (("sg13_lv_nmos", 1.0, 0.13, 1), ("sg13_lv_pmos", 2.0, 0.13, 1))
 BAND_GATE_DRIVER  = (("sg13_lv_nmos", 2.0, 0.13, 1), ("sg13_lv_pmos", 4.0, 0.13, 2))
 

@@ -1,60 +1,51 @@
+* written by shuvik.transformer with: python3 -m shuvik.transformer --style stacked --outer 266 --width 14 --spacing 3 --turns 2 3 --layers TopMetal2 TopMetal1 --out spice/shuvik_xfmr.spice
 * ============================================================================
 * shuvik_xfmr.spice    lumped centre-tapped transformer, four half-windings
 * ============================================================================
-* Whole windings: Lp 2.0 nH, Ls 3.5 nH, k 0.85 (M 2.25 nH), Q 10 at 4 GHz on
-* both. Each winding is two coupled halves about its centre tap, so the
-* common-mode inductance from the taps is defined as well as the differential.
-*
-*   half-to-half coupling in a winding   kh  = 0.60
-*   primary half    Lph = Lp/(2(1+kh))   = 0.625 nH
-*   secondary half  Lsh = Ls/(2(1+kh))   = 1.094 nH
-*   same-side primary to secondary       ksa = 0.80
-*   opposite-side primary to secondary   kso = 0.56
-*   M = 2(ksa+kso)sqrt(Lph Lsh)          = 2.25 nH, k = 0.85
-*   common mode at a tap Lh(1-kh)/2      = 0.125 nH primary, 0.219 nH secondary
-*
-* Winding capacitances are estimates for a two-turn primary and three-turn
-* secondary on TopMetal2 (about 1 mm and 1.7 mm of trace). They load the tank
-* by about 70 fF differential and are counted in its fixed parasitics.
+* Stacked windings of 2 and 3 turns on TopMetal2 over TopMetal1, outer 266 um,
+* width 14 um, spacing 3 um, by the Greenhouse segment method.
+* Whole windings: Lp 2.006 nH, Ls 3.493 nH, M 2.229 nH, k 0.842.
+* Resistances give Q 10 at 4 GHz on each whole winding.
+* Capacitances to ground include the pieces that end on a centre tap.
 * Dots: p1 and s1 move together.
 
 .subckt shuvik_xfmr p1 p2 pct s1 s2 sct
 
 * ---- primary halves --------------------------------------------------------
-lp1   p1   np1   0.625n
-rp1   np1  pct   2.5
-lp2   pct  np2   0.625n
-rp2   np2  p2    2.5
+lp1   p1   np1   0.6317n
+rp1   np1  pct   2.521
+lp2   pct  np2   0.6317n
+rp2   np2  p2    2.521
 
 * ---- secondary halves ------------------------------------------------------
-ls1   s1   ns1   1.094n
-rs1   ns1  sct   4.4
-ls2   sct  ns2   1.094n
-rs2   ns2  s2    4.4
+ls1   s1   ns1   1.0911n
+rs1   ns1  sct   4.389
+ls2   sct  ns2   1.0911n
+rs2   ns2  s2    4.389
 
 * ---- couplings -------------------------------------------------------------
-kpp   lp1  lp2   0.60
-kss   ls1  ls2   0.60
-kp1s1 lp1  ls1   0.80
-kp2s2 lp2  ls2   0.80
-kp1s2 lp1  ls2   0.56
-kp2s1 lp2  ls1   0.56
+kpp   lp1  lp2   0.5881
+kss   ls1  ls2   0.6006
+kp1s1 lp1  ls1   0.7453
+kp2s2 lp2  ls2   0.7453
+kp1s2 lp1  ls2   0.5973
+kp2s1 lp2  ls1   0.5973
 
-* ---- substrate capacitance -------------------------------------------------
-cp1   p1   0     12.5f
-cp2   p2   0     12.5f
-cpct  pct  0     25f
-cs1   s1   0     14f
-cs2   s2   0     14f
-csct  sct  0     28f
+* ---- to ground -------------------------------------------------------------
+cp1   p1   0     31.346f
+cp2   p2   0     31.346f
+cpct  pct  0     0.000f
+cs1   s1   0     126.890f
+cs2   s2   0     126.890f
+csct  sct  0     137.549f
 
 * ---- turn to turn ----------------------------------------------------------
-cpp   p1   p2    5f
-css   s1   s2    7f
+cpp   p1   p2    4.801f
+css   s1   s2    8.434f
 
 * ---- primary to secondary --------------------------------------------------
-cps11 p1   s1    15f
-cps22 p2   s2    15f
-cps12 p1   s2    15f
-cps21 p2   s1    15f
+cps11 p1   s1    64.467f
+cps22 p2   s2    64.467f
+cps12 p1   s2    0.000f
+cps21 p2   s1    0.000f
 .ends shuvik_xfmr

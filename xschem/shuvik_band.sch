@@ -674,24 +674,3 @@ m=1
 }
 C {lab_pin.sym} 4150 -830 0 1 {name=l183 lab=sn7}
 C {lab_pin.sym} 4150 -770 0 1 {name=l184 lab=vb2}
-T {fixed tank capacitance} 4600 -1240 0 0 0.25 0.25 {}
-T {2 x 25 fF, antiparallel} 4610 -1185 0 0 0.2 0.2 {}
-T {trims band 0 near 4.5 GHz} 4610 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4640 -1100 0 0 {name=CF1
-model=cap_cmim
-w=4.0e-6
-l=4.0e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 4640 -1130 0 0 {name=l189 lab=dp}
-C {lab_pin.sym} 4640 -1070 0 0 {name=l190 lab=dn}
-C {sg13g2_pr/cap_cmim.sym} 4640 -800 0 0 {name=CF2
-model=cap_cmim
-w=4.0e-6
-l=4.0e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 4640 -830 0 0 {name=l191 lab=dn}
-C {lab_pin.sym} 4640 -770 0 0 {name=l192 lab=dp}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {shuvik_tail    filtered cascode PMOS tail with enable} 0 -860 0 0 0.4 0.4 {}
-T {4.0 mA into tap from a 1:40 mirror of iref, vbn for the buffer tail} 0 -820 0 0 0.25 0.25 {}
+T {3.4 mA into tap from a 1:34 mirror of iref, vbn for the buffer tail} 0 -820 0 0 0.25 0.25 {}
 T {Enable steers the 4.0 mA between tap (M4) and the dummy load (M5, M6) instead of cutting it.
 A cut mirror falls into triode at Vds = 0, and at enable its channel charge kicks the 2 us filter
 by 3 to 4 mV, which holds the tail up to 2.2% high for microseconds. Steered, M3 never leaves saturation.
@@ -23,16 +23,16 @@ T {tail and steering} 500 -520 0 0 0.3 0.3 {}
 T {vbn and sink bias branches} 1300 -520 0 0 0.3 0.3 {}
 T {cascode bias and reservoir} 1900 -520 0 0 0.3 0.3 {}
 T {enable chain and cascode gate drivers} 100 120 0 0 0.3 0.3 {}
-T {10 x 7u at 1.3u, 1:40 to M3} 40 -480 0 0 0.2 0.2 {}
+T {10 x 7u at 1.3u, 1:34 to M3} 40 -480 0 0 0.2 0.2 {}
 T {Vds matched to M3} 40 -320 0 0 0.2 0.2 {}
 T {iref ~0.56 V, 100 uA} 240 -215 0 0 0.2 0.2 {}
 T {410 kohm, RC 4 us, 40 kHz} 40 -160 0 0 0.2 0.2 {}
 T {2 x 5 pF to vdd} 290 -160 0 0 0.2 0.2 {}
 T {filtered ~0.56 V} 290 -30 0 0 0.2 0.2 {}
-T {400 x 7u at 1.3u, 4.0 mA, low 1/f} 440 -480 0 0 0.2 0.2 {}
+T {340 x 7u at 1.3u, 3.4 mA, pair stress at ss} 440 -480 0 0 0.2 0.2 {}
 T {mirror_drain ~0.94 V} 640 -345 0 0 0.2 0.2 {}
 T {main cascode, on with en} 440 -320 0 0 0.2 0.2 {}
-T {tap ~0.59 V, 4.0 mA} 640 -215 0 0 0.2 0.2 {}
+T {tap ~0.59 V, 3.4 mA} 640 -215 0 0 0.2 0.2 {}
 T {dummy cascode, on without en} 740 -320 0 0 0.2 0.2 {}
 T {3 pF, 2nd harmonic and CM} 480 -160 0 0 0.2 0.2 {}
 T {pair replica, dummy at tap level} 740 -160 0 0 0.2 0.2 {}
@@ -107,8 +107,8 @@ C {lab_pin.sym} 400 -130 0 0 {name=l13 lab=filtered}
 C {lab_pin.sym} 400 -70 0 0 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M3
 l=1.3u
-w=2800u
-ng=400
+w=2380u
+ng=340
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

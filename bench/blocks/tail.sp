@@ -144,9 +144,9 @@ foreach code 0 7
   end
 end
 
-* signed, per ampere of tail current (0.1 x 4.0 mA between the runs)
-let k_tail_band0_hz_per_a = ({$run_0_105}.freq - {$run_0_95}.freq)/0.4m
-let k_tail_band7_hz_per_a = ({$run_7_105}.freq - {$run_7_95}.freq)/0.4m
+* signed, per ampere of tail current (0.1 x 3.4 mA between the runs)
+let k_tail_band0_hz_per_a = ({$run_0_105}.freq - {$run_0_95}.freq)/0.34m
+let k_tail_band7_hz_per_a = ({$run_7_105}.freq - {$run_7_95}.freq)/0.34m
 let k_largest = abs(k_tail_band0_hz_per_a)
 if abs(k_tail_band7_hz_per_a) > abs(k_tail_band0_hz_per_a)
   let k_largest = abs(k_tail_band7_hz_per_a)
