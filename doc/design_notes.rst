@@ -171,6 +171,37 @@ README section 3). The range is 3.473 to 4.494 GHz over the corners, the lowest 
 The Kvco ratio is at most 1.60 and the pair peak at most 1.476 V (ss_cold). The least overlap is
 14.4 MHz at ss_cold, below its 25 MHz target (section 3).
 
+1.11 Winding capacitance of the drawn transformer
+-------------------------------------------------
+
+The transformer is now written by the segment-method tool (shuvik/transformer.py, make
+transformer). The geometry that meets the inductance budget is stacked: a two-turn primary on
+TopMetal2 over a three-turn secondary on TopMetal1, 266 um outside with 14 um traces and 3 um
+spacing, for Lp 2.006 nH, Ls 3.493 nH and k 0.842. No single-layer interleaved geometry met Ls and
+k together (the best, 242 um with 5 um traces, gave k 0.847 with Ls 8% high).
+
+Its capacitances load the tank more than the typed estimate. The secondary's 14 um TopMetal1
+trace puts 127 fF on each secondary end to the substrate, and the tool's differential equivalent
+is 110 fF against 63 fF. The model's tank values (model bench at tt on the previous core, tank
+solved again with the new transformer) put band 0 at vtune 0.2 V 4.5% lower and band 7 2.9% lower,
+which would have taken f_high below 4.3 GHz. The fixed antiparallel cap_cmim pair across dp and dn
+(about 50 fF differential) was removed from the band leaf and the layout, which leaves band 0 at
+4.467 GHz and band 7 at vtune 1.0 V at 3.531 GHz at tt (tune bench, extracted core).
+
+1.12 Pair voltage with the drawn transformer
+--------------------------------------------
+
+The heavier secondary raised the loaded gate gain (model at tt: 1.237 to 1.280 in band 0) and the
+tank's Q (9.5 to 10.2), so the pair's worst peak rose to 1.637 V at ss_cold in band 0 at vtune
+0.2 V, over the 1.6 V row (tune bench, one run a corner, with the tail still at 3.9 mA). The drains
+are voltage-limited there, so the peak follows tap, and a 5% step of tail current moved the tank
+amplitude by only 1.5% (model transient at tt).
+
+The mirror now has 340 fingers instead of 400, a 1:34 ratio that gives 3.4 mA. The worst pair peak
+is 1.521 V at ss_cold, the gate swing ratio at tt 1.060, and the least output 639 mV (tune bench,
+one run a corner). The gate swing at ff falls to 0.95 (ff_cold) and 0.89 (ff_hot) of the supply in
+band 7. It is held at tt only and printed at every corner.
+
 2. Benches
 ==========
 
@@ -234,6 +265,46 @@ The extracted core names its inner nets flat (xvar_gp rather than xvar.gp), and 
 command passes probe names through as written. The decks use the flat names, and make writes
 copies with hierarchical names for the schematic configurations (build/bench/).
 
+2.6 Phase-noise model
+---------------------
+
+KLU breaks .noise, and the sign-off header asks for KLU. The model's noise decks add
+.option sparse, which takes effect after the header. They also add rshunt of 1e12 ohm, because
+with gmin stepping alone the tail deck's operating point fell back to a transient one at ss_cold
+on some tuning points, and the noise it then printed was 400 times low. The fallback fails the
+run, as in the other benches.
+
+The first sensitivity schedule drove vtune through the 1 kohm of the other benches. The node
+settled with a time constant near 2.5 ns, so the window meant for 0.6 V read 0.494 V. The tap-current
+steps shared windows with the vtune and gate steps in a half fraction of the 2^3 design, and the
+amplitude, which settles in about a nanosecond after a tap step, aliased into the gate
+sensitivity: -226 MHz/V in band 0 at vtune 0.2 V, against about -340 MHz/V read off the cycles by
+hand. The model's transients now drive vtune through 100 ohm, run the full 2^2 design in vtune and
+gate, and give the tap steps their own windows that skip 1.2 ns.
+
+The first frequency estimate subtracted the pair's small-signal coupling from the driven core and
+added it back through the two-port. It read 1.5% high in band 0 and 0.25% low in band 7. Taking
+the driven core's capacitance at each port at the oscillation's own gate ratio, which holds the
+Miller share and the swing together, gave 1.0% to -0.55%, and driving each point at its own
+frequency brought the largest error to 0.75% at tt (model bench). What remains follows the
+harmonic content, which the linear tank leaves out: the third harmonic of the drain voltage is 3.7%
+of the fundamental in band 0 and 2.4% in band 7, and of the gate voltage 10.7% and 4.6% (model
+transients at tt, previous core).
+
+2.7 Model fault
+---------------
+
+The two slips first considered do not move the estimate far enough in this design. Varactor
+bias resistors a hundred times larger raise their term by about 10 dB only, because above
+about 100 kohm the node's 2.7 pF limits their noise at 1 MHz (hand calculation from the model's
+gate-node capacitance). The tail filter capacitor matters little, because the 2380 um mirror's own
+gate capacitance filters with R1. Three slips were run through the model at tt on hand-patched
+copies of the extracted netlist. With the tail mirror and reference at 0.13 um the estimate was
+-105.3 dBc/Hz (tail term 95% of it), with the reference at half its fingers the frequency error was
+2.48%, and with the 3 pF tap capacitor left out it was 3.15% (transistors 2% lower than the tank
+values) with the estimate at -111.5 dBc/Hz. The last is the planted fault tap_cap_missing: the
+model holds tap at its DC level, which the capacitor guarantees.
+
 3. Crossings
 ============
 
@@ -276,3 +347,7 @@ the 3.7 GHz limit, the least margin met in any run.
 The least overlap on the extracted core is 14.4 MHz at ss_cold (bands 0 to 3), below the 25 MHz
 design target though above the limit of 0. The varactor's C-V midpoint sits near 0.79 V at ss, so
 the tuning range covers less of its slope there. More varactor in the high bands is the lever.
+
+The crossings above ran on the core before the drawn transformer, the removal of the fixed tank
+pair and the 3.4 mA tail (sections 1.11 and 1.12). They were not run again on the present core.
+The tail's FM term at ss is now weighed by the model at every locked corner (datasheet section 7).

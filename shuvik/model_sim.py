@@ -544,7 +544,7 @@ def noise_deck(header, netlist, flat, points, vdd):
     """
     gate_p, gate_n = gate_nodes("xvco.xcore", flat)
     lines = [deck_head("Shuvik model: noise at the operating point", header, netlist,
-                       ".option sparse\n"),
+                       ".option sparse rshunt=1e12\n"),
              ".param band = 0\n",
              vco_sources("dc 0.6"),
              "iin    0      xvco.dp  dc 0 ac 1\n",
@@ -573,8 +573,10 @@ def noise_deck(header, netlist, flat, points, vdd):
 
 def tail_deck(header, netlist, points):
     """Output noise current of the tail into the tap, held at its oscillating level."""
+    # rshunt gives the extraction's floating nets a DC path: with gmin stepping alone the
+    # operating point fell back to a transient one at ss_cold.
     lines = [deck_head("Shuvik model: tail output noise current", header, netlist,
-                       ".option sparse\n"),
+                       ".option sparse rshunt=1e12\n"),
              "vsup   vdd    0      {vdd}\n",
              "iref   iref   0      dc 100u ac 1u\n",
              "ven    en     0      {vdd}\n",
