@@ -1,6 +1,6 @@
-======================
+=======================
 Shuvik VCO design notes
-======================
+=======================
 
 Each design failure met while building the VCO is kept here with its cause and its fix. A failure
 still open says so.
@@ -171,6 +171,9 @@ README section 3). The range is 3.473 to 4.494 GHz over the corners, the lowest 
 The Kvco ratio is at most 1.60 and the pair peak at most 1.476 V (ss_cold). The least overlap is
 14.4 MHz at ss_cold, below its 25 MHz target (section 3).
 
+Sections 1.11 and 1.12 changed the core after these runs. The present figures are in the
+datasheet.
+
 1.11 Winding capacitance of the drawn transformer
 -------------------------------------------------
 
@@ -185,8 +188,9 @@ trace puts 127 fF on each secondary end to the substrate, and the tool's differe
 is 110 fF against 63 fF. The model's tank values (model bench at tt on the previous core, tank
 solved again with the new transformer) put band 0 at vtune 0.2 V 4.5% lower and band 7 2.9% lower,
 which would have taken f_high below 4.3 GHz. The fixed antiparallel cap_cmim pair across dp and dn
-(about 50 fF differential) was removed from the band leaf and the layout, which leaves band 0 at
-4.467 GHz and band 7 at vtune 1.0 V at 3.531 GHz at tt (tune bench, extracted core).
+(about 50 fF differential) was removed from the band leaf and the layout. With the tail of section
+1.12 as well, band 0 at vtune 0.2 V runs at 4.467 GHz and band 7 at vtune 1.0 V at 3.531 GHz at tt
+(whole sign-off run, extracted core).
 
 1.12 Pair voltage with the drawn transformer
 --------------------------------------------
@@ -278,8 +282,8 @@ The first sensitivity schedule drove vtune through the 1 kohm of the other bench
 settled with a time constant near 2.5 ns, so the window meant for 0.6 V read 0.494 V. The tap-current
 steps shared windows with the vtune and gate steps in a half fraction of the 2^3 design, and the
 amplitude, which settles in about a nanosecond after a tap step, aliased into the gate
-sensitivity: -226 MHz/V in band 0 at vtune 0.2 V, against about -340 MHz/V read off the cycles by
-hand. The model's transients now drive vtune through 100 ohm, run the full 2^2 design in vtune and
+sensitivity: -226 MHz/V in band 0 at vtune 0.2 V, against about -340 MHz/V from the
+frequency and gate voltage of single cycles (model transient at tt). The model's transients now drive vtune through 100 ohm, run the full 2^2 design in vtune and
 gate, and give the tap steps their own windows that skip 1.2 ns.
 
 The first frequency estimate subtracted the pair's small-signal coupling from the driven core and

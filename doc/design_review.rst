@@ -34,15 +34,19 @@ A finding whose test is not built yet says so.
        Leeson estimate leaves out, and their 130 ns node time constant drifts the frequency.
      - serious
      - Gate-bias rppd of a few kohm (node time constant near 3 ns). The model adds the FM terms.
-     - The resistor size is printed by the varactor block bench. The model and its pytest are not
-       built yet, nor the fault that enlarges the bias resistors.
+     - The resistor size is printed by the varactor block bench. The model's gate-bias FM term
+       (tests/test_model.py) is at most -122.7 dBc/Hz at the worst point of any corner. A fault
+       with the resistors a hundred times larger was not planted, because above about 100 kohm
+       the node's 2.7 pF limits their noise at 1 MHz and the term moves by about 10 dB only
+       (design notes 2.7). The model's planted fault is tap_cap_missing.
    * - DR-3
      - Gates swing 1.5 times the drains about a shared tap level, so tap falls in oscillation and
        the amplitude is voltage-limited. The current-limited (2/pi)IR overstates it up to 1.8 times.
      - serious
      - Amplitude budgeted as voltage-limited. The tune bench prints tap during oscillation, the
        drain minimum and the gate swing per band.
-     - tune bench at every corner (per-band figures). The model's amplitude check is not built yet.
+     - tune bench at every corner (per-band figures). The model takes the amplitude from the
+       fundamental of the drain voltage in its own transistor transients.
    * - DR-4
      - The varactor leaf had no vss pin, so its gate bias had no DC return.
      - serious
@@ -133,7 +137,9 @@ A second reading of the plan and the specification found the two cases below, bo
      - shuvik_xfmr carries estimated substrate, turn-to-turn and primary-to-secondary capacitances
        (about 80 fF differential at the tank), counted in the 0.45 pF fixed parasitics. The
        transformer tool is to write them from the geometry and the kit's layer data.
-     - tune bench (tune_high row) with the capacitances in. The transformer tool is not built yet.
+     - tune bench (tune_high row) with the capacitances in. The transformer tool now writes them
+       from the drawn geometry (110 fF differential equivalent), and the fixed tank pair was
+       removed to take them in (design notes 1.11).
    * - R2-2
      - Whole-winding Lp, Ls, M and k leave the common-mode inductance at the centre taps undefined
        (0.5 nH for uncoupled halves, 0.125 nH for halves coupled by 0.6), which moves the
@@ -141,7 +147,8 @@ A second reading of the plan and the specification found the two cases below, bo
      - serious
      - shuvik_xfmr is four coupled half-windings with a stated half-to-half coupling of 0.6 and
        signed primary-to-secondary half couplings, giving Lp 2.0 nH, Ls 6.0 nH and k 0.85.
-     - tune, startup and push benches run on it. The transformer tool is not built yet.
+     - tune, startup and push benches run on it. The transformer tool computes the four
+       half-windings and their signed couplings from the same segments (tests/test_transformer.py).
 
 3. Review of the first circuit
 ==============================
@@ -179,7 +186,8 @@ same pair peaks.
      - FM term printed by the tail block bench. It was -98 dBc/Hz at tt, so the mirror, its side
        branches and the cascode bias chain were lengthened to 1.0 to 1.3 um and the filter resistor
        doubled (-116.5 dBc/Hz at tt).
-     - tail block bench (fm_tail_dbc, make blocks). The model's tail term is not built yet.
+     - tail block bench (fm_tail_dbc, make blocks), and the model's tail term at every corner
+       (-119.9 dBc/Hz at the worst point, ff_cold).
    * - F4
      - The steered enable keeps the tail's 4.0 mA with en low, unstated.
      - minor
@@ -215,8 +223,9 @@ The plan revised after F1 to F5 was read again with the specification, by hand c
        0.63 to 0.70 V.
      - serious
      - With G near 1.3 and the drains voltage-limited, the amplitude follows tap and moves only 11%
-       across the bands, so no band-switched tail segment was needed. Gate swing over vdd is a row
-       at tt and printed at every corner.
+       across the bands, so no band-switched tail segment was needed. With the drawn transformer
+       the tail was lowered to 3.4 mA to hold the pair at ss_cold (design notes 1.12). Gate swing
+       over vdd is a row at tt and printed at every corner.
      - Project row gate_swing (tune.gate_swing_ratio, at least 1.0) at tt, and the figure at
        every corner in the datasheet tables.
    * - RV-3
@@ -246,7 +255,8 @@ The plan revised after F1 to F5 was read again with the specification, by hand c
      - The phase-noise budget left out its FM terms.
      - minor
      - Budget of about -111 dBc/Hz with the tail and varactor-bias terms.
-     - The model bench is not built yet (signoff/pending).
+     - phase_noise row at every corner: -113.6 dBc/Hz at the worst point (ff_hot), with the terms
+       in the datasheet.
    * - RV-8
      - Start-up loop gain scales with G and band 7 loses about 30%.
      - minor

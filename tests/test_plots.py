@@ -141,3 +141,17 @@ def test_command_line_fails_on_missing_folder(startup_folder, tmp_path, capsys):
     assert status == 1
     assert "no such run folder" in capsys.readouterr().err
     assert_png(out / plots.STARTUP_FILE)
+
+
+def test_transformer_geometry(tmp_path):
+    committed = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                             "spice", "shuvik_xfmr.spice")
+    geometry = plots.transformer_geometry(committed)
+    assert (geometry.style, geometry.primary_turns, geometry.secondary_turns) == ("stacked", 2, 3)
+    path = plots.plot_transformer(committed, str(tmp_path))
+    assert os.path.getsize(path) > 1000
+
+    typed = tmp_path / "typed.spice"
+    typed.write_text("* typed by hand\n.subckt shuvik_xfmr p1 p2 pct s1 s2 sct\n.ends\n")
+    with pytest.raises(MeasurementError):
+        plots.transformer_geometry(str(typed))

@@ -6,14 +6,16 @@ cross-coupled sg13_lv NMOS pair with about 1.3 times the drain swing, so the gat
 supply while every pair voltage stays within the 1.6 V bounds of the thin-oxide devices. Eight
 binary-weighted bands and an AC-coupled inversion-mode varactor cover the tuning range, and a CML
 buffer drives 15 fF per side. The core (pair, varactors, band array and tail) is drawn, and every
-sign-off bench simulates its extracted layout.
+sign-off bench simulates its extracted layout. The transformer subcircuit is written from a drawn
+geometry by a segment-method tool, and a model estimates the phase noise and predicts the
+frequency at every corner. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
    vdd ---------+----------------------------------------------+------------- vdd
                 |                                              |
-   iref --> [shuvik_tail]  mirror 100 uA : 3.9 mA        [shuvik_buf]  CML, 375 ohm
+   iref --> [shuvik_tail]  mirror 100 uA : 3.4 mA        [shuvik_buf]  CML, 375 ohm
    en   --> |  410 kohm / 10 pF filter, steered enable     |  1.8 mA     --> outp, outn
                 |  tap (both centre taps)      vbn ------------>|             15 fF each
                 |                                              ^ inp, inn
@@ -26,14 +28,14 @@ sign-off bench simulates its extracted layout.
    [shuvik_pair]      M1 d=dp g=gp, M2 d=dn g=gn, sources on vss
    [shuvik_varactor]  AC-coupled sg13_hv_pmos, channel on vtune, well on vdd,
                       a segment on vband that follows vtune when b2 is high
-   [shuvik_band]      b0 b1 b2 switch 1:2:4 cap_cmim units, fixed 50 fF across the tank
+   [shuvik_band]      b0 b1 b2 switch 1:2:4 cap_cmim units
                 |
    vss ---------+---------------------------------------------------------------- vss
 ```
 
-The transformer (shuvik_xfmr, four coupled half-windings with estimated winding capacitances) and
-the buffer stay outside the drawn core. The levels above the five xschem leaves are hand-written
-SPICE in spice/.
+The transformer (shuvik_xfmr, four coupled half-windings, written by `make transformer` from a
+stacked 2:3 geometry) and the buffer stay outside the drawn core. The levels above the five xschem
+leaves are hand-written SPICE in spice/.
 
 ## 2. Pins
 
@@ -42,9 +44,9 @@ The macro's pins are listed below in the port order of shuvik_vco.
 | Pin | Function |
 |---|---|
 | vdd, vss | Supply, 1.08 to 1.32 V |
-| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside) |
-| en | Enable, CMOS level. Low: the core tail is steered into its dummy load (about 4.1 mA standby in the core) and the buffer tail is off. The reference, filter and cascode bias stay biased |
-| vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises |
+| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners |
+| en | Enable, CMOS level. Low: the core tail is steered into its dummy load (the core's standby current is in the datasheet, section 9) and the buffer tail is off. The reference, filter and cascode bias stay biased |
+| vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance 2.3 to 3.7 pF |
 | b0, b1, b2 | Band code, binary. Code 0 is the highest band and code 7 the lowest |
 | outp, outn | CML output, 15 fF per side |
 
@@ -56,86 +58,67 @@ command that `make sim` runs), written by `python3 -m shuvik.summary` from that 
 
 | Band | Frequency (GHz) | Kvco at 0.6 V (MHz/V) | Tank, least (mV pk diff) | Output, least (mV pk diff) | Supply (mA) |
 |---|---|---|---|---|---|
-| 0 | 4.272 to 4.468 | 326 | 1187 | 701 | 5.94 |
-| 1 | 4.144 to 4.320 | 299 | 1179 | 701 | 5.93 |
-| 2 | 4.028 to 4.188 | 270 | 1166 | 700 | 5.93 |
-| 3 | 3.923 to 4.070 | 248 | 1151 | 700 | 5.92 |
-| 4 | 3.798 to 3.962 | 278 | 1132 | 700 | 5.93 |
-| 5 | 3.709 to 3.863 | 255 | 1112 | 700 | 5.92 |
-| 6 | 3.626 to 3.771 | 241 | 1092 | 699 | 5.92 |
-| 7 | 3.549 to 3.684 | 230 | 1071 | 698 | 5.90 |
+| 0 | 4.273 to 4.467 | 322 | 1124 | 697 | 5.38 |
+| 1 | 4.145 to 4.321 | 299 | 1113 | 697 | 5.36 |
+| 2 | 4.028 to 4.189 | 277 | 1100 | 697 | 5.36 |
+| 3 | 3.921 to 4.070 | 257 | 1084 | 697 | 5.35 |
+| 4 | 3.791 to 3.960 | 294 | 1064 | 697 | 5.36 |
+| 5 | 3.700 to 3.859 | 279 | 1047 | 697 | 5.35 |
+| 6 | 3.613 to 3.764 | 268 | 1030 | 696 | 5.35 |
+| 7 | 3.531 to 3.675 | 262 | 1014 | 696 | 5.34 |
 
-The tune figures at every corner follow, each cell giving the extracted core first and the
-schematic leaves second. The extracted figures come from one run of `signoff sim
-signoff/shuvik.toml tune --corner CORNER --samples 0` a corner, on the netlist and deck that the
-sign-off simulates. The schematic figures come from one run of `signoff sim bench/blocks/blocks.toml
-tune --corner CORNER` a corner, on the leaves without estimated wire loads, which is why they sit
-about 0.4 GHz higher at the top of the range.
-
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| bands_ok | at least 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 |
-| f_low_ghz | at most 3.7 | 3.549 / 3.621 | 3.486 / 3.555 | 3.473 / 3.544 | 3.617 / 3.691 | 3.612 / 3.689 |
-| f_high_ghz | at least 4.3 | 4.468 / 4.915 | 4.446 / 4.904 | 4.455 / 4.916 | 4.480 / 4.908 | 4.494 / 4.927 |
-| overlap_min_mhz | at least 0 | 38.7 / 70.7 | 14.4 / 40.7 | 22.9 / 51.0 | 60.9 / 98.7 | 66.3 / 102.6 |
-| kvco_ratio | at most 2 | 1.42 / 1.72 | 1.60 / 1.98 | 1.38 / 1.67 | 1.39 / 1.67 | 1.23 / 1.50 |
-| vout_min_mv | at least 400 | 698 / 695 | 726 / 723 | 693 / 690 | 661 / 658 | 640 / 637 |
-| idd_ma | at most 8 (tt) | 5.94 / 5.94 | 5.87 / 5.88 | 5.78 / 5.78 | 5.96 / 5.95 | 5.89 / 5.87 |
-| pair_vpeak_v | at most 1.6 (project) | 1.391 / 1.420 | 1.476 / 1.509 | 1.439 / 1.465 | 1.321 / 1.348 | 1.268 / 1.290 |
-| gate_swing_ratio | at least 1.0 at tt (project) | 1.08 / 1.09 | 1.26 / 1.26 | 1.17 / 1.18 | 0.98 / 0.97 | 0.91 / 0.90 |
-
-The gate swing is a row at tt only. At ff (1.32 V) the least gate swing is 0.91 to 0.98 of the
-supply, in band 7. The drawn core lowers the top of the range by about 9%, mostly through the
-tank and varactor-gate wiring (section 4).
-
-The sign-off rows on the extracted core, from the whole `.ci/run` on a clean clone described in
-section 6, are below with the worst value over their corners (the mismatch row over 8 fixed-seed
-samples at tt, start-up over the 16 band and vtune cases at ss_cold and ss_hot).
+The sign-off rows on the extracted core follow, from the whole `.ci/run` on a clean clone described
+in section 6, each with its worst value over its corners (the mismatch row over 8 fixed-seed
+samples at tt, start-up over the 16 band and vtune cases at ss_cold and ss_hot). The datasheet
+gives every row at every corner.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
 | osc_tt, osc | tune.bands_ok | at least 8 | 8 | every corner |
-| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.617 | ff_cold |
-| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.446 | ss_cold |
-| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 14.4 | ss_cold |
-| tune_overlap_mismatch | tune.overlap_min_mhz | at least 0 MHz | 37.6 | tt, sample 3 of 8 |
-| startup | startup.t_start_ns | at most 20 ns | 6.23 | ss_hot, band 7, vtune 1.0 V |
-| output | tune.vout_min_mv | at least 400 mV | 640 | ff_hot |
-| idd | tune.idd_ma | at most 8 mA | 5.94 | tt |
-| kvco | tune.kvco_ratio | at most 2 | 1.60 | ss_cold |
-| pushing (stretch) | push.pushing_mhz_per_v | at most 100 MHz/V | 98.7 | ff_hot |
-| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.100 | ss_cold |
-| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.476 | ss_cold |
-| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.08 | tt |
-| tune_high_core | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.446 | ss_cold |
-| phase_noise, model_freq | model | | not built | signoff/pending |
+| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.595 | ff_hot |
+| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.461 | ss_cold |
+| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 14.5 | ss_cold |
+| tune_overlap_mismatch | tune.overlap_min_mhz | at least 0 MHz | 38.7 | tt, sample 3 of 8 |
+| startup | startup.t_start_ns | at most 20 ns | 6.52 | ss_hot, band 7, vtune 1.0 V |
+| output | tune.vout_min_mv | at least 400 mV | 639 | ff_hot |
+| idd | tune.idd_ma | at most 8 mA | 5.38 | tt |
+| kvco | tune.kvco_ratio | at most 2 | 1.35 | ss_hot |
+| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -113.6 | ff_hot, band 0, vtune 0.6 V |
+| model_freq | model.f_err_pct | at most 2% | 0.94 | ff_cold, band 0, vtune 1.0 V |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -113.6 | ff_hot |
+| pushing (stretch) | push.pushing_mhz_per_v | at most 100 MHz/V | 93.9 | ff_hot |
+| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.082 | ss_cold |
+| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.521 | ss_cold |
+| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.060 | tt |
+| tune_high_core | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.461 | ss_cold |
 
-The core draws about 4.1 mA with en low (tail_enable bench, 4.14 mA at tt), because the enable
-steers the tail into a dummy load rather than cutting it (doc/design_notes.rst, section 1.5).
+The phase noise is an estimate of the model: Leeson's expression with the noise factor from .noise
+at the operating point, plus FM terms for vtune's 1 kohm source, the varactor bias resistors and
+the tail, each with a sensitivity measured in transistor transients (doc/datasheet.rst, section 7).
 
 ## 4. Drawn core
 
 The core is drawn by layout/shuvik_core_layout.py with the kit's PCells (`make layout`), and its
 layout is shown in doc/shuvik_core_layout.png (`make layout-png`). The figures below come from
-`signoff run signoff/core.toml` in the run named in section 3.
+`signoff run signoff/core.toml` in the run named in section 6.
 
 The core configuration ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched
-(131 devices and 14 ports), the own LU.b and wide-metal checks at zero (`make rules`), the planted
-layout fault caught by LVS, and the row tune_high_core met at every corner (4.446 GHz worst, at
+(139 devices and 14 ports), the own LU.b and wide-metal checks at zero (`make rules`), the planted
+layout fault caught by LVS, and the row tune_high_core met at every corner (4.461 GHz worst, at
 ss_cold, band 0 at vtune 0.2 V on the extracted core).
 
 | Figure | Value |
 |---|---|
-| Area | 72,406 um2 (132.6 by 546 um) |
-| Extracted wiring capacitance, all nets | 4,100 fF |
-| dp, dn | 94.4, 114.9 fF |
+| Area | 70,815 um2 (132.6 by 534.1 um) |
+| Extracted wiring capacitance, all nets | 3,932 fF |
+| dp, dn | 81.9, 102.2 fF |
 | gp, gn | 19.6, 16.6 fF |
-| tap | 91.3 fF |
+| tap | 90.2 fF |
 | vtune | 85.1 fF |
 | Varactor gate nodes, vband | 66.4, 66.5, 56.4 fF |
 
 The per-net figures are summed from the extracted netlist (build/extracted/shuvik_core.spice) of
-the same run, each capacitor counted on both its nets. Magic writes one device a finger (1,242 MOS
+the same build, each capacitor counted on both its nets. Magic writes one device a finger (1,182 MOS
 fingers), and the benches simulate the netlist with identical fingers folded into 97 instances with
 m (layout/merge_fingers.py, design notes section 2.5).
 
@@ -150,9 +133,12 @@ m (layout/merge_fingers.py, design notes section 2.5).
 | `make crossings` | the block benches at the corner crossings and the tune at the passive crossings (bench/crossings/crossings.toml) |
 | `make rules` | the own LU.b and wide-metal spacing checks on the drawn core |
 | `make layout-png` | the layout picture in doc/ |
+| `make transformer` | spice/shuvik_xfmr.spice from the transformer geometry, by the segment-method tool |
+| `make pins` | the iref pin voltage and vtune input capacitance at every corner (bench/pins.sp) |
+| `make plots` | the datasheet plots in doc/, from the run folders of a whole sign-off run (RUNS=build/signoff/shuvik/spec) |
 
-CI runs `.ci/run`, which installs pytest, numpy and klayout from PyPI and calls `make test`. The
-kit is read from `PDK_ROOT` (default /opt/pdk).
+CI runs `.ci/run`, which installs pytest, numpy, klayout and matplotlib from PyPI and calls
+`make test`. The kit is read from `PDK_ROOT` (default /opt/pdk).
 
 ## 6. Sign-off
 
@@ -161,26 +147,31 @@ planted fault against the locked limits in signoff/shuvik.limits.toml and signof
 Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is
 listed in signoff/pending.
 
-The planted faults are patches applied to a copy of the project. Three sit in circuits and must
+The planted faults are patches applied to a copy of the project. Four sit in circuits. Three must
 fail osc_tt on the extracted core: the secondary reversed, the pair entered at 4 um (schematic and
-layout script) and the varactor's gate and channel swapped (schematic generator and layout script).
-One sits in the layout script alone, a pair gate strap sent to the wrong net, and must fail the
-core's LVS.
+layout script) and the varactor's gate and channel swapped (schematic generator and layout
+script). The fourth moves a figure of the model: the 3 pF tap capacitor left out (schematic and
+layout script) must fail model_freq, because the model holds tap at its DC level. One sits in the
+layout script alone, a pair gate strap sent to the wrong net, and must fail the core's LVS.
 
-A whole `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 2009 s. The table gives
-the time of each configuration as `make test` prints it. Every fault was caught: the three circuit
-faults left 0 bands at tt, and the layout fault failed LVS.
+A whole `.ci/run` on a clean clone of commit 7337ae3 with an empty HOME, on 8 cores, exited 0 in
+2425 s. Both configurations ended SIGNOFF PASS, and every fault was caught: the three osc_tt faults
+left 0 bands at tt, tap_cap_missing raised the model's frequency error to 2.63 to 3.54% over the
+corners, and the layout fault failed LVS. The table gives the time of each step as `make test`
+prints it.
 
 | Step | Verdict | Time |
 |---|---|---|
-| installs, netlists, layout, extraction, pytest (109 passed), own rule checks | pass | about 9 s |
-| `signoff run signoff/core.toml` | SIGNOFF PASS | 46 s |
-| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN, only phase_noise and model_freq open | 1954 s |
+| installs, netlists, layout, extraction, pytest (161 passed, 3 listed misses), own rule checks | pass | about 12 s |
+| `signoff run signoff/core.toml` | SIGNOFF PASS | 41 s |
+| `signoff run signoff/shuvik.toml` | SIGNOFF PASS (rows 1418 s, faults 952 s) | 2372 s |
 
-A tune run on the extracted core takes 12 to 19 minutes of one core, depending on how many runs
-share the machine, so the 16 tune runs (five corners, eight mismatch samples, three faults)
-dominate the run. That is over the 4.5 CPU-minute budget of the plan, and the whole run is over its
-30-minute aim.
+The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
+"Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
+inductance reads 15 to 16% high and whose two-turn mutual inductance 13% high
+(tests/test_transformer.py). A tune run on the extracted core takes 9 to 19 minutes of one core,
+depending on how many runs share the machine, and the model 4.8 to 5.9 minutes at one corner. Both
+are over the 4.5 CPU-minute budget of the plan, and the whole run is over its 30-minute aim.
 
 ## 7. Layout of the repository
 
@@ -190,7 +181,7 @@ dominate the run. That is over the 4.5 CPU-minute budget of the plan, and the wh
 | spice/ | shuvik_vco, shuvik_core and shuvik_xfmr |
 | layout/ | the core layout script, the finger-folding step for the extraction, and the own rule checks |
 | bench/ | whole-VCO decks, the core tune deck, block benches in bench/blocks/ and the crossings configuration |
-| shuvik/ | waveform measurements and the bench post scripts |
+| shuvik/ | waveform measurements, the bench post scripts, the phase-noise and frequency model, the transformer tool and the datasheet plots |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | the datasheet with its plots, the design review table and the design notes |
