@@ -14,7 +14,6 @@ from .waveform import MeasurementError
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1.0e6
 CURVE_OFFSETS_HZ = np.logspace(4, 7, 31)
-FIT_RESIDUAL_LIMIT = 0.002
 TERMS = ("leeson", "vtune", "varactor_bias", "tail")
 
 

@@ -431,21 +431,38 @@ def band_windows(waves):
 
 # ---- driven core: admittances and large-signal capacitance ----------------------------------
 
+def core_sources(iref_ac=""):
+    """Supply, reference, enable, vtune and band sources of a core with its tank held."""
+    return ("vsup   vdd    0      {vdd}\n"
+            f"iref   iref   0      dc 100u{iref_ac}\n"
+            "ven    en     0      {vdd}\n"
+            "vvt    vt     0      0.6\n"
+            "vb0    b0     0      0\n"
+            "vb1    b1     0      0\n"
+            "vb2    b2     0      0\n")
+
+
+CORE = "xcore  vdd 0 iref en vt b0 b1 b2 dp dn gp gn tap vbn   shuvik_core\n"
+BUFFER = ("xbuf   vdd 0 dp dn outp outn vbn en                shuvik_buf\n"
+          "cloadp outp   0      15f\n"
+          "cloadn outn   0      15f\n")
+
+
 def core_fixture(transformer_caps):
     return (transformer_caps
-            + "vsup   vdd    0      {vdd}\n"
-            + "iref   iref   0      dc 100u\n"
-            + "ven    en     0      {vdd}\n"
-            + "vvt    vt     0      0.6\n"
-            + "vb0    b0     0      0\n"
-            + "vb1    b1     0      0\n"
-            + "vb2    b2     0      0\n"
+            + core_sources()
             + "vtap   tap    0      0.6\n"
-            + "xcore  vdd 0 iref en vt b0 b1 b2 dp dn gp gn tap vbn   shuvik_core\n"
+            + CORE
             + "xcaps  dp dn tap gn gp tap                         shuvik_xfmr_caps\n"
-            + "xbuf   vdd 0 dp dn outp outn vbn en                shuvik_buf\n"
-            + "cloadp outp   0      15f\n"
-            + "cloadn outn   0      15f\n")
+            + BUFFER)
+
+
+def noise_sweep(output, source, path):
+    """A noise sweep of the FM band with its spectrum written to a file."""
+    return [f"noise v({output}) {source} {FM_SWEEP}\n",
+            "setplot previous\n",
+            f"wrdata {path} onoise_spectrum\n",
+            "destroy all\n"]
 
 
 def core_deck(header, netlist, transformer_caps, points, vtap_dc, vdd):
@@ -563,10 +580,7 @@ def noise_deck(header, netlist, flat, points, vdd):
         if middle_point(number) != number:
             continue
         for label, node in (("vt", "vt"), ("gate", "gate_mean")):
-            lines += [f"noise v({node}) iin {FM_SWEEP}\n",
-                      "setplot previous\n",
-                      f"wrdata model_noise{number}_{label}.dat onoise_spectrum\n",
-                      "destroy all\n"]
+            lines += noise_sweep(node, "iin", f"model_noise{number}_{label}.dat")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
@@ -577,13 +591,7 @@ def tail_deck(header, netlist, points):
     # operating point fell back to a transient one at ss_cold.
     lines = [deck_head("Shuvik model: tail output noise current", header, netlist,
                        ".option sparse rshunt=1e12\n"),
-             "vsup   vdd    0      {vdd}\n",
-             "iref   iref   0      dc 100u ac 1u\n",
-             "ven    en     0      {vdd}\n",
-             "vvt    vt     0      0.6\n",
-             "vb0    b0     0      0\n",
-             "vb1    b1     0      0\n",
-             "vb2    b2     0      0\n",
+             core_sources(" ac 1u"),
              "vtap   tap_s  0      0.6\n",
              "vsense tap    tap_s  0\n",
              "hsense isense 0      vsense 1\n",
@@ -591,18 +599,12 @@ def tail_deck(header, netlist, points):
              "vdn    dn     0      0.6\n",
              "vgn    gn     0      0.6\n",
              "vgp    gp     0      0.6\n",
-             "xcore  vdd 0 iref en vt b0 b1 b2 dp dn gp gn tap vbn   shuvik_core\n",
-             "xbuf   vdd 0 dp dn outp outn vbn en                shuvik_buf\n",
-             "cloadp outp   0      15f\n",
-             "cloadn outn   0      15f\n",
+             CORE + BUFFER,
              ".control\nset wr_singlescale\nset wr_vecnames\n"]
     for number, point in enumerate(points):
         for source in ("vtap", "vdp", "vdn", "vgn", "vgp"):
             lines.append(f"alter {source} dc = {point['vtap']:.6f}\n")
-        lines += [f"noise v(isense) iref {FM_SWEEP}\n",
-                  "setplot previous\n",
-                  f"wrdata model_tail{number}.dat onoise_spectrum\n",
-                  "destroy all\n"]
+        lines += noise_sweep("isense", "iref", f"model_tail{number}.dat")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 

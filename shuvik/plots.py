@@ -256,13 +256,9 @@ def transformer_geometry(path):
         raise MeasurementError(f"{path}: not written by shuvik.transformer")
     arguments = transformer.parse(shlex.split(first[len(XFMR_PREFIX):]))
     try:
-        stack = transformer.read_itf(arguments.itf or transformer.default_itf())
-        layers = [stack.layer(name) for name in arguments.layers]
+        return transformer.geometry_and_stack(arguments)[0]
     except transformer.TransformerError as error:
         raise MeasurementError(f"{path}: {error}") from error
-    return transformer.Geometry(arguments.style, arguments.outer, arguments.width,
-                                arguments.spacing, arguments.turns[0], arguments.turns[1],
-                                layers[0], layers[-1], arguments.order)
 
 
 def plot_transformer(path, out_dir):

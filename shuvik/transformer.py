@@ -759,7 +759,8 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def build(arguments):
+def geometry_and_stack(arguments):
+    """The geometry named on a command line, with the kit's layer stack."""
     stack = read_itf(arguments.itf or default_itf())
     layers = [stack.layer(name) for name in arguments.layers]
     wanted = 1 if arguments.style == "symmetric" else 2
@@ -768,6 +769,11 @@ def build(arguments):
     geometry = Geometry(arguments.style, arguments.outer, arguments.width, arguments.spacing,
                         arguments.turns[0], arguments.turns[1], layers[0], layers[-1],
                         arguments.order)
+    return geometry, stack
+
+
+def build(arguments):
+    geometry, stack = geometry_and_stack(arguments)
     return analyse(geometry, stack, arguments.frequency, arguments.quality)
 
 
