@@ -3,7 +3,7 @@ Shuvik push: frequency against supply
 * push.sp    band 4, vtune 0.6 V, supply 25 mV either side
 * ============================================================================
 .param dv = -0.025
-.param seed_v = 1
+.param kick = 8m
 
 * ---- supplies and sources --------------------------------------------------
 vsup   vsup   0      {vdd + dv}
@@ -30,11 +30,9 @@ xvco   vdd 0 iref en vt b0 b1 b2 outp outn   shuvik_vco
 cloadp outp   0      15f
 cloadn outn   0      15f
 
-* ---- start-up seed ---------------------------------------------------------
-vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {seed_v})
-vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-seed_v})
-cseedp seedp  xvco.dp  1f
-cseedn seedn  xvco.dn  1f
+* ---- start-up kick ----------------------------------------------------------
+* 0.64 pC from dn to dp starts the tank near its final amplitude
+ikick  xvco.dn  xvco.dp  pulse(0 {kick} 0.1n 20p 20p 60p)
 
 * ---- analysis --------------------------------------------------------------
 .save v(outp) v(outn)
@@ -42,13 +40,15 @@ cseedn seedn  xvco.dn  1f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 40n 0 5p
+tran 2p 16n 0 5p
+rusage time traniter tranpoints accept rejected
 let vout = v(outp) - v(outn)
 wrdata push_low.dat vout
 destroy all
 alterparam dv = 0.025
 reset
-tran 2p 40n 0 5p
+tran 2p 16n 0 5p
+rusage time traniter tranpoints accept rejected
 let vout = v(outp) - v(outn)
 wrdata push_high.dat vout
 .endc

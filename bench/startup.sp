@@ -59,6 +59,7 @@ reset
 
 * seed check, en low
 tran 1p 1n 0 1p
+rusage time traniter tranpoints accept rejected
 let tank = v(xvco.dp) - v(xvco.dn)
 wrdata seed.dat tank
 destroy all
@@ -66,7 +67,8 @@ destroy all
 * start-up, en rising
 alterparam en_on = 1
 reset
-tran 2p 50n 0 5p
+tran 2p 30n 0 5p
+rusage time traniter tranpoints accept rejected
 let tank = v(xvco.dp) - v(xvco.dn)
 wrdata start.dat tank
 .endc

@@ -2,45 +2,17 @@ Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
 * ============================================================================
 * tune.sp    band and tuning sweep of the whole VCO
 * ============================================================================
-* Each band grows from a charge seed with en high from the DC operating point.
-* vtune steps at 18, 46 and 74 ns; the post measures the last 8 ns before each
-* step and the end (shuvik/tune.py holds the same windows).
+* Each band and tuning point is its own run from the DC operating point with en
+* high. A charge kick starts the tank near its final amplitude, and the post
+* measures 8 to 14 ns after it (shuvik/tune.py holds the same window).
 
 .param band = 0
-.param seed_v = 1
+.param point = 0
+.param vtune_v = {point == 0 ? 0.2 : point == 1 ? 0.55 : point == 2 ? 0.65 : 1.0}
+.param kick = 8m
 
-* ---- supplies and sources --------------------------------------------------
-vsup   vsup   0      {vdd}
-rsup   vsup   vdd    0.5
-iref   iref   0      100u
-ven    en_s   0      {vdd}
-ren    en_s   en     100
-vvt    vt_s   0      pwl(0 0.2 18n 0.2 18.05n 0.55 46n 0.55 46.05n 0.65 74n 0.65 74.05n 1.0)
-rvt    vt_s   vt     1k
-vb0    b0_s   0      {vdd*(band - 2*floor(band/2))}
-vb1    b1_s   0      {vdd*(floor(band/2) - 2*floor(band/4))}
-vb2    b2_s   0      {vdd*floor(band/4)}
-rb0    b0_s   b0     1k
-rb1    b1_s   b1     1k
-rb2    b2_s   b2     1k
-
-* ---- device under test -----------------------------------------------------
-.include $ROOT/spice/shuvik_vco.spice
-.include $ROOT/spice/shuvik_core.spice
-.include $ROOT/spice/shuvik_xfmr.spice
-xvco   vdd 0 iref en vt b0 b1 b2 outp outn   shuvik_vco
-
-* ---- loads -----------------------------------------------------------------
-cloadp outp   0      15f
-cloadn outn   0      15f
-
-* ---- start-up seed ---------------------------------------------------------
-* Charge through 1 fF on each side, opposite in sign: a differential kick of
-* about 1 mV that forces no DC current through the primary.
-vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {seed_v})
-vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-seed_v})
-cseedp seedp  xvco.dp  1f
-cseedn seedn  xvco.dn  1f
+* ---- whole VCO, sources, loads and kick -------------------------------------
+.include $ROOT/bench/vco_point.inc
 
 * ---- analysis --------------------------------------------------------------
 * Inner nets carry the flat names of the extracted core (xvar_gp). make writes a
@@ -53,9 +25,12 @@ cseedn seedn  xvco.dn  1f
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
+ foreach index 0 1 2 3
   alterparam band = $code
+  alterparam point = $index
   reset
-  tran 2p 102n 0 5p
+  tran 2p 14n 0 5p
+  rusage time traniter tranpoints accept rejected
   let tank = v(xvco.dp) - v(xvco.dn)
   let vout = v(outp) - v(outn)
   let idd = -vsup#branch
@@ -71,8 +46,9 @@ foreach code 0 1 2 3 4 5 6 7
   let sp1 = v(xvco.xcore.xband_sp1)
   let sn1 = v(xvco.xcore.xband_sn1)
   let sw0 = v(xvco.xcore.xband_g0)
-  wrdata band{$code}.dat tank vout idd vtune tap dp dn gp gn vdd vgp vgn sp1 sn1 sw0
+  wrdata band{$code}_{$index}.dat tank vout idd vtune tap dp dn gp gn vdd vgp vgn sp1 sn1 sw0
   destroy all
+ end
 end
 .endc
 .end

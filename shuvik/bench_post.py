@@ -63,9 +63,10 @@ def measure_bands(folder):
     """Every band's tuning points from the band files of a tune run."""
     bands = {}
     for code in BANDS:
-        waves = read_wrdata(os.path.join(folder, f"band{code}.dat"))
-        bands[code] = [tune.measure_point(waves, start, stop, vtune)
-                       for (start, stop), vtune in zip(tune.WINDOWS, tune.VTUNE_POINTS)]
+        bands[code] = []
+        for index, vtune in enumerate(tune.VTUNE_POINTS):
+            waves = read_wrdata(os.path.join(folder, tune.point_file(code, index)))
+            bands[code].append(tune.measure_point(waves, *tune.WINDOW, vtune))
     return bands
 
 
@@ -96,6 +97,23 @@ def post_tune():
             print(f"{name} not measured: a band has a point without oscillation", file=sys.stderr)
 
 
+# ---- end bands ----------------------------------------------------------------
+
+def post_osc_ends():
+    folder = run_folder()
+    check_log(folder)
+    good = 0
+    for code in tune.END_BANDS:
+        points = []
+        for index in tune.END_POINTS:
+            waves = read_wrdata(os.path.join(folder, tune.point_file(code, index)))
+            points.append(tune.measure_point(waves, *tune.WINDOW, tune.VTUNE_POINTS[index]))
+        ok = tune.ends_ok(points)
+        emit(f"band{code}_ok", int(ok))
+        good += int(ok)
+    emit("bands_ok", good)
+
+
 # ---- startup ------------------------------------------------------------------
 
 def post_startup():
@@ -120,7 +138,7 @@ def post_startup():
 
 # ---- push ---------------------------------------------------------------------
 
-PUSH_WINDOW = (30e-9, 40e-9)
+PUSH_WINDOW = (10e-9, 16e-9)
 PUSH_STEP_V = 0.05
 
 
@@ -137,7 +155,8 @@ def post_push():
 
 
 def main(argv):
-    posts = {"tune": post_tune, "startup": post_startup, "push": post_push}
+    posts = {"tune": post_tune, "osc_ends": post_osc_ends, "startup": post_startup,
+             "push": post_push}
     if len(argv) != 2 or argv[1] not in posts:
         print(f"usage: python3 -m shuvik.bench_post {{{','.join(posts)}}}", file=sys.stderr)
         return 2

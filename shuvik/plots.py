@@ -72,15 +72,14 @@ def tuning_frequencies(folder):
     need_folder(folder)
     curves = {}
     for code in BANDS:
-        path = os.path.join(folder, f"band{code}.dat")
-        waves = read_wrdata(path)
         curves[code] = []
-        for (start, stop), vtune in zip(tune.WINDOWS, tune.VTUNE_POINTS):
+        for index, vtune in enumerate(tune.VTUNE_POINTS):
+            path = os.path.join(folder, tune.point_file(code, index))
+            waves = read_wrdata(path)
             try:
-                point = tune.measure_point(waves, start, stop, vtune)
+                point = tune.measure_point(waves, *tune.WINDOW, vtune)
             except MeasurementError as error:
-                raise MeasurementError(f"{path}, window {start * 1e9:g} to {stop * 1e9:g} ns: "
-                                       f"{error}") from error
+                raise MeasurementError(f"{path}: {error}") from error
             curves[code].append(point["f_hz"])
     return curves
 
@@ -289,7 +288,7 @@ def plot_transformer(path, out_dir):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m shuvik.plots",
                                      description="datasheet plots from signoff run folders")
-    parser.add_argument("--tune", help="tune run folder with band0.dat to band7.dat")
+    parser.add_argument("--tune", help="tune run folder with a file for each band and tuning point")
     parser.add_argument("--model", help=f"model run folder with {PN_CSV}")
     parser.add_argument("--startup", help=f"startup run folder with {START_FILE}")
     parser.add_argument("--transformer", help="subcircuit written by shuvik.transformer")

@@ -3,7 +3,7 @@
 # ============================================================================
 import numpy as np
 
-from .waveform import MeasurementError, cycle_amplitudes, frequency
+from .waveform import MeasurementError, cycle_amplitudes, frequency, steady
 
 FINAL_FLOOR_V = 0.3
 F_MIN_HZ = 3.0e9
@@ -42,13 +42,17 @@ def start_time(time, tank, t_enable):
     """Time from enable after which the per-cycle amplitude stays at or above 90% of final.
 
     Returns (t_start, final amplitude, final frequency). Final means the mean over
-    the last 5 ns. t_start is the start of the first cycle of the last unbroken
-    run of cycles at or above 90%.
+    the last 5 ns, which must be steady. t_start is the start of the first cycle of
+    the last unbroken run of cycles at or above 90%.
     """
     crossings, mids, amplitudes = cycle_amplitudes(time, tank)
     tail = mids >= time[-1] - FINAL_SPAN_S
     if np.count_nonzero(tail) < 4:
         raise MeasurementError("too few cycles in the last 5 ns to give a final amplitude")
+
+    # A run that ends while the amplitude still grows would read a low final and an early t_start
+    if not steady(amplitudes[tail]):
+        raise MeasurementError("the amplitude is still moving in the last 5 ns")
     final = float(np.mean(amplitudes[tail]))
     last = time >= time[-1] - FINAL_SPAN_S
     final_frequency = frequency(time[last], tank[last], min_cycles=4)

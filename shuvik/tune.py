@@ -7,11 +7,17 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
                        window)
 
 # ---- band schedule ------------------------------------------------------------
-# Times in seconds. vtune steps at the end of each window. A window follows its
-# step by 20 ns, about five of the slowest tank time constants (the varactor gate
-# node, near 4 ns on the extracted core), and holds at least 28 cycles.
+# Times in seconds. Every tuning point is its own run, kicked near its final
+# amplitude at 0.1 ns. The window starts after about two time constants of the
+# varactor gate node (near 4 ns on the extracted core), where f is within 0.05%
+# of its value 30 ns on, and holds at least 21 cycles.
 VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
-WINDOWS = ((10e-9, 18e-9), (38e-9, 46e-9), (66e-9, 74e-9), (94e-9, 102e-9))
+WINDOW = (8e-9, 14e-9)
+
+
+def point_file(code, index):
+    """Waveform file of band code at tuning point index."""
+    return f"band{code}_{index}.dat"
 
 F_MIN_HZ = 3.0e9
 F_MAX_HZ = 5.0e9
@@ -100,19 +106,35 @@ def oscillating(point):
     return point["f_hz"] is not None and point["tank_v"] >= TANK_FLOOR_V
 
 
+def point_ok(point):
+    """Grown and steady, in the frequency window, output above 400 mV."""
+    return (oscillating(point) and point["steady"] and F_MIN_HZ <= point["f_hz"] <= F_MAX_HZ
+            and point["vout_v"] >= VOUT_MIN_V)
+
+
+def falling(points):
+    """Frequency falls at each step of vtune."""
+    frequencies = [point["f_hz"] for point in points]
+    return all(lower < higher for higher, lower in zip(frequencies[:-1], frequencies[1:]))
+
+
 def band_ok(points):
     """Every point grown and steady, in the frequency window, falling with vtune, output above 400 mV."""
     if len(points) != len(VTUNE_POINTS):
         raise MeasurementError(f"{len(points)} tuning points, {len(VTUNE_POINTS)} expected")
-    for point in points:
-        if not oscillating(point) or not point["steady"]:
-            return False
-        if not F_MIN_HZ <= point["f_hz"] <= F_MAX_HZ:
-            return False
-        if point["vout_v"] < VOUT_MIN_V:
-            return False
-    frequencies = [point["f_hz"] for point in points]
-    return all(lower < higher for higher, lower in zip(frequencies[:-1], frequencies[1:]))
+    return all(point_ok(point) for point in points) and falling(points)
+
+
+# ---- end bands at the tuning ends ---------------------------------------------
+END_BANDS = (0, 7)
+END_POINTS = (0, len(VTUNE_POINTS) - 1)
+
+
+def ends_ok(points):
+    """A band's two tuning ends, vtune 0.2 V first, both good and falling."""
+    if len(points) != len(END_POINTS):
+        raise MeasurementError(f"{len(points)} tuning points, {len(END_POINTS)} expected")
+    return all(point_ok(point) for point in points) and falling(points)
 
 
 # ---- figures over bands -------------------------------------------------------

@@ -60,3 +60,52 @@ def test_missing_folder_fails(monkeypatch):
 
 def test_unknown_bench_is_refused():
     assert bench_post.main(["post", "model"]) == 2
+
+
+# ---- end bands ----------------------------------------------------------------
+
+def ends_folder(folder, decay_s=None, rising=False, skip=None):
+    """Bands 0 and 7 at vtune 0.2 and 1.0 V, each a file of its own."""
+    time = uneven_time(bench_post.tune.WINDOW[1] + 1e-9, 4e-12, seed=5)
+    for code in bench_post.tune.END_BANDS:
+        for index in bench_post.tune.END_POINTS:
+            if (code, index) == skip:
+                continue
+            vtune = bench_post.tune.VTUNE_POINTS[index]
+            f_hz = 4.4e9 - 0.1e9 * code + (1 if rising else -1) * 0.2e9 * vtune
+            envelope = np.ones_like(time) if decay_s is None or code != 7 else np.exp(-time / decay_s)
+            phase = 2 * math.pi * f_hz * time
+            write_wave(folder / bench_post.tune.point_file(code, index),
+                       ["time", "tank", "vout", "idd", "vtune"],
+                       [time, 1.0 * envelope * np.sin(phase), 0.6 * envelope * np.sin(phase - 0.4),
+                        6e-3 + 0 * time, vtune + 0 * time])
+    (folder / "run.log").write_text("Initial Transient Solution\n")
+
+
+def test_osc_ends_both_bands(tmp_path, monkeypatch, capsys):
+    ends_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "osc_ends"]) == 0
+    assert "bands_ok = 2" in capsys.readouterr().out
+
+
+def test_osc_ends_decaying_band_is_not_counted(tmp_path, monkeypatch, capsys):
+    # 14 ns decay: the halves of the 6 ns window differ by about 20%
+    ends_folder(tmp_path, decay_s=14e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "osc_ends"]) == 0
+    output = capsys.readouterr().out
+    assert "band7_ok = 0" in output and "bands_ok = 1" in output
+
+
+def test_osc_ends_rising_band_is_not_counted(tmp_path, monkeypatch, capsys):
+    ends_folder(tmp_path, rising=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "osc_ends"]) == 0
+    assert "bands_ok = 0" in capsys.readouterr().out
+
+
+def test_osc_ends_missing_file_fails(tmp_path, monkeypatch):
+    ends_folder(tmp_path, skip=(7, 3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "osc_ends"]) == 1

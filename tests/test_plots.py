@@ -30,18 +30,18 @@ def band_f_hz(code, vtune):
 
 @pytest.fixture(scope="module")
 def tune_folder(tmp_path_factory):
-    """Eight band files with vtune stepping at the end of each window."""
+    """A file for each band and tuning point, each at its own vtune."""
     folder = tmp_path_factory.mktemp("tune")
-    time = uneven_time(tune.WINDOWS[-1][1] + 2e-9, 25e-12)
-    steps = [stop for _, stop in tune.WINDOWS[:-1]]
-    vtune = np.array(tune.VTUNE_POINTS)[np.searchsorted(steps, time)]
+    time = uneven_time(tune.WINDOW[1] + 2e-9, 25e-12)
     for code in plots.BANDS:
-        frequency = band_f_hz(code, vtune)
-        phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
-        waves = {name: np.zeros_like(time) for name in WRDATA_COLUMNS}
-        waves.update(time=time, tank=0.8 * np.sin(phase), vout=0.5 * np.sin(phase - 0.4),
-                     idd=6e-3 + 0 * time, vtune=vtune, vdd=1.2 + 0 * time)
-        write_wrdata(folder / f"band{code}.dat", waves)
+        for index, level in enumerate(tune.VTUNE_POINTS):
+            vtune = np.full_like(time, level)
+            frequency = band_f_hz(code, vtune)
+            phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
+            waves = {name: np.zeros_like(time) for name in WRDATA_COLUMNS}
+            waves.update(time=time, tank=0.8 * np.sin(phase), vout=0.5 * np.sin(phase - 0.4),
+                         idd=6e-3 + 0 * time, vtune=vtune, vdd=1.2 + 0 * time)
+            write_wrdata(folder / tune.point_file(code, index), waves)
     return str(folder)
 
 

@@ -42,6 +42,23 @@ def test_decaying_seed_prints_run_length():
     assert figure == pytest.approx(time[-1] * 1e9)
 
 
+def test_run_ending_while_growing_prints_run_length():
+    # The 90% point of the true 0.8 V final lies at 24.4 ns, and the run ends at 30 ns
+    # with the envelope still 4% short of it, which would read an early t_start.
+    time, tank = growing(30e-9, 4e9, 0.8, 0.5e9, 20e-9)
+    figure, real = startup.start_figure(time, tank, 0.0)
+    assert not real
+    assert figure == pytest.approx(time[-1] * 1e9)
+
+
+def test_short_run_settled_keeps_its_figure():
+    rate = 1.0e9
+    time, tank = growing(30e-9, 4e9, 0.8, rate, 10e-9)
+    figure, real = startup.start_figure(time, tank, 0.0)
+    assert real
+    assert abs(figure - (10.0 + math.log(9))) < 0.25
+
+
 def test_frequency_outside_window_prints_run_length():
     time, tank = growing(40e-9, 5.5e9, 0.8, 1.0e9, 10e-9)
     figure, real = startup.start_figure(time, tank, 0.0)

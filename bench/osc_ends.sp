@@ -1,0 +1,37 @@
+Shuvik osc_ends: bands 0 and 7 at both ends of vtune
+* ============================================================================
+* osc_ends.sp    end bands at the tuning ends, the short oscillation check
+* ============================================================================
+* The runs are those of the tune deck for bands 0 and 7 at vtune 0.2 and 1.0 V.
+
+.param band = 0
+.param point = 0
+.param vtune_v = {point == 0 ? 0.2 : point == 1 ? 0.55 : point == 2 ? 0.65 : 1.0}
+.param kick = 8m
+
+* ---- whole VCO, sources, loads and kick -------------------------------------
+.include $ROOT/bench/vco_point.inc
+
+* ---- analysis --------------------------------------------------------------
+.save v(xvco.dp) v(xvco.dn) v(outp) v(outn) v(vt) vsup#branch
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 7
+ foreach index 0 3
+  alterparam band = $code
+  alterparam point = $index
+  reset
+  tran 2p 14n 0 5p
+  rusage time traniter tranpoints accept rejected
+  let tank = v(xvco.dp) - v(xvco.dn)
+  let vout = v(outp) - v(outn)
+  let idd = -vsup#branch
+  let vtune = v(vt)
+  wrdata band{$code}_{$index}.dat tank vout idd vtune
+  destroy all
+ end
+end
+.endc
+.end
