@@ -6,7 +6,7 @@
 * ---- tank devices ----------------------------------------------------------
 xpair  dp  dn  gp  gn  vss                     shuvik_pair
 xvar   dp  dn  vtune  vdd  vss  b2             shuvik_varactor
-xband  dp  dn  b0  b1  b2  vdd  vss            shuvik_band
+xband  dp  dn  b0  b1  b2  vdd  vss  vbn       shuvik_band
 
 * ---- bias ------------------------------------------------------------------
 xtail  vdd  vss  iref  en  tap  vbn            shuvik_tail

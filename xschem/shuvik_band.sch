@@ -17,6 +17,7 @@ C {devices/ipin.sym} 20 -1350 0 0 {name=p4 lab=b1}
 C {devices/ipin.sym} 20 -1320 0 0 {name=p5 lab=b2}
 C {devices/iopin.sym} 20 -1290 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 20 -1260 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} 20 -1230 0 0 {name=p8 lab=vbn}
 T {bit 0: inverter, gate driver, off-bias divider} 150 -1215 0 0 0.25 0.25 {}
 T {2u, 10 mV drop at 10 uA} 150 -1180 0 0 0.2 0.2 {}
 T {1u, light input load} 150 -945 0 0 0.2 0.2 {}
@@ -95,7 +96,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 640 -1020 0 1 {name=l19 lab=vb0}
-C {lab_pin.sym} 640 -960 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 640 -960 0 1 {name=l20 lab=divider_foot}
 T {bit 1: inverter, gate driver, off-bias divider} 150 -915 0 0 0.25 0.25 {}
 T {2u, 10 mV drop at 10 uA} 150 -880 0 0 0.2 0.2 {}
 T {1u, light input load} 150 -645 0 0 0.2 0.2 {}
@@ -174,7 +175,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 640 -720 0 1 {name=l43 lab=vb1}
-C {lab_pin.sym} 640 -660 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 640 -660 0 1 {name=l44 lab=divider_foot}
 T {bit 2: inverter, gate driver, off-bias divider} 150 -615 0 0 0.25 0.25 {}
 T {2u, 10 mV drop at 10 uA} 150 -580 0 0 0.2 0.2 {}
 T {1u, light input load} 150 -345 0 0 0.2 0.2 {}
@@ -253,7 +254,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 640 -420 0 1 {name=l67 lab=vb2}
-C {lab_pin.sym} 640 -360 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 640 -360 0 1 {name=l68 lab=divider_foot}
 T {unit 1, bit 0} 1360 -1240 0 0 0.25 0.25 {}
 T {134 fF, 51 fF step} 1370 -1185 0 0 0.2 0.2 {}
 T {Ron 11 ohm, Q 57} 1445 -975 0 0 0.2 0.2 {}
@@ -674,3 +675,16 @@ m=1
 }
 C {lab_pin.sym} 4150 -830 0 1 {name=l183 lab=sn7}
 C {lab_pin.sym} 4150 -770 0 1 {name=l184 lab=vb2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -180 0 0 {name=MF
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -210 0 1 {name=l300 lab=divider_foot}
+C {lab_pin.sym} 620 -180 0 0 {name=l301 lab=vbn}
+C {lab_pin.sym} 660 -150 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 660 -180 0 1 {name=l303 lab=vss}
+T {divider foot, off without iref, 18 mV at 30 uA} 700 -160 0 0 0.2 0.2 {}

@@ -107,7 +107,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 500 -130 0 0 {name=l15 lab=replica}
-C {lab_pin.sym} 500 -70 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 500 -70 0 0 {name=l16 lab=bias_foot}
 C {sg13g2_pr/cap_cmim.sym} 700 -260 0 0 {name=C3
 model=cap_cmim
 w=20.0e-6
@@ -276,3 +276,16 @@ C {lab_pin.sym} 1320 230 0 1 {name=l71 lab=en_buf}
 C {lab_pin.sym} 1280 260 0 0 {name=l72 lab=en_n}
 C {lab_pin.sym} 1320 290 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1320 260 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M12
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -30 0 1 {name=l200 lab=bias_foot}
+C {lab_pin.sym} 480 0 0 0 {name=l201 lab=vbn}
+C {lab_pin.sym} 520 30 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 520 0 0 1 {name=l203 lab=vss}
+T {stops the bias branch without iref, 13 mV} 540 20 0 0 0.2 0.2 {}

@@ -11,7 +11,10 @@ A cut mirror falls into triode at Vds = 0, and at enable its channel charge kick
 by 3 to 4 mV, which holds the tail up to 2.2% high for microseconds. Steered, M3 never leaves saturation.
 M6 copies the pair so that mirror_drain sits at the same level in both states.
 The cascode gates dump about 0.27 pC into cascode_bias at enable. C4 takes it back on the falling
-edge of en_late, and the 38 pF reservoir (M15 to M18) holds the rest below 2 mV.} 1200 -820 0 0 0.22 0.22 {}
+edge of en_late, and the 38 pF reservoir (M15 to M18) holds the rest below 2 mV.
+M2 takes its gate from iref, 0.15 V below ref_top across R2, not from cascode_bias. A cascode biased
+from the mirror it feeds stays off when iref returns after power-down, and the pin then pulls
+the filter far below its level.} 1200 -820 0 0 0.22 0.22 {}
 C {devices/iopin.sym} 20 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -670 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 20 -640 0 0 {name=p3 lab=iref}
@@ -24,8 +27,8 @@ T {vbn and sink bias branches} 1300 -520 0 0 0.3 0.3 {}
 T {cascode bias and reservoir} 1900 -520 0 0 0.3 0.3 {}
 T {enable chain and cascode gate drivers} 100 120 0 0 0.3 0.3 {}
 T {10 x 7u at 1.3u, 1:34 to M3} 40 -480 0 0 0.2 0.2 {}
-T {Vds matched to M3} 40 -320 0 0 0.2 0.2 {}
-T {iref ~0.56 V, 100 uA} 240 -215 0 0 0.2 0.2 {}
+T {self-biased cascode, gate on iref} 40 -320 0 0 0.2 0.2 {}
+T {ref_top ~0.56 V, 100 uA} 240 -215 0 0 0.2 0.2 {}
 T {410 kohm, RC 4 us, 40 kHz} 40 -160 0 0 0.2 0.2 {}
 T {2 x 5 pF to vdd} 290 -160 0 0 0.2 0.2 {}
 T {filtered ~0.56 V} 290 -30 0 0 0.2 0.2 {}
@@ -63,7 +66,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -390 0 1 {name=l1 lab=ref_drain}
-C {lab_pin.sym} 180 -420 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 180 -420 0 0 {name=l2 lab=ref_top}
 C {lab_pin.sym} 220 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=M2
@@ -74,8 +77,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=iref}
-C {lab_pin.sym} 180 -260 0 0 {name=l6 lab=cascode_bias}
+C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=ref_top}
+C {lab_pin.sym} 180 -260 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 220 -290 0 1 {name=l7 lab=ref_drain}
 C {lab_pin.sym} 220 -260 0 1 {name=l8 lab=ref_drain}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=R1
@@ -87,7 +90,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=iref}
+C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=ref_top}
 C {lab_pin.sym} 200 -70 0 0 {name=l10 lab=filtered}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1
 model=cap_cmim
@@ -433,3 +436,15 @@ C {lab_pin.sym} 1420 330 0 1 {name=l131 lab=dummy_gate}
 C {lab_pin.sym} 1380 360 0 0 {name=l132 lab=en_late}
 C {lab_pin.sym} 1420 390 0 1 {name=l133 lab=cascode_bias}
 C {lab_pin.sym} 1420 360 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=R2
+w=0.5e-6
+l=2.9e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 -130 0 0 {name=l200 lab=ref_top}
+C {lab_pin.sym} 100 -70 0 0 {name=l201 lab=iref}
+T {1.5 kohm, 0.15 V for M2} 40 -40 0 0 0.2 0.2 {}

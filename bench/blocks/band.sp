@@ -62,16 +62,20 @@ rn6  tn6  dn6  1
 rp7  tp7  dp7  1
 rn7  tn7  dn7  1
 
+* vbn as the tail's diode gives it, about 2 kohm
+vvbn vbn_s  0  0.56
+rvbn vbn_s  vbn  2k
+
 * ---- device under test -------------------------------------------------------
-*       dp   dn   b0  b1  b2  vdd   vss
-x0      dp0  dn0  bl  bl  bl  vdd0  0    shuvik_band
-x1      dp1  dn1  bh  bl  bl  vdd1  0    shuvik_band
-x2      dp2  dn2  bl  bh  bl  vdd2  0    shuvik_band
-x3      dp3  dn3  bh  bh  bl  vdd3  0    shuvik_band
-x4      dp4  dn4  bl  bl  bh  vdd4  0    shuvik_band
-x5      dp5  dn5  bh  bl  bh  vdd5  0    shuvik_band
-x6      dp6  dn6  bl  bh  bh  vdd6  0    shuvik_band
-x7      dp7  dn7  bh  bh  bh  vdd7  0    shuvik_band
+*       dp   dn   b0  b1  b2  vdd   vss  vbn
+x0      dp0  dn0  bl  bl  bl  vdd0  0    vbn    shuvik_band
+x1      dp1  dn1  bh  bl  bl  vdd1  0    vbn    shuvik_band
+x2      dp2  dn2  bl  bh  bl  vdd2  0    vbn    shuvik_band
+x3      dp3  dn3  bh  bh  bl  vdd3  0    vbn    shuvik_band
+x4      dp4  dn4  bl  bl  bh  vdd4  0    vbn    shuvik_band
+x5      dp5  dn5  bh  bl  bh  vdd5  0    vbn    shuvik_band
+x6      dp6  dn6  bl  bh  bh  vdd6  0    vbn    shuvik_band
+x7      dp7  dn7  bh  bh  bh  vdd7  0    vbn    shuvik_band
 
 * ---- analysis and measurements -----------------------------------------------
 .control
