@@ -429,13 +429,60 @@ def dc_resistance(segments, half):
 
 
 # ---- capacitances ----------------------------------------------------------------
-# A distributed capacitance is lumped by the pi rule: a piece at a point of a
-# half goes to the half's two ends in proportion to its distance from the other.
+# A distributed capacitance is lumped by its energy. The voltage along a half
+# runs linearly from its terminal to its centre tap, so a point at winding
+# fraction u has fixed weights on the two nodes, and a piece between points a
+# and b adds c (w_a - w_b)(w_a - w_b)^T to the node capacitance matrix.
 
 def node_weights(winding, fraction):
-    """Terminal 1, centre tap and terminal 2 shares of a point at winding fraction u."""
+    """Terminal 1, centre tap and terminal 2 shares of the voltage at winding fraction u."""
     return {f"{winding}1": max(0.0, 1 - 2 * fraction), f"{winding}ct": 1 - abs(1 - 2 * fraction),
             f"{winding}2": max(0.0, 2 * fraction - 1)}
+
+
+def weight_vector(segment, coordinate):
+    """Node weights over NODES of a point along a segment."""
+    vector = np.zeros(len(NODES))
+    for node, weight in node_weights(segment.winding, segment.fraction(coordinate)).items():
+        vector[NODES.index(node)] = weight
+    return vector
+
+
+def tap_crossing(segment):
+    """Coordinate at which a segment passes its centre tap, or None."""
+    u0, u1 = segment.position
+    if (u0 - 0.5) * (u1 - 0.5) >= 0:
+        return None
+    a, b = segment.start[segment.axis], segment.end[segment.axis]
+    return a + (0.5 - u0) / (u1 - u0) * (b - a)
+
+
+def spread_matrix(capacitance, span, first, second=None):
+    """C = sum over pieces of c (w_a - w_b)(w_a - w_b)^T for a piece spread evenly over a span.
+
+    The weights are linear in the coordinate within one half, so the integrand
+    is quadratic there and Simpson's rule is exact. The span is cut where
+    either segment passes its centre tap. With no second segment the piece
+    runs to ground.
+    """
+    def difference(coordinate):
+        vector = weight_vector(first, coordinate)
+        return vector - weight_vector(second, coordinate) if second is not None else vector
+
+    low, high = span
+    if high - low <= 0:
+        vector = difference(low)
+        return capacitance * np.outer(vector, vector)
+
+    matrix = np.zeros((len(NODES), len(NODES)))
+    crossings = [tap_crossing(segment) for segment in (first, second) if segment is not None]
+    cuts = sorted({low, high} | {x for x in crossings if x is not None and low < x < high})
+    for start, end in zip(cuts[:-1], cuts[1:]):
+        share = capacitance * (end - start) / (high - low)
+        for coordinate, simpson in ((start, 1 / 6), (0.5 * (start + end), 4 / 6), (end, 1 / 6)):
+            vector = difference(coordinate)
+            matrix += share * simpson * np.outer(vector, vector)
+    return matrix
 
 
 def overlap(span_a, span_b):
@@ -463,16 +510,11 @@ def edge_fringe(permittivity, thickness, height, length):
     return EPSILON_0 * permittivity * 1.40 * (thickness / height) ** 0.222 * length * 1e15
 
 
-def node_pairs(first, second, coordinate, capacitance):
-    """Split one piece between two segments over the node pairs by the pi rule."""
-    weights_a = node_weights(first.winding, first.fraction(coordinate))
-    weights_b = node_weights(second.winding, second.fraction(coordinate))
-    return [((a, b), capacitance * wa * wb) for a, wa in weights_a.items()
-            for b, wb in weights_b.items() if wa * wb > 0]
-
-
 def substrate_pieces(segments, stack):
-    """C = e0 er (w l - shadowed area) / h + free-edge fringe, each segment to ground."""
+    """C = e0 er (w l - shadowed area) / h + free-edge fringe, each segment to ground.
+
+    A piece is (fF, span, segment, None), spread evenly over the span.
+    """
     pieces = []
     for first in segments:
         height = first.layer.bottom
@@ -501,15 +543,15 @@ def substrate_pieces(segments, stack):
         for side in (0, 1):
             free = max(0.0, first.length - covered[side])
             capacitance += edge_fringe(permittivity, first.layer.thickness, height, free)
-        middle = 0.5 * sum(first.span)
-        weights = node_weights(first.winding, first.fraction(middle))
-        pieces += [((node, "0"), capacitance * weight)
-                   for node, weight in weights.items() if weight]
+        pieces.append((capacitance, first.span, first, None))
     return pieces
 
 
 def coupling_pieces(segments, stack):
-    """Sidewalls of neighbours on one layer and overlaps between layers, split over node pairs."""
+    """Sidewalls of neighbours on one layer and overlaps between layers.
+
+    A piece is (fF, common span, first segment, second segment), spread evenly over the span.
+    """
     pieces = []
     for i, first in enumerate(segments):
         for second in segments[i + 1:]:
@@ -518,7 +560,7 @@ def coupling_pieces(segments, stack):
             along = overlap(first.span, second.span)
             if along == 0:
                 continue
-            middle = 0.5 * (max(first.span[0], second.span[0]) + min(first.span[1], second.span[1]))
+            span = (max(first.span[0], second.span[0]), min(first.span[1], second.span[1]))
             if first.layer == second.layer:
                 gap = abs(second.offset - first.offset) - 0.5 * (first.width + second.width)
                 if gap <= 0 or not nearest(first, second, segments):
@@ -533,7 +575,7 @@ def coupling_pieces(segments, stack):
                 gap = upper.bottom - lower.top
                 capacitance = plate_capacitance(stack.permittivity(lower.top, upper.bottom),
                                                 width * along, gap)
-            pieces += node_pairs(first, second, middle, capacitance)
+            pieces.append((capacitance, span, first, second))
     return pieces
 
 
@@ -546,56 +588,70 @@ def nearest(first, second, segments):
                    for other in segments)
 
 
+# Branch capacitors of the subcircuit, by section: every node to ground and every node pair
+BRANCHES = {
+    "to ground": {
+        "cp1": ("p1", "0"), "cp2": ("p2", "0"), "cpct": ("pct", "0"),
+        "cs1": ("s1", "0"), "cs2": ("s2", "0"), "csct": ("sct", "0"),
+    },
+    "within a winding": {
+        "cpp": ("p1", "p2"), "cp1t": ("p1", "pct"), "cp2t": ("p2", "pct"),
+        "css": ("s1", "s2"), "cs1t": ("s1", "sct"), "cs2t": ("s2", "sct"),
+    },
+    "primary to secondary": {
+        "cps11": ("p1", "s1"), "cps22": ("p2", "s2"), "cps12": ("p1", "s2"),
+        "cps21": ("p2", "s1"), "cps1t": ("p1", "sct"), "cps2t": ("p2", "sct"),
+        "cpst1": ("pct", "s1"), "cpst2": ("pct", "s2"), "cpstt": ("pct", "sct"),
+    },
+}
+
+
 @dataclass(frozen=True)
 class Capacitances:
-    elements: dict              # interface element name to fF
+    elements: dict              # element name to (node, node, fF)
     substrate: dict             # winding to total fF
-    to_taps: dict               # node to fF of pieces that end on a centre tap
+    matrix: np.ndarray          # fF, node capacitance matrix in NODES order
+
+
+def branch_elements(matrix):
+    """Branches of a node capacitance matrix: -C_ij between nodes, the row sum to ground."""
+    elements = {}
+    for section in BRANCHES.values():
+        for name, (first, second) in section.items():
+            i = NODES.index(first)
+            value = matrix[i].sum() if second == "0" else -matrix[i, NODES.index(second)]
+            elements[name] = (first, second, float(value))
+    return elements
+
+
+def lump_pieces(pieces):
+    """Node capacitance matrix of (fF, span, first, second) pieces, summed by energy."""
+    matrix = np.zeros((len(NODES), len(NODES)))
+    for piece in pieces:
+        matrix += spread_matrix(*piece)
+    return matrix
 
 
 def lump_capacitances(segments, stack):
-    """Node pairs onto the subcircuit's elements.
-
-    Both centre taps sit on one node, a virtual ground of the differential
-    mode, so a piece from a terminal to a tap is placed to ground at the
-    terminal and a piece from tap to tap is dropped.
-    """
-    ground = {"p1": "cp1", "p2": "cp2", "pct": "cpct", "s1": "cs1", "s2": "cs2", "sct": "csct"}
-    across = {("p1", "p2"): "cpp", ("s1", "s2"): "css", ("p1", "s1"): "cps11",
-              ("p2", "s2"): "cps22", ("p1", "s2"): "cps12", ("p2", "s1"): "cps21"}
-    elements = {name: 0.0 for name in list(ground.values()) + list(across.values())}
-    substrate = {"p": 0.0, "s": 0.0}
-    to_taps = {}
-
-    for (a, b), capacitance in substrate_pieces(segments, stack):
-        elements[ground[a]] += capacitance
-        substrate[a[0]] += capacitance
-
-    for (a, b), capacitance in coupling_pieces(segments, stack):
-        a, b = sorted((a, b), key=NODES.index)
-        if a == b or (a.endswith("ct") and b.endswith("ct")):
-            continue
-        if a.endswith("ct") or b.endswith("ct"):
-            terminal = b if a.endswith("ct") else a
-            elements[ground[terminal]] += capacitance
-            to_taps[terminal] = to_taps.get(terminal, 0.0) + capacitance
-            continue
-        elements[across[(a, b)]] += capacitance
-    return Capacitances(elements, substrate, to_taps)
+    """Substrate and coupling pieces onto the subcircuit's branch capacitors."""
+    substrate = substrate_pieces(segments, stack)
+    matrix = lump_pieces(substrate + coupling_pieces(segments, stack))
+    totals = {winding: sum(piece[0] for piece in substrate if piece[2].winding == winding)
+              for winding in "ps"}
+    return Capacitances(branch_elements(matrix), totals, matrix)
 
 
 def differential_load(elements, ratio):
-    """C = sum C_ij (V_i - V_j)^2 over the elements, for p1, p2 at +-1/2 and s1, s2 at +-ratio/2."""
+    """C = sum C_ij (V_i - V_j)^2 over the elements, for p1, p2 at +-1/2 and s1, s2 at +-ratio/2.
+
+    elements maps a name to (node, node, value), with nodes among NODES and "0".
+    """
     # Energy-equivalent capacitance across the primary with both taps at ground and the
     # secondary swinging in phase with the primary by the given voltage ratio
     volts = {"p1": 0.5, "p2": -0.5, "pct": 0.0, "s1": 0.5 * ratio, "s2": -0.5 * ratio,
              "sct": 0.0, "0": 0.0}
-    nodes = {"cp1": ("p1", "0"), "cp2": ("p2", "0"), "cpct": ("pct", "0"), "cs1": ("s1", "0"),
-             "cs2": ("s2", "0"), "csct": ("sct", "0"), "cpp": ("p1", "p2"), "css": ("s1", "s2"),
-             "cps11": ("p1", "s1"), "cps22": ("p2", "s2"), "cps12": ("p1", "s2"),
-             "cps21": ("p2", "s1")}
-    return sum(value * (volts[nodes[name][0]] - volts[nodes[name][1]]) ** 2
-               for name, value in elements.items())
+    return sum(value * (volts[first] - volts[second]) ** 2
+               for first, second, value in elements.values())
 
 
 # ---- whole transformer -----------------------------------------------------------
@@ -645,7 +701,7 @@ def element(name, first, second, value):
     return f"{name:<6}{first:<5}{second:<6}{value}"
 
 
-def subcircuit(result, command, frequency, quality):
+def subcircuit(result, command, frequency, quality, ratio):
     g = result.geometry
     halves = result.halves
     c = result.capacitances.elements
@@ -665,7 +721,10 @@ def subcircuit(result, command, frequency, quality):
         f"* Whole windings: Lp {result.lp:.3f} nH, Ls {result.ls:.3f} nH, "
         f"M {result.mutual:.3f} nH, k {result.k:.3f}.",
         f"* Resistances give Q {quality:g} at {frequency / 1e9:g} GHz on each whole winding.",
-        "* Capacitances to ground include the pieces that end on a centre tap.",
+        "* Capacitances are lumped by energy, with the voltage linear along each half,",
+        "* so some branches are negative. Across the primary, with the taps grounded and",
+        f"* the secondary at {ratio:g} times the primary's voltage, they load "
+        f"{differential_load(c, ratio):.1f} fF.",
         "* Dots: p1 and s1 move together.",
         "",
         ".subckt shuvik_xfmr p1 p2 pct s1 s2 sct",
@@ -689,30 +748,19 @@ def subcircuit(result, command, frequency, quality):
         element("kp2s2", "lp2", "ls2", f"{coupling(halves, 'p2', 's2'):.4f}"),
         element("kp1s2", "lp1", "ls2", f"{coupling(halves, 'p1', 's2'):.4f}"),
         element("kp2s1", "lp2", "ls1", f"{coupling(halves, 'p2', 's1'):.4f}"),
-        "",
-        rule("to ground"),
-        element("cp1", "p1", "0", f"{c['cp1']:.3f}f"),
-        element("cp2", "p2", "0", f"{c['cp2']:.3f}f"),
-        element("cpct", "pct", "0", f"{c['cpct']:.3f}f"),
-        element("cs1", "s1", "0", f"{c['cs1']:.3f}f"),
-        element("cs2", "s2", "0", f"{c['cs2']:.3f}f"),
-        element("csct", "sct", "0", f"{c['csct']:.3f}f"),
-        "",
-        rule("turn to turn"),
-        element("cpp", "p1", "p2", f"{c['cpp']:.3f}f"),
-        element("css", "s1", "s2", f"{c['css']:.3f}f"),
-        "",
-        rule("primary to secondary"),
-        element("cps11", "p1", "s1", f"{c['cps11']:.3f}f"),
-        element("cps22", "p2", "s2", f"{c['cps22']:.3f}f"),
-        element("cps12", "p1", "s2", f"{c['cps12']:.3f}f"),
-        element("cps21", "p2", "s1", f"{c['cps21']:.3f}f"),
-        ".ends shuvik_xfmr",
     ]
+    for title, section in BRANCHES.items():
+        lines += ["", rule(title)]
+        for name in section:
+            first, second, value = c[name]
+            # a value that rounds to zero is written unsigned
+            value = 0.0 if abs(value) < 5e-4 else value
+            lines.append(element(name, first, second, f"{value:.3f}f"))
+    lines.append(".ends shuvik_xfmr")
     return "\n".join(lines) + "\n"
 
 
-def summary(result):
+def summary(result, ratio):
     halves = result.halves
     c = result.capacitances
     rows = [
@@ -729,11 +777,10 @@ def summary(result):
         ("trace p, s (um)", f"{result.lengths['p']:.0f}  {result.lengths['s']:.0f}"),
         ("substrate p, s (fF)", f"{c.substrate['p']:.2f}  {c.substrate['s']:.2f}"),
     ]
-    rows += [(f"{name} (fF)", f"{value:.2f}") for name, value in c.elements.items()]
-    rows += [(f"to tap at {node} (fF)", f"{value:.2f}") for node, value in c.to_taps.items()]
-    ratio = result.mutual / result.lp
+    rows += [(f"{name} {first}-{second} (fF)", f"{value:.2f}")
+             for name, (first, second, value) in c.elements.items()]
     load = differential_load(c.elements, ratio)
-    rows.append((f"differential at s/p {ratio:.3f} (fF)", f"{load:.1f}"))
+    rows.append((f"differential at s/p {ratio:g} (fF)", f"{load:.1f}"))
     width = max(len(name) for name, _ in rows)
     return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
 
@@ -755,6 +802,8 @@ def parse(argv):
     parser.add_argument("--itf", default=None, help="kit ITF stack, default under $PDK_ROOT")
     parser.add_argument("--frequency", type=float, default=4e9, help="Hz")
     parser.add_argument("--quality", type=float, default=10.0)
+    parser.add_argument("--ratio", type=float, default=1.3,
+                        help="secondary to primary voltage for the differential load")
     parser.add_argument("--out", default=None, help="subcircuit to write")
     return parser.parse_args(argv)
 
@@ -784,12 +833,13 @@ def main(argv):
     except TransformerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(summary(result))
+    print(summary(result, arguments.ratio))
     if arguments.out:
         command = "python3 -m shuvik.transformer " + shlex.join(argv[1:])
         os.makedirs(os.path.dirname(os.path.abspath(arguments.out)), exist_ok=True)
         with open(arguments.out, "w") as deck:
-            deck.write(subcircuit(result, command, arguments.frequency, arguments.quality))
+            deck.write(subcircuit(result, command, arguments.frequency, arguments.quality,
+                                  arguments.ratio))
         print(f"wrote {arguments.out}")
     return 0
 

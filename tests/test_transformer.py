@@ -5,14 +5,18 @@ import math
 import os
 import shlex
 
+import numpy as np
 import pytest
 
-from shuvik import transformer
-from shuvik.transformer import (Geometry, Layer, Segment, TransformerError, coplanar_gmd,
-                                filament_mutual, half_matrix, read_itf, rectangle_gmd,
-                                segment_matrix, winding_figures)
+from shuvik import model_sim, transformer
+from shuvik.transformer import (NODES, Geometry, Layer, Segment, TransformerError,
+                                branch_elements, coplanar_gmd, differential_load,
+                                filament_mutual, half_matrix, lump_capacitances, lump_pieces,
+                                read_itf, rectangle_gmd, segment_matrix, spread_matrix,
+                                winding_figures)
 
 TRACE = Layer("TopMetal2", 3.0, 11.63, 0.011, 4.1)
+BELOW = Layer("TopMetal1", 2.0, 6.83, 0.018, 4.1)
 
 
 def segment(start, end, layer=TRACE, width=8.0):
@@ -127,6 +131,163 @@ def test_interwound_against_momentum(turns, quantity, momentum_nh):
     assert computed == pytest.approx(momentum_nh, rel=TOLERANCE)
 
 
+# ---- lumped capacitances ---------------------------------------------------------
+
+def piece(winding, position, start=(0.0, 0.0), end=(100.0, 0.0), layer=TRACE):
+    return Segment(winding, start, end, layer, 8.0, position)
+
+
+def node_matrix(entries):
+    """Symmetric matrix over NODES from {(node, node): value}."""
+    matrix = np.zeros((len(NODES), len(NODES)))
+    for (first, second), value in entries.items():
+        i, j = NODES.index(first), NODES.index(second)
+        matrix[i, j] = matrix[j, i] = value
+    return matrix
+
+
+def branches(matrix):
+    """Nonzero branch capacitors of a matrix: name to value."""
+    return {name: value for name, (_, _, value) in branch_elements(matrix).items()
+            if abs(value) > 1e-12}
+
+
+def energy_by_sampling(capacitance, span, first, second, volts, samples=20000):
+    """sum c (V_a - V_b)^2 over a piece cut into many small ones, each at its midpoint."""
+    low, high = span
+    total = 0.0
+    for index in range(samples):
+        coordinate = low + (index + 0.5) * (high - low) / samples
+        difference = transformer.weight_vector(first, coordinate) @ volts
+        if second is not None:
+            difference -= transformer.weight_vector(second, coordinate) @ volts
+        total += capacitance / samples * difference ** 2
+    return total
+
+
+@pytest.mark.parametrize("start, end", [((0, 0), (100, 0)), ((100, 0), (0, 0))])
+def test_line_to_ground_along_a_half(start, end):
+    # A uniform line of C from p1 to pct with V(t) = (1 - t) V1 + t Vct:
+    # C11 = C int (1 - t)^2 = C/3, Cctct = C int t^2 = C/3, C1ct = C int t (1 - t) = C/6.
+    # Branches: -C/6 from p1 to pct and C/3 + C/6 = C/2 to ground at each end.
+    line = piece("p", (0.0, 0.5), start, end)
+    matrix = spread_matrix(6.0, (0.0, 100.0), line)
+    expected = node_matrix({("p1", "p1"): 2.0, ("pct", "pct"): 2.0, ("p1", "pct"): 1.0})
+    np.testing.assert_allclose(matrix, expected, atol=1e-12)
+    assert branches(matrix) == pytest.approx({"cp1": 3.0, "cpct": 3.0, "cp1t": -1.0})
+
+    # With p1 at 1/2 and the tap grounded the line stores C/3 (1/2)^2 = C/12
+    elements = branch_elements(matrix)
+    assert differential_load(elements, 1.3) == pytest.approx(0.5)
+
+
+def test_line_on_the_second_half():
+    line = piece("s", (0.5, 1.0))
+    matrix = spread_matrix(6.0, (0.0, 100.0), line)
+    assert branches(matrix) == pytest.approx({"csct": 3.0, "cs2": 3.0, "cs2t": -1.0})
+    # s2 at -1.3/2 stores C/3 (0.65)^2
+    assert differential_load(branch_elements(matrix), 1.3) == pytest.approx(2.0 * 0.65 ** 2)
+
+
+def test_equal_points_lump_to_nothing():
+    line = piece("p", (0.0, 0.5))
+    assert not spread_matrix(5.0, (0.0, 100.0), line, line).any()
+
+
+def test_stacked_halves_at_equal_voltage():
+    # A primary half over a secondary half at the same fractions:
+    # w_a - w_b = (1 - t)(e_p1 - e_s1) + t (e_pct - e_sct), so with C = 6
+    # p1-s1 and pct-sct take C/3 = 2, p1-sct and pct-s1 C/6 = 1, and each
+    # winding's terminal to its tap -C/6 = -1. Nothing goes to ground.
+    upper = piece("p", (0.0, 0.5))
+    lower = piece("s", (0.0, 0.5), layer=BELOW)
+    matrix = spread_matrix(6.0, (0.0, 100.0), upper, lower)
+    assert branches(matrix) == pytest.approx({
+        "cp1t": -1.0, "cs1t": -1.0, "cps11": 2.0, "cps1t": 1.0, "cpst1": 1.0, "cpstt": 2.0})
+
+    # No energy when the windings swing together, whatever the taps do
+    volts = np.array([0.7, -0.2, 0.0, 0.7, -0.2, 0.0])     # p1 pct p2 s1 sct s2
+    assert volts @ matrix @ volts == pytest.approx(0.0, abs=1e-12)
+    elements = branch_elements(matrix)
+    assert differential_load(elements, 1.0) == pytest.approx(0.0, abs=1e-12)
+
+    # Secondary still: C/3 (1/2)^2 across the primary
+    assert differential_load(elements, 0.0) == pytest.approx(0.5)
+
+
+def test_terminal_to_tap_piece_keeps_its_energy():
+    # A point piece from p1 (u = 0) to pct (u = 0.5) stays one branch between them
+    terminal = piece("p", (0.0, 0.25))
+    tap = piece("p", (0.5, 0.25), start=(0.0, 10.0), end=(100.0, 10.0))
+    matrix = spread_matrix(4.0, (0.0, 0.0), terminal, tap)
+    assert branches(matrix) == pytest.approx({"cp1t": 4.0})
+    assert differential_load(branch_elements(matrix), 1.3) == pytest.approx(1.0)
+
+
+def test_piece_across_the_tap_matches_sampling():
+    # Both segments pass their centre taps inside the span, at different coordinates
+    across = piece("p", (0.3, 0.7))
+    other = piece("s", (0.45, 0.55), start=(-50.0, 0.0), end=(150.0, 0.0), layer=BELOW)
+    volts = np.array([0.4, 0.1, -0.6, 1.1, -0.3, -0.9])
+    for second in (None, other):
+        matrix = spread_matrix(3.0, (0.0, 100.0), across, second)
+        expected = energy_by_sampling(3.0, (0.0, 100.0), across, second, volts)
+        assert volts @ matrix @ volts == pytest.approx(expected, rel=1e-6)
+
+
+def test_unequal_pieces_in_either_order():
+    first = piece("p", (0.1, 0.4))
+    second = piece("s", (0.6, 0.95), layer=BELOW)
+    third = piece("s", (0.2, 0.35), start=(20.0, 5.0), end=(90.0, 5.0), layer=BELOW)
+    pieces = [(2.0, (0.0, 100.0), first, second), (7.0, (20.0, 90.0), third, first),
+              (1.5, (0.0, 100.0), second, None)]
+    reversed_pieces = [(c, span, b, a) if b is not None else (c, span, a, b)
+                       for c, span, a, b in reversed(pieces)]
+    matrix = lump_pieces(pieces)
+    np.testing.assert_allclose(lump_pieces(reversed_pieces), matrix, atol=1e-12)
+    assert abs(matrix).max() > 0.1
+
+
+def test_segment_order_does_not_change_the_capacitances():
+    stack = read_itf(transformer.default_itf())
+    geometry = Geometry("stacked", 266.0, 14.0, 3.0, 2, 3, stack.layer("TopMetal2"),
+                        stack.layer("TopMetal1"))
+    segments = geometry.segments()
+    forward = lump_capacitances(segments, stack)
+    backward = lump_capacitances(segments[::-1], stack)
+    np.testing.assert_allclose(backward.matrix, forward.matrix, rtol=1e-9, atol=1e-9)
+
+    # Every point's weights add up to one, so the grounds hold the substrate alone
+    grounds = sum(value for first, second, value in forward.elements.values() if second == "0")
+    assert grounds == pytest.approx(sum(forward.substrate.values()))
+    assert np.linalg.eigvalsh(forward.matrix).min() > 0
+
+
+def test_differential_load_takes_any_elements():
+    elements = {"a": ("p1", "p2", 4.0), "b": ("s1", "0", 1.0), "c": ("pct", "sct", 9.0),
+                "d": ("p1", "s2", -2.0)}
+    # 4 (1)^2 + 1 (0.65)^2 + 0 - 2 (0.5 + 0.65)^2
+    assert differential_load(elements, 1.3) == pytest.approx(4.0 + 0.4225 - 2.645)
+
+
+def test_deck_reads_back_with_negative_capacitors(tmp_path):
+    out = tmp_path / "shuvik_xfmr.spice"
+    options = ["--style", "stacked", "--outer", "266", "--width", "14", "--spacing", "3",
+               "--turns", "2", "3", "--layers", "TopMetal2", "TopMetal1", "--out", str(out)]
+    assert transformer.main(["transformer"] + options) == 0
+    elements = model_sim.read_transformer(str(out))
+    capacitors = {name: (nodes[0], nodes[1], value * 1e15)
+                  for name, (kind, nodes, value) in elements.items() if kind == "c"}
+    assert len(capacitors) == 21
+    assert min(value for _, _, value in capacitors.values()) < 0
+
+    result = transformer.build(transformer.parse(options))
+    expected = differential_load(result.capacitances.elements, 1.3)
+    assert differential_load(capacitors, 1.3) == pytest.approx(expected, abs=0.01)
+    caps = model_sim.capacitor_subcircuit(elements)
+    assert caps.count("\nc") == 21 and " -" in caps
+
+
 # ---- written subcircuit ----------------------------------------------------------
 
 INTERFACE = [
@@ -136,8 +297,11 @@ INTERFACE = [
     ("kp2s2", "lp2", "ls2"), ("kp1s2", "lp1", "ls2"), ("kp2s1", "lp2", "ls1"),
     ("cp1", "p1", "0"), ("cp2", "p2", "0"), ("cpct", "pct", "0"),
     ("cs1", "s1", "0"), ("cs2", "s2", "0"), ("csct", "sct", "0"),
-    ("cpp", "p1", "p2"), ("css", "s1", "s2"), ("cps11", "p1", "s1"),
-    ("cps22", "p2", "s2"), ("cps12", "p1", "s2"), ("cps21", "p2", "s1"),
+    ("cpp", "p1", "p2"), ("cp1t", "p1", "pct"), ("cp2t", "p2", "pct"),
+    ("css", "s1", "s2"), ("cs1t", "s1", "sct"), ("cs2t", "s2", "sct"),
+    ("cps11", "p1", "s1"), ("cps22", "p2", "s2"), ("cps12", "p1", "s2"),
+    ("cps21", "p2", "s1"), ("cps1t", "p1", "sct"), ("cps2t", "p2", "sct"),
+    ("cpst1", "pct", "s1"), ("cpst2", "pct", "s2"), ("cpstt", "pct", "sct"),
 ]
 SCALE = {"n": 1e-9, "f": 1e-15}
 
@@ -163,7 +327,7 @@ def test_written_deck(tmp_path):
         value = fields[3]
         number = float(value[:-1]) * SCALE[value[-1]] if value[-1] in SCALE else float(value)
         assert math.isfinite(number)
-        if fields[0][0] != "k":
+        if fields[0][0] in "lr":
             assert number >= 0
 
 
