@@ -450,7 +450,8 @@ Outer size, width, spacing     266 um, 14 um, 3 um
 Lp, Ls, M, k                   2.006 nH, 3.493 nH, 2.229 nH, 0.842
 Half-winding couplings         0.588 (primary), 0.601 (secondary), 0.745 same side, 0.597 opposite
 Series resistance              2.52 ohm a primary half, 4.39 ohm a secondary half (Q 10 at 4 GHz)
-Capacitance to substrate       31 fF a primary end, 127 fF a secondary end, 138 fF at its tap
+Winding capacitance            75.5 fF across the primary with the secondary at 1.3 times its
+                               voltage, lumped by energy into 21 branches
 =============================  ==============================================
 
 14. Design choices

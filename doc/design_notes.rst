@@ -206,6 +206,22 @@ is 1.521 V at ss_cold, the gate swing ratio at tt 1.060, and the least output 63
 one run a corner). The gate swing at ff falls to 0.95 (ff_cold) and 0.89 (ff_hot) of the supply in
 band 7. It is held at tt only and printed at every corner.
 
+1.13 Winding capacitance lumped by energy
+-----------------------------------------
+
+The tool first split each distributed piece between a half's two ends in proportion to its
+position and moved pieces that end on a centre tap to ground at the terminal. That overstates the
+load, because a piece between the stacked windings, which swing nearly together, became a
+capacitor to ground with the full winding voltage across it. Each piece now adds
+c (w_a - w_b)(w_a - w_b)^T to a node capacitance matrix over the six ports, with the weights w
+linear along each half and integrated along the piece by Simpson's rule. The matrix is written as
+21 branch capacitors, some of them negative, and the two centre taps are kept apart.
+
+Across the primary, with the secondary at 1.3 times its voltage, the subcircuit now loads the tank
+with 75.5 fF against 145 fF before. In the tail block bench at tt (schematic leaves) the VCO moved
+from 4.791 to 5.120 GHz in band 0 and from 3.739 to 3.855 GHz in band 7, so the range must be
+centred again.
+
 2. Benches
 ==========
 
