@@ -84,8 +84,13 @@ BAND_GATE_DRIVER  = (("sg13_lv_nmos", 2.0, 0.13, 1), ("sg13_lv_pmos", 4.0, 0.13,
 
 # ---- geometry (um) ------------------------------------------------------------
 GRID = 0.005
-TRUNK = (24.5, 37.0)         # inner and outer edge of the dp and dn trunks
-CAP_EDGE = 23.58             # inner edge of the band capacitors under the trunks
+CAP_EDGE = 23.58             # inner edge of the band capacitors
+# The trunks clear the outer edge of the band capacitors, so neither lies over a switch node's plate.
+TRUNK_INNER = round(CAP_EDGE + max(BAND_CAP, BAND_FIXED_CAP) + 1.0, 3)
+TRUNK = (TRUNK_INNER, TRUNK_INNER + 7.0)     # inner and outer edge of the dp and dn trunks
+OUTSIDE = TRUNK[1] + 2.0     # first x clear of a trunk, for wiring beside the tank
+B2_RISER = -(OUTSIDE + 0.5)  # b2 from its driver to the varactor segment, left of the dp trunk
+VBAND_RISER = 2.5            # vband from the segment row down to its link
 SPINE = (63.0, 66.0)         # vss spine on the left, vdd spine on the right, Metal4
 TAIL_RAILS = ("vss", "vdd", "iref", "ref_drain", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_drain",
               "sink_bias", "en", "en_n", "en_buf", "en_late", "cascode_gate", "dummy_gate", "mirror_drain",
@@ -379,9 +384,11 @@ def draw_pair(core, y):
         core.stack(end, source[1], end + 1.2, source[3], "Metal2", "Metal3")
         core.stack(end, tie[1], end + 1.2, tie[3], "Metal1", "Metal3")
 
-    # drain straps above the row, gate straps below
-    straps = {"dn": (y + finger + 0.7, y + finger + 1.7), "dp": (y + finger + 2.3, y + finger + 3.3),
-              "gn": (y - 2.2, y - 1.4), "gp": (y - 3.6, y - 2.8)}
+    # Drain straps above the row, gate straps below. The gate straps change places at the
+    # axis (gp inner on the left, outer on the right), so each net sees both surroundings.
+    straps = {"dn": (y + finger + 0.7, y + finger + 1.7), "dp": (y + finger + 2.3, y + finger + 3.3)}
+    inner, outer = (y - 2.2, y - 1.4), (y - 3.6, y - 2.8)
+    gate_level = {(-1, "gp"): inner, (-1, "gn"): outer, (1, "gp"): outer, (1, "gn"): inner}
     gate_of = {"dp": "gp", "dn": "gn"}
     ends = {}
     for device in devices:
@@ -389,7 +396,8 @@ def draw_pair(core, y):
             continue
         band = device.bands[device.drain]
         drain_low, drain_high = straps[device.drain]
-        gate_low, gate_high = straps[gate_of[device.drain]]
+        side = -1 if device.x + device.right < 0 else 1
+        gate_low, gate_high = gate_level[(side, gate_of[device.drain])]
         count = max(2, int((device.right - device.x) / 4.0))
         for index in range(count):
             middle = device.x + (index + 0.5) * (device.right - device.x) / count
@@ -398,13 +406,28 @@ def draw_pair(core, y):
             core.stack(middle - 0.3, device.bar[1], middle + 0.3, device.bar[3], "Metal1", "Metal2")
             core.rect("Metal2", middle - 0.3, gate_low, middle + 0.3, device.bar[3])
             core.stack(middle - 0.3, gate_low, middle + 0.3, gate_high, "Metal2", "Metal3")
-    a_devices = [device for device in devices if device.drain == "dp"]
-    b_devices = [device for device in devices if device.drain == "dn"]
-    for net, group in (("gp", a_devices), ("gn", b_devices), ("dp", a_devices), ("dn", b_devices)):
+    # Every strap spans the whole row, so the inner B straps are as long as the outer A ones.
+    active = [device for device in devices if device.drain != "dummy"]
+    for net in ("dp", "dn"):
         low, high = straps[net]
-        ends[net] = core.rect("Metal3", group[0].x, low, group[-1].right, high)
+        ends[net] = core.rect("Metal3", active[0].x, low, active[-1].right, high)
+    for (side, net), (low, high) in gate_level.items():
+        strap = core.rect("Metal3", active[0].x if side < 0 else 0.6, low, -0.6 if side < 0 else active[-1].right, high)
+        if (low, high) == outer:
+            ends[net] = strap
+
+    # crossover at the axis: gp over Metal4, gn under Metal2
+    core.stack(-1.6, inner[0], -0.6, inner[1], "Metal3", "Metal4")
+    core.rect("Metal4", -1.6, outer[0], -0.6, inner[1])
+    core.rect("Metal4", -1.6, outer[0], 1.6, outer[1])
+    core.stack(0.6, outer[0], 1.6, outer[1], "Metal3", "Metal4")
+    core.stack(-1.6, outer[0], -0.6, outer[1], "Metal2", "Metal3")
+    core.rect("Metal2", -1.6, outer[0], -0.6, inner[1])
+    core.rect("Metal2", -1.6, inner[0], 1.6, inner[1])
+    core.stack(0.6, inner[0], 1.6, inner[1], "Metal2", "Metal3")
     ends["vss"] = source
     ends["left"] = left - 2.0
+    ends["right"] = right + 0.8
     ends["top"] = straps["dp"][1]
     return ends
 
@@ -438,31 +461,29 @@ def band_unit(core, y, bit):
         core.stack(*pad, "Metal1", "Metal2")
         core.rect("Metal2", pad[0], band[1], pad[2], pad[3])
 
-    # capacitors: dp on the top plate of the left one, dn on the bottom plate of the right one.
-    # The plates follow the schematic's order (sn on top at the right), so the halves mirror in
-    # place but not in layer.
+    # capacitors: dp and dn on the top plates, the switch nodes on the bottom plates
     low = y + 6.0 - BAND_CAP / 2
-    right_cap = CAP_EDGE
-    left_cap = -right_cap - BAND_CAP
-    for x in (left_cap, right_cap):
+    for side, band in ((-1, sp), (1, sn)):
+        x = CAP_EDGE if side > 0 else -CAP_EDGE - BAND_CAP
         core.place("cmim", {"w": microns(BAND_CAP), "l": microns(BAND_CAP)}, x, low)
-    core.stack(-24.2, sp[1], -22.6, sp[3], "Metal2", "Metal5")
-    core.stack(left_cap + 1.0, low + 1.5, left_cap + BAND_CAP - 1.0, low + BAND_CAP - 1.5, "TopMetal1", "TopMetal2")
-    middle = (sn[1] + sn[3]) / 2
-    core.stack(19.2, sn[1], 20.9, sn[3], "Metal2", "TopMetal1")
-    core.rect("TopMetal1", 19.2, middle - 0.85, right_cap + 2.0, middle + 0.85)
-    right_edge = right_cap + BAND_CAP
-    core.rect("Metal5", right_edge, low - 0.6, 36.5, low + BAND_CAP + 0.6)
-    core.stack(right_edge + 1.7, y + 4.9, right_edge + 3.9, y + 7.1, "Metal5", "TopMetal2")
+        core.stack(side * 22.6, band[1], side * 24.2, band[3], "Metal2", "Metal5")
+        plate_to_trunk(core, side, "TopMetal1", side * (CAP_EDGE + 2.0), y + 6.0)
+
+
+def plate_to_trunk(core, side, metal, start, middle):
+    """A 2.2 um lead from a capacitor plate out to the trunk on that side, with its via stack."""
+    low, high = middle - 1.1, middle + 1.1
+    core.rect(metal, start, low, side * (TRUNK[1] - 0.5), high)
+    core.stack(side * (TRUNK[0] + 0.5), low, side * (TRUNK[1] - 0.5), high, metal, "TopMetal2")
 
 
 def fixed_caps(core, y):
     """Two antiparallel cap_cmim across dp and dn, each bottom plate led across to the far trunk."""
     size, right_cap = BAND_FIXED_CAP, CAP_EDGE
     low = y + 6.0 - size / 2
-    for x in (-right_cap - size, right_cap):
+    for side, x in ((-1, -right_cap - size), (1, right_cap)):
         core.place("cmim", {"w": microns(size), "l": microns(size)}, x, low)
-        core.stack(x + 1.0, low + 1.0, x + size - 1.0, low + size - 1.0, "TopMetal1", "TopMetal2")
+        plate_to_trunk(core, side, "TopMetal1", side * (right_cap + size - 2.0), y + 6.0)
     # leads at the TopMetal1 minimum keep the wide-metal space between them on a 4 um capacitor
     for side, level in ((1, low + 0.2), (-1, low + size - 1.84)):
         core.rect("Metal5", -side * (right_cap - 0.1), level, side * 20.9, level + 1.64)
@@ -515,8 +536,8 @@ def draw_band(core, y):
     units = top + 8.0
     link = rails[2]["b"]
     core.stack(link - 0.3, top + 7.0, link + 0.3, top + 7.5, "Metal3", "Metal4")
-    core.rect("Metal4", -40.3, top + 7.0, link + 0.3, top + 7.5)
-    ends["b2_link"] = core.stack(-40.3, top + 7.0, -39.7, top + 7.5, "Metal3", "Metal4")[0]
+    core.rect("Metal4", B2_RISER - 0.3, top + 7.0, link + 0.3, top + 7.5)
+    ends["b2_link"] = core.stack(B2_RISER - 0.3, top + 7.0, B2_RISER + 0.3, top + 7.5, "Metal3", "Metal4")[0]
     for bit, x in columns.items():
         for net, rail in rails[bit].items():
             reach = top + 7.5 if (bit, net) == (2, "b") else top
@@ -548,7 +569,8 @@ def draw_varactor(core, y):
 
     # vtune capacitor, vss on its bottom plate
     core.place("cmim", {"w": microns(TUNE_CAP), "l": microns(TUNE_CAP)}, -TUNE_CAP / 2, y + 1.0)
-    ends["vss"] = core.rect("Metal5", -TUNE_CAP / 2 - 0.6, y + 2.0, -SPINE[1], y + 6.0)
+    # The vss strap runs on under the dn trunk as well, so both trunks cross it.
+    ends["vss"] = core.rect("Metal5", -SPINE[1], y + 2.0, TRUNK[1] + 1.0, y + 6.0)
     core.stack(-SPINE[1], y + 2.0, -SPINE[0], y + 6.0, "Metal4", "Metal5")
     tune_top = y + 1.0 + TUNE_CAP
     core.stack(-1.5, tune_top + 1.5, 1.5, tune_top + 3.5, "Metal3", "TopMetal1")
@@ -586,19 +608,21 @@ def draw_varactor(core, y):
             core.stack(-0.5, band[1], 0.5, band[3], "Metal2", "Metal3")
             tune_end = band[3]
         else:
-            band = core.rect("Metal2", -outer, bands[0][1], 22.3, bands[0][3])
-            core.stack(21.7, band[1], 22.3, band[3], "Metal2", "Metal3")
+            band = core.rect("Metal2", -outer, bands[0][1], outer, bands[0][3])
+            core.stack(VBAND_RISER - 0.3, band[1], VBAND_RISER + 0.3, band[3], "Metal2", "Metal3")
             segment_end = band[3]
     last_row = first_row + (len(rows) - 1) * (w / ng + 4.0)
     ends["vtune"] = core.rect("Metal3", -0.5, y + 14.0, 0.5, tune_end)
 
     # well, thick oxide and its tie to vdd
+    # Each tie also gets a stub out past the dp trunk, so both trunks cross vdd alike.
     tap = core.ntap(-outer, last_row + w / ng + 1.0, outer, last_row + w / ng + 2.0)
-    ends["vdd"] = core.stack(outer - 2.0, tap[1], outer - 1.0, tap[3], "Metal1", "Metal4")[-1]
-    core.rect("Metal4", outer - 2.0, tap[1], SPINE[1], tap[3])
     lower = core.ntap(-outer, first_row - 3.2, outer, first_row - 2.2)
-    core.stack(outer - 2.0, lower[1], outer - 1.0, lower[3], "Metal1", "Metal4")
-    core.rect("Metal4", outer - 2.0, lower[1], SPINE[1], lower[3])
+    for strip in (tap, lower):
+        for side in (-1, 1):
+            core.stack(side * (outer - 2.0), strip[1], side * (outer - 1.0), strip[3], "Metal1", "Metal4")
+        core.rect("Metal4", outer - 2.0, strip[1], SPINE[1], strip[3])
+        core.rect("Metal4", -(TRUNK[1] + 1.0), strip[1], -(outer - 2.0), strip[3])
     for layer in ("NWell", "ThickGateOx"):
         core.rect(layer, -outer - 0.8, first_row - 4.0, outer + 0.8, tap[3] + 0.8)
 
@@ -610,29 +634,43 @@ def draw_varactor(core, y):
         resistor = Resistor(core, bias_w, bias_l, segments, x, island[1] - bias_l - 0.43)
         core.stack(*resistor.last, "Metal1", "Metal2")
         core.rect("Metal2", resistor.last[0], resistor.last[1], island[0], resistor.last[3])
-        core.stack(*resistor.first, "Metal1", "Metal4")
-        core.rect("Metal4", resistor.first[0], resistor.first[1], -SPINE[1], resistor.first[3])
+        # vss is taken from the vtune capacitor's bottom plate, so each run stays on its own side.
+        pad = core.stack(*resistor.first, "Metal1", "Metal4")[-1]
+        plate = side * TUNE_CAP / 2
+        core.rect("Metal5", plate, pad[1] - 0.4, plate + side * 3.0, pad[3] + 0.4)
+        core.stack(plate + side * 1.5, pad[1] - 0.4, plate + side * 3.0, pad[3] + 0.4, "Metal4", "Metal5")
+        core.rect("Metal4", pad[0], pad[1], plate + side * 1.5, pad[3])
 
     # b2 segment: its switches, and its capacitor beside the vtune one
     if VARACTOR_SWITCHED:
         names = ("vss", "vdd", "b2", "b2_n", "vtune", "vband")
-        rails = {net: -34.1 + 1.2 * index for index, net in enumerate(names)}
-        column_top = draw_column(core, -35.0, y + 0.5, 12.5, SEGMENT_SWITCH, rails)
-        for x in rails.values():
-            core.rect("Metal3", x - 0.3, y + 0.5, x + 0.3, column_top)
-        core.place("cmim", {"w": microns(SEGMENT_CAP), "l": microns(SEGMENT_CAP)}, 21.0, y + 1.0)
-        core.rect("Metal5", TUNE_CAP / 2, y + 2.0, 21.0, y + 6.0)
-        core.stack(21.5, y + SEGMENT_CAP + 2.3, 23.5, y + SEGMENT_CAP + 4.3, "Metal3", "TopMetal1")
-        core.rect("TopMetal1", 21.5, y + SEGMENT_CAP, 23.5, y + SEGMENT_CAP + 4.3)
-        links = (("vss", -SPINE[1], 8.0), ("vdd", SPINE[1], 10.0), ("vband", 22.0, 12.0), ("vtune", 0.0, 14.0),
-                 ("b2", -40.0, 16.0))
+        left = -(OUTSIDE + 13.5)
+        rails = {net: left + 0.9 + 1.2 * index for index, net in enumerate(names)}
+        column_top = draw_column(core, left, y + 0.5, 12.5, SEGMENT_SWITCH, rails)
+        for net, x in rails.items():
+            core.rect("Metal3", x - 0.3, y + 0.5, x + 0.3, column_top if net != "vband" else column_top + 3.0)
+
+        # capacitor above the switches: vband on the top plate, vss on the bottom plate
+        low = column_top + 5.0
+        x = -(OUTSIDE + SEGMENT_CAP)
+        core.place("cmim", {"w": microns(SEGMENT_CAP), "l": microns(SEGMENT_CAP)}, x, low)
+        core.rect("Metal5", -SPINE[1], low + 2.0, x, low + 5.0)
+        core.stack(-SPINE[1], low + 2.0, -SPINE[0], low + 5.0, "Metal4", "Metal5")
+        vband = rails["vband"]
+        core.rect("TopMetal1", vband - 1.0, low - 4.3, vband + 1.0, low + 1.0)
+        core.stack(vband - 1.0, low - 4.3, vband + 1.0, low - 2.3, "Metal3", "TopMetal1")
+        ends["segment_top"] = low + SEGMENT_CAP + 0.6
+
+        # The vband and vtune links run on past the dn trunk, so both trunks cross them.
+        links = (("vss", -SPINE[1], 8.0), ("vdd", SPINE[1], 10.0), ("vband", TRUNK[1] + 1.0, 12.0),
+                 ("vtune", TRUNK[1] + 1.0, 14.0), ("b2", B2_RISER, 16.0))
         for net, reach, level in links:
             core.stack(rails[net] - 0.3, y + level, rails[net] + 0.3, y + level + 0.5, "Metal3", "Metal4")
             core.rect("Metal4", min(rails[net], reach) - 0.3, y + level, max(rails[net], reach) + 0.3, y + level + 0.5)
         core.stack(-0.3, y + 14.0, 0.3, y + 14.5, "Metal3", "Metal4")
-        core.stack(21.7, y + 12.0, 22.3, y + 12.5, "Metal3", "Metal4")
-        core.rect("Metal3", 21.7, y + 12.0, 22.3, segment_end)
-        ends["b2"] = core.stack(-40.3, y + 16.0, -39.7, y + 16.5, "Metal3", "Metal4")[0]
+        core.stack(VBAND_RISER - 0.3, y + 12.0, VBAND_RISER + 0.3, y + 12.5, "Metal3", "Metal4")
+        core.rect("Metal3", VBAND_RISER - 0.3, y + 12.0, VBAND_RISER + 0.3, segment_end)
+        ends["b2"] = core.stack(B2_RISER - 0.3, y + 16.0, B2_RISER + 0.3, y + 16.5, "Metal3", "Metal4")[0]
 
     # coupling capacitors: gate node on the top plate, dp or dn on the bottom plate
     low = last_row + w / ng + 5.0
@@ -860,18 +898,21 @@ def main():
     core.rect("Metal4", SPINE[0], bottom, SPINE[1], pair["vss"][3])
     core.rect("Metal4", -SPINE[1], band["vss"][1], band["vss"][0], band["vss"][3])
     core.rect("Metal4", band["vdd"][2], band["vdd"][1], SPINE[1], band["vdd"][3])
-    rail = pair["left"]
-    core.stack(rail, pair["vss"][1], rail + 1.2, pair["vss"][3], "Metal3", "Metal4")
-    core.rect("Metal4", -SPINE[1], pair["vss"][1], rail + 1.2, pair["vss"][3])
+    # The pair's vss runs to the left spine; a stub on the right crosses the dn trunk alike.
+    for rail in (pair["left"], pair["right"]):
+        core.stack(rail, pair["vss"][1], rail + 1.2, pair["vss"][3], "Metal3", "Metal4")
+    core.rect("Metal4", -SPINE[1], pair["vss"][1], pair["left"] + 1.2, pair["vss"][3])
+    core.rect("Metal4", pair["right"], pair["vss"][1], OUTSIDE, pair["vss"][3])
 
     # tank trunks and the drain straps
     for side, net in ((-1, "dp"), (1, "dn")):
         core.rect("TopMetal2", side * TRUNK[0], band["units"], side * TRUNK[1], edge)
         strap = pair[net]
         middle = (strap[1] + strap[3]) / 2
-        core.rect("Metal3", strap[0], strap[1], side * 36.0, strap[3])
-        core.stack(side * 31.0, strap[1], side * 36.0, strap[3], "Metal3", "Metal4")
-        core.stack(side * 31.0, middle - 1.2, side * 36.0, middle + 1.2, "Metal4", "TopMetal2")
+        inner, outer = side * (TRUNK[0] + 1.0), side * (TRUNK[1] - 1.0)
+        core.rect("Metal3", strap[0] if side < 0 else strap[2], strap[1], outer, strap[3])
+        core.stack(inner, strap[1], outer, strap[3], "Metal3", "Metal4")
+        core.stack(inner, middle - 1.2, outer, middle + 1.2, "Metal4", "TopMetal2")
         core.label(net, "TopMetal2", side * (TRUNK[0] + TRUNK[1]) / 2, edge - 1.0)
 
     # gates fed from the middle of their straps
@@ -886,7 +927,7 @@ def main():
 
     # b2 reaches the varactor segment
     if VARACTOR_SWITCHED:
-        core.rect("Metal3", -40.3, band["b2_link"][1], -39.7, varactor["b2"][3])
+        core.rect("Metal3", B2_RISER - 0.3, band["b2_link"][1], B2_RISER + 0.3, varactor["b2"][3])
 
     # tap trunk from the cascode through the tap capacitor to the edge
     core.rect("TopMetal2", -2.0, tail["tap"][1], 2.0, edge)

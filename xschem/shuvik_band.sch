@@ -290,8 +290,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 -830 0 1 {name=l83 lab=sn1}
-C {lab_pin.sym} 1400 -770 0 1 {name=l84 lab=dn}
+C {lab_pin.sym} 1400 -830 0 1 {name=l83 lab=dn}
+C {lab_pin.sym} 1400 -770 0 1 {name=l84 lab=sn1}
 C {sg13g2_pr/rppd.sym} 1510 -1100 0 0 {name=RP1
 w=0.5e-6
 l=57e-6
@@ -350,8 +350,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 -830 0 1 {name=l99 lab=sn2}
-C {lab_pin.sym} 1840 -770 0 1 {name=l100 lab=dn}
+C {lab_pin.sym} 1840 -830 0 1 {name=l99 lab=dn}
+C {lab_pin.sym} 1840 -770 0 1 {name=l100 lab=sn2}
 C {sg13g2_pr/rppd.sym} 1950 -1100 0 0 {name=RP2
 w=0.5e-6
 l=57e-6
@@ -410,8 +410,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2280 -830 0 1 {name=l115 lab=sn3}
-C {lab_pin.sym} 2280 -770 0 1 {name=l116 lab=dn}
+C {lab_pin.sym} 2280 -830 0 1 {name=l115 lab=dn}
+C {lab_pin.sym} 2280 -770 0 1 {name=l116 lab=sn3}
 C {sg13g2_pr/rppd.sym} 2390 -1100 0 0 {name=RP3
 w=0.5e-6
 l=57e-6
@@ -470,8 +470,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -830 0 1 {name=l131 lab=sn4}
-C {lab_pin.sym} 2720 -770 0 1 {name=l132 lab=dn}
+C {lab_pin.sym} 2720 -830 0 1 {name=l131 lab=dn}
+C {lab_pin.sym} 2720 -770 0 1 {name=l132 lab=sn4}
 C {sg13g2_pr/rppd.sym} 2830 -1100 0 0 {name=RP4
 w=0.5e-6
 l=57e-6
@@ -530,8 +530,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3160 -830 0 1 {name=l147 lab=sn5}
-C {lab_pin.sym} 3160 -770 0 1 {name=l148 lab=dn}
+C {lab_pin.sym} 3160 -830 0 1 {name=l147 lab=dn}
+C {lab_pin.sym} 3160 -770 0 1 {name=l148 lab=sn5}
 C {sg13g2_pr/rppd.sym} 3270 -1100 0 0 {name=RP5
 w=0.5e-6
 l=57e-6
@@ -590,8 +590,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 -830 0 1 {name=l163 lab=sn6}
-C {lab_pin.sym} 3600 -770 0 1 {name=l164 lab=dn}
+C {lab_pin.sym} 3600 -830 0 1 {name=l163 lab=dn}
+C {lab_pin.sym} 3600 -770 0 1 {name=l164 lab=sn6}
 C {sg13g2_pr/rppd.sym} 3710 -1100 0 0 {name=RP6
 w=0.5e-6
 l=57e-6
@@ -650,8 +650,8 @@ l=9.4e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 4040 -830 0 1 {name=l179 lab=sn7}
-C {lab_pin.sym} 4040 -770 0 1 {name=l180 lab=dn}
+C {lab_pin.sym} 4040 -830 0 1 {name=l179 lab=dn}
+C {lab_pin.sym} 4040 -770 0 1 {name=l180 lab=sn7}
 C {sg13g2_pr/rppd.sym} 4150 -1100 0 0 {name=RP7
 w=0.5e-6
 l=57e-6
