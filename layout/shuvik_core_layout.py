@@ -89,7 +89,7 @@ CAP_EDGE = 23.58             # inner edge of the band capacitors
 TRUNK_INNER = round(CAP_EDGE + max(BAND_CAP, BAND_FIXED_CAP) + 1.0, 3)
 TRUNK = (TRUNK_INNER, TRUNK_INNER + 7.0)     # inner and outer edge of the dp and dn trunks
 OUTSIDE = TRUNK[1] + 2.0     # first x clear of a trunk, for wiring beside the tank
-B2_RISER = -(OUTSIDE + 0.5)  # b2 from its driver to the varactor segment, left of the dp trunk
+DRIVER_WIDTH = 12.5         # one bit driver column
 VBAND_RISER = 2.5            # vband from the segment row down to its link
 SPINE = (63.0, 66.0)         # vss spine on the left, vdd spine on the right, Metal4
 TAIL_RAILS = ("vss", "vdd", "iref", "ref_drain", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_drain",
@@ -491,66 +491,53 @@ def fixed_caps(core, y):
         core.rect("TopMetal1", side * 19.2, level, side * (right_cap + 2.0), level + 1.64)
 
 
-def draw_band(core, y):
-    """Bit drivers from y upward, then the seven units; returns the block's extent and its nets."""
+def draw_drivers(core, x, y):
+    """The three bit drivers side by side from (x, y) upward; returns their rails and top."""
     top_w, top_l, top_segments = BAND_TOP_BIAS
     bottom_w, bottom_l, bottom_segments = BAND_BOTTOM_BIAS
-    columns = {0: -21.0, 1: -6.25, 2: 8.5}
-    rails = {}
-    for bit, x in columns.items():
-        if bit == 1:
-            rails[bit] = {"vdd": -5.4, "vss": BIT_LINES["vss"], "g": BIT_LINES["g1"], "vb": BIT_LINES["vb1"],
-                          "nb": 4.8, "b": 6.0}
-        else:
-            rails[bit] = {net: x + 0.9 + 1.2 * index for index, net in enumerate(("vdd", "vss", "g", "vb", "nb", "b"))}
-    tops = []
-    for bit, x in columns.items():
-        net = rails[bit]
-        bottom = Resistor(core, bottom_w, bottom_l, bottom_segments, x, y + 0.5)
-        upper = Resistor(core, top_w, top_l, top_segments, x, y + bottom_l / bottom_segments + 2.5)
+    (n_inv, n_inv_w, n_inv_l, n_inv_ng), (p_inv, p_inv_w, p_inv_l, p_inv_ng) = BAND_INVERTER
+    (n_drv, n_drv_w, n_drv_l, n_drv_ng), (p_drv, p_drv_w, p_drv_l, p_drv_ng) = BAND_GATE_DRIVER
+    entries = [(n_inv, n_inv_w, n_inv_l, n_inv_ng, "b", "vss", "nb", "vss"),
+               (n_drv, n_drv_w, n_drv_l, n_drv_ng, "nb", "vss", "g", "vss"),
+               (p_inv, p_inv_w, p_inv_l, p_inv_ng, "b", "vdd", "nb", "vdd"),
+               (p_drv, p_drv_w, p_drv_l, p_drv_ng, "nb", "vdd", "g", "vdd")]
+    rails, tops = {}, []
+    for bit in range(3):
+        left = x + bit * (DRIVER_WIDTH + 2.0)
+        net = {name: left + 0.9 + 1.2 * index for index, name in enumerate(("vdd", "vss", "g", "vb", "nb", "b"))}
+        bottom = Resistor(core, bottom_w, bottom_l, bottom_segments, left, y + 0.5)
+        upper = Resistor(core, top_w, top_l, top_segments, left, y + bottom_l / bottom_segments + 2.5)
         to_rail(core, bottom.first, net["vss"])
         to_rail(core, bottom.last, net["vb"])
         to_rail(core, upper.first, net["vb"])
         to_rail(core, upper.last, net["nb"])
         start = y + bottom_l / bottom_segments + top_l / top_segments + 4.0
-        (n_inv, n_inv_w, n_inv_l, n_inv_ng), (p_inv, p_inv_w, p_inv_l, p_inv_ng) = BAND_INVERTER
-        (n_drv, n_drv_w, n_drv_l, n_drv_ng), (p_drv, p_drv_w, p_drv_l, p_drv_ng) = BAND_GATE_DRIVER
-        entries = [(n_inv, n_inv_w, n_inv_l, n_inv_ng, "b", "vss", "nb", "vss"),
-                   (n_drv, n_drv_w, n_drv_l, n_drv_ng, "nb", "vss", "g", "vss"),
-                   (p_inv, p_inv_w, p_inv_l, p_inv_ng, "b", "vdd", "nb", "vdd"),
-                   (p_drv, p_drv_w, p_drv_l, p_drv_ng, "nb", "vdd", "g", "vdd")]
-        tops.append(draw_column(core, x, start, 12.5, entries, net))
-    top = max(tops)
+        tops.append(draw_column(core, left, start, DRIVER_WIDTH, entries, net))
+        rails[bit] = net
+    return rails, max(tops)
 
-    # tracks between the drivers and the units
-    tracks = [("vdd", [rails[0]["vdd"], rails[1]["vdd"], rails[2]["vdd"]]),
-              ("vss", [rails[0]["vss"], rails[1]["vss"], rails[2]["vss"]]),
-              ("g0", [rails[0]["g"], BIT_LINES["g0"]]), ("vb0", [rails[0]["vb"], BIT_LINES["vb0"]]),
-              ("g2", [rails[2]["g"], BIT_LINES["g2"]]), ("vb2", [rails[2]["vb"], BIT_LINES["vb2"]])]
+
+def draw_band(core, rails, y, bottom):
+    """Tracks from the drivers (rails from y = bottom) at y, then the seven units; returns the nets' ends."""
+    tracks = [("vss", [rails[bit]["vss"] for bit in range(3)] + [BIT_LINES["vss"]]),
+              ("vdd", [rails[bit]["vdd"] for bit in range(3)])]
+    for bit in range(3):
+        tracks += [(f"g{bit}", [rails[bit]["g"], BIT_LINES[f"g{bit}"]]),
+                   (f"vb{bit}", [rails[bit]["vb"], BIT_LINES[f"vb{bit}"]])]
     ends = {}
     for index, (net, xs) in enumerate(tracks):
-        level = top + 1.0 + 1.0 * index
+        level = y + 1.0 * index
         ends[net] = core.rect("Metal4", min(xs) - 0.3, level, max(xs) + 0.3, level + 0.5)
         for x in xs:
             core.stack(x - 0.3, level, x + 0.3, level + 0.5, "Metal3", "Metal4")
-    units = top + 8.0
-    link = rails[2]["b"]
-    core.stack(link - 0.3, top + 7.0, link + 0.3, top + 7.5, "Metal3", "Metal4")
-    core.rect("Metal4", B2_RISER - 0.3, top + 7.0, link + 0.3, top + 7.5)
-    ends["b2_link"] = core.stack(B2_RISER - 0.3, top + 7.0, B2_RISER + 0.3, top + 7.5, "Metal3", "Metal4")[0]
-    for bit, x in columns.items():
-        for net, rail in rails[bit].items():
-            reach = top + 7.5 if (bit, net) == (2, "b") else top
-            for index, (name, xs) in enumerate(tracks):
-                if rail in xs:
-                    reach = top + 1.5 + 1.0 * index
-            if rail in BIT_LINES.values():
-                reach = units
-            core.rect("Metal3", rail - 0.3, y, rail + 0.3, reach)
-            if net == "b":
-                ends[f"b{bit}"] = (rail - 0.3, y, rail + 0.3, reach)
+            if x in rails[0].values() or x in rails[1].values() or x in rails[2].values():
+                core.rect("Metal3", x - 0.3, bottom, x + 0.3, level + 0.5)
+    units = y + 1.0 * len(tracks) + 1.0
+    for bit in range(3):
+        core.rect("Metal3", rails[bit]["nb"] - 0.3, bottom, rails[bit]["nb"] + 0.3, y - 1.0)
+        ends[f"b{bit}"] = core.rect("Metal3", rails[bit]["b"] - 0.3, bottom, rails[bit]["b"] + 0.3, y - 1.0)
     for net, x in BIT_LINES.items():
-        core.rect("Metal3", x - 0.3, top + 1.0, x + 0.3, units + UNIT_PITCH * len(BAND_UNIT_BITS))
+        core.rect("Metal3", x - 0.3, y, x + 0.3, units + UNIT_PITCH * len(BAND_UNIT_BITS))
     for index, bit in enumerate(BAND_UNIT_BITS):
         band_unit(core, units + UNIT_PITCH * index, bit)
     ends["units"] = units
@@ -563,8 +550,9 @@ def draw_band(core, y):
 
 # ---- varactors ----------------------------------------------------------------
 
-def draw_varactor(core, y):
-    """vtune capacitor, the two mirrored device groups, then the coupling capacitors, from y upward."""
+def draw_varactor(core, y, segment, b2_riser):
+    """vtune capacitor, the two mirrored device groups, then the coupling capacitors, from y upward.
+    The b2 segment's switches start at y = segment, and b2 arrives on a Metal3 riser at x = b2_riser."""
     ends = {}
 
     # vtune capacitor, vss on its bottom plate
@@ -612,7 +600,7 @@ def draw_varactor(core, y):
             core.stack(VBAND_RISER - 0.3, band[1], VBAND_RISER + 0.3, band[3], "Metal2", "Metal3")
             segment_end = band[3]
     last_row = first_row + (len(rows) - 1) * (w / ng + 4.0)
-    ends["vtune"] = core.rect("Metal3", -0.5, y + 14.0, 0.5, tune_end)
+    ends["vtune"] = core.rect("Metal3", -0.5, segment + 8.0, 0.5, tune_end)
 
     # well, thick oxide and its tie to vdd
     # Each tie also gets a stub out past the dp trunk, so both trunks cross vdd alike.
@@ -646,13 +634,13 @@ def draw_varactor(core, y):
         names = ("vss", "vdd", "b2", "b2_n", "vtune", "vband")
         left = -(OUTSIDE + 13.5)
         rails = {net: left + 0.9 + 1.2 * index for index, net in enumerate(names)}
-        column_top = draw_column(core, left, y + 0.5, 12.5, SEGMENT_SWITCH, rails)
+        column_top = draw_column(core, left, segment + 0.5, 12.5, SEGMENT_SWITCH, rails)
         for net, x in rails.items():
-            core.rect("Metal3", x - 0.3, y + 0.5, x + 0.3, column_top if net != "vband" else column_top + 3.0)
+            core.rect("Metal3", x - 0.3, segment + 0.5, x + 0.3, column_top if net != "vband" else column_top + 3.0)
 
         # capacitor above the switches: vband on the top plate, vss on the bottom plate
         low = column_top + 5.0
-        x = -(OUTSIDE + SEGMENT_CAP)
+        x = -(OUTSIDE + SEGMENT_CAP + 1.0)
         core.place("cmim", {"w": microns(SEGMENT_CAP), "l": microns(SEGMENT_CAP)}, x, low)
         core.rect("Metal5", -SPINE[1], low + 2.0, x, low + 5.0)
         core.stack(-SPINE[1], low + 2.0, -SPINE[0], low + 5.0, "Metal4", "Metal5")
@@ -661,16 +649,18 @@ def draw_varactor(core, y):
         core.stack(vband - 1.0, low - 4.3, vband + 1.0, low - 2.3, "Metal3", "TopMetal1")
         ends["segment_top"] = low + SEGMENT_CAP + 0.6
 
-        # The vband and vtune links run on past the dn trunk, so both trunks cross them.
-        links = (("vss", -SPINE[1], 8.0), ("vdd", SPINE[1], 10.0), ("vband", TRUNK[1] + 1.0, 12.0),
-                 ("vtune", TRUNK[1] + 1.0, 14.0), ("b2", B2_RISER, 16.0))
+        # The vband and vtune links run on past the dn trunk, and b2 comes from the right, so
+        # both trunks cross every link.
+        links = (("vss", -SPINE[1], 2.0), ("vdd", SPINE[1], 4.0), ("vband", TRUNK[1] + 1.0, 6.0),
+                 ("vtune", TRUNK[1] + 1.0, 8.0), ("b2", b2_riser, 10.0))
         for net, reach, level in links:
-            core.stack(rails[net] - 0.3, y + level, rails[net] + 0.3, y + level + 0.5, "Metal3", "Metal4")
-            core.rect("Metal4", min(rails[net], reach) - 0.3, y + level, max(rails[net], reach) + 0.3, y + level + 0.5)
-        core.stack(-0.3, y + 14.0, 0.3, y + 14.5, "Metal3", "Metal4")
-        core.stack(VBAND_RISER - 0.3, y + 12.0, VBAND_RISER + 0.3, y + 12.5, "Metal3", "Metal4")
-        core.rect("Metal3", VBAND_RISER - 0.3, y + 12.0, VBAND_RISER + 0.3, segment_end)
-        ends["b2"] = core.stack(B2_RISER - 0.3, y + 16.0, B2_RISER + 0.3, y + 16.5, "Metal3", "Metal4")[0]
+            core.stack(rails[net] - 0.3, segment + level, rails[net] + 0.3, segment + level + 0.5, "Metal3", "Metal4")
+            core.rect("Metal4", min(rails[net], reach) - 0.3, segment + level, max(rails[net], reach) + 0.3,
+                      segment + level + 0.5)
+        core.stack(-0.3, segment + 8.0, 0.3, segment + 8.5, "Metal3", "Metal4")
+        core.stack(VBAND_RISER - 0.3, segment + 6.0, VBAND_RISER + 0.3, segment + 6.5, "Metal3", "Metal4")
+        core.rect("Metal3", VBAND_RISER - 0.3, segment + 6.0, VBAND_RISER + 0.3, segment_end)
+        ends["b2"] = core.stack(b2_riser - 0.3, segment + 10.0, b2_riser + 0.3, segment + 10.5, "Metal3", "Metal4")[0]
 
     # coupling capacitors: gate node on the top plate, dp or dn on the bottom plate
     low = last_row + w / ng + 5.0
@@ -847,22 +837,10 @@ def draw_tail(core, y):
     core.rect("Metal5", -size / 2 - 2.5, low + 20.0, -size / 2, low + 24.0)
     jumper(core, (-size / 2 - 2.5, low + 20.0, -size / 2 - 0.8, low + 24.0), "Metal5", rails["vss"])
 
-    # filter resistor beside the capacitor
-    res_w, res_l, segments = TAIL_FILTER_R
-    resistor = Resistor(core, res_w, res_l, segments, size / 2 + 3.0, low + 0.5)
-    jumper(core, resistor.first, "Metal1", rails["iref"])
-    if segments % 2:
-        jumper(core, resistor.last, "Metal1", filtered)
-    else:
-        # An even count puts both pads at the bottom, so the filtered run drops 1.5 um below the iref run.
-        pad = resistor.last
-        core.stack(*pad, "Metal1", "Metal2")
-        core.rect("Metal2", pad[0], pad[1] - 1.5, pad[2], pad[3])
-        jumper(core, (pad[0], pad[1] - 1.5, pad[2], pad[1] - 1.2), "Metal2", filtered)
-
-    # kick capacitor: cascode_bias on the top plate, en_late on the bottom
+    # kick capacitor: cascode_bias on the top plate, en_late on the bottom; the bit drivers go above it
     kick = TAIL_KICK_CAP
-    x = size / 2 + 3.0 + 2.0 * segments + 2.0
+    x = size / 2 + 2.0
+    ends["drivers"] = (size / 2, low + kick + 9.0)
     core.place("cmim", {"w": microns(kick), "l": microns(kick)}, x, low + 3.0)
     core.rect("TopMetal1", x + 2.0, low + 3.0 + kick - 1.0, x + 4.0, low + kick + 7.0)
     jumper(core, (x + 2.0, low + kick + 5.0, x + 4.0, low + kick + 7.0), "TopMetal1", rails["cascode_bias"])
@@ -878,8 +856,28 @@ def draw_tail(core, y):
     core.stack(rails["vdd"] - 0.3, y - 5.5, rails["vdd"] + 0.3, y - 4.0, "Metal3", "Metal4")
     for net in ("iref", "en", "vbn"):
         ends[net] = (rails[net] - 0.3, column_top - 2.0, rails[net] + 0.3, column_top)
-    ends["top"] = max(column_top, low + size + 1.0, low + res_l / segments + 2.0)
+    ends["rails"], ends["column_top"] = rails, column_top
+    ends["top"] = max(column_top, low + size + 1.0)
     return ends
+
+
+def draw_filter(core, y, rails, bottom):
+    """Filter resistor beside the dp trunk from y upward, on the iref and filtered rails raised from bottom."""
+    res_w, res_l, segments = TAIL_FILTER_R
+    x = -(OUTSIDE + 0.5) - 2.0 * (segments - 1) - res_w
+    resistor = Resistor(core, res_w, res_l, segments, x, y + 2.0)
+    for net in ("iref", "filtered"):
+        core.rect("Metal3", rails[net] - 0.3, bottom, rails[net] + 0.3, y + 2.0)
+    jumper(core, resistor.first, "Metal1", rails["iref"])
+    if segments % 2:
+        jumper(core, resistor.last, "Metal1", rails["filtered"])
+    else:
+        # An even count puts both pads at the bottom, so the filtered run drops 1.5 um below the iref run.
+        pad = resistor.last
+        core.stack(*pad, "Metal1", "Metal2")
+        core.rect("Metal2", pad[0], pad[1] - 1.5, pad[2], pad[3])
+        jumper(core, (pad[0], pad[1] - 1.5, pad[2], pad[1] - 1.2), "Metal2", rails["filtered"])
+    return y + 2.0 + res_l / segments + 0.5
 
 
 # ---- top level ----------------------------------------------------------------
@@ -887,8 +885,11 @@ def draw_tail(core, y):
 def main():
     core = Core("shuvik_core")
     tail = draw_tail(core, 0.0)
-    band = draw_band(core, tail["top"] + 5.0)
-    varactor = draw_varactor(core, band["top"] + 4.0)
+    rails, drivers_top = draw_drivers(core, *tail["drivers"])
+    band = draw_band(core, rails, max(tail["top"], drivers_top) + 2.0, tail["drivers"][1])
+    filter_top = draw_filter(core, band["units"], tail["rails"], tail["column_top"])
+    b2_riser = rails[2]["b"]
+    varactor = draw_varactor(core, band["top"] + 4.0, max(filter_top + 2.0, band["top"] + 4.0), b2_riser)
     pair = draw_pair(core, varactor["top"] + 8.0)
     edge = pair["top"] + 7.0
 
@@ -927,7 +928,7 @@ def main():
 
     # b2 reaches the varactor segment
     if VARACTOR_SWITCHED:
-        core.rect("Metal3", B2_RISER - 0.3, band["b2_link"][1], B2_RISER + 0.3, varactor["b2"][3])
+        core.rect("Metal3", b2_riser - 0.3, band["b2"][1], b2_riser + 0.3, varactor["b2"][3])
 
     # tap trunk from the cascode through the tap capacitor to the edge
     core.rect("TopMetal2", -2.0, tail["tap"][1], 2.0, edge)
