@@ -666,7 +666,9 @@ def draw_varactor(core, y, segment, b2_riser):
     low = last_row + w / ng + 5.0
     for side in (-1, 1):
         island = [box for which, box in islands if which == side][0]
-        x = side * 11.5 - (VARACTOR_CAP if side < 0 else 0)
+        # A wider varactor group moves the capacitor out, so the island stays inside its top plate.
+        reach = max(11.5 + VARACTOR_CAP, outer + 3.0)
+        x = side * reach - (VARACTOR_CAP if side > 0 else 0)
         core.place("cmim", {"w": microns(VARACTOR_CAP), "l": microns(VARACTOR_CAP)}, x, low)
         core.rect("TopMetal1", island[0], island[1], island[0] + side * 1.7, low + 2.0)
         tab = side * (TRUNK[0] + 1.0), side * (TRUNK[1] - 1.0)
@@ -864,7 +866,8 @@ def draw_tail(core, y):
 def draw_filter(core, y, rails, bottom):
     """Filter resistor beside the dp trunk from y upward, on the iref and filtered rails raised from bottom."""
     res_w, res_l, segments = TAIL_FILTER_R
-    x = -(OUTSIDE + 0.5) - 2.0 * (segments - 1) - res_w
+    # The body may run under the iref and filtered rails, so it starts just inside the vss spine.
+    x = -(SPINE[0] - 1.0)
     resistor = Resistor(core, res_w, res_l, segments, x, y + 2.0)
     for net in ("iref", "filtered"):
         core.rect("Metal3", rails[net] - 0.3, bottom, rails[net] + 0.3, y + 2.0)
