@@ -417,19 +417,24 @@ matched (`signoff run signoff/core.toml`). Its layout is shown in shuvik_core_la
 
 .. image:: shuvik_core_layout.png
 
-The wiring capacitances are summed from the extracted netlist of the same build, each capacitor
-counted on both its nets.
+The tank is drawn in mirror image about the core's axis, with dp and dn on the top plates of the
+band capacitors and the trunks clear of the plates. The wiring capacitances are summed from the
+extracted netlist of the same build, each capacitor counted on both its nets, by
+`python3 -m layout.symmetry`. The mismatch of two nets is their difference over their mean, and the
+sign-off holds it at most 3% for dp against dn and for gp against gn. The figures are listed below.
 
 =================================  ==========================
 Figure                             Value
 =================================  ==========================
-Area                               70,815 um2 (132.6 x 534.1 um)
-Wiring capacitance, all nets       3,932 fF
-dp, dn                             81.9, 102.2 fF
-gp, gn                             19.6, 16.6 fF
-tap                                90.2 fF
-vtune                              85.1 fF
-Varactor gate nodes, vband         66.4, 66.5, 56.4 fF
+Area                               62,647 um2 (132.6 x 472.5 um)
+Wiring capacitance, all nets       3,968 fF
+dp, dn                             84.1, 82.8 fF
+dp against dn                      1.58%
+gp, gn                             21.7, 21.7 fF
+gp against gn                      0.32%
+tap                                85.3 fF
+vtune                              88.9 fF
+Varactor gate nodes, vband         63.7, 63.8, 57.3 fF
 =================================  ==========================
 
 13. Transformer

@@ -100,22 +100,35 @@ the tail, each with a sensitivity measured in transistor transients (doc/datashe
 
 The core is drawn by layout/shuvik_core_layout.py with the kit's PCells (`make layout`), and its
 layout is shown in doc/shuvik_core_layout.png (`make layout-png`). The figures below come from
-`signoff run signoff/core.toml` in the run named in section 6.
+`signoff run signoff/core.toml` on the present layout. The whole-VCO tables of sections 3 and 6 were
+taken on the layout before the tank was mirrored and the core compacted.
 
 The core configuration ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched
 (139 devices and 14 ports), the own LU.b and wide-metal checks at zero (`make rules`), the planted
-layout fault caught by LVS, and the row tune_high_core met at every corner (4.461 GHz worst, at
-ss_cold, band 0 at vtune 0.2 V on the extracted core).
+layout fault caught by LVS, the row tune_high_core met at every corner (TUNE_WORST GHz worst, at
+ss_cold, band 0 at vtune 0.2 V on the extracted core, and TUNE_TT GHz at tt), and the two balance
+rows met.
+
+The tank is drawn in mirror image about the core's axis. Both band capacitors of a unit carry the
+tank node on the top plate and the switch node on the bottom plate, the dp and dn trunks lie clear
+of the capacitor plates, and every bias or power line that crosses one trunk also crosses the other.
+The pair's gate straps change places at the axis, so gp and gn each run half their length next to
+the devices. The b2 segment's switches and capacitor and the tail's filter resistor sit outside the
+dp trunk, and the bit drivers sit beside the tail's tap capacitor.
 
 | Figure | Value |
 |---|---|
-| Area | 70,815 um2 (132.6 by 534.1 um) |
-| Extracted wiring capacitance, all nets | 3,932 fF |
-| dp, dn | 81.9, 102.2 fF |
-| gp, gn | 19.6, 16.6 fF |
-| tap | 90.2 fF |
-| vtune | 85.1 fF |
-| Varactor gate nodes, vband | 66.4, 66.5, 56.4 fF |
+| Area | 62,647 um2 (132.6 by 472.5 um) |
+| Extracted wiring capacitance, all nets | 3,968 fF |
+| dp, dn | 84.1, 82.8 fF (mismatch 1.58%) |
+| gp, gn | 21.7, 21.7 fF (mismatch 0.32%) |
+| tap | 85.3 fF |
+| vtune | 88.9 fF |
+| Varactor gate nodes, vband | 63.7, 63.8, 57.3 fF |
+
+The mismatch of a pair of nets is |a - b| over their mean. The rows tank_drain_balance and
+tank_gate_balance of signoff/core.toml hold each at most 3%, from `python3 -m layout.symmetry`
+run on the extracted netlist.
 
 The per-net figures are summed from the extracted netlist (build/extracted/shuvik_core.spice) of
 the same build, each capacitor counted on both its nets. Magic writes one device a finger (1,182 MOS
