@@ -84,8 +84,13 @@ BAND_GATE_DRIVER  = (("sg13_lv_nmos", 2.0, 0.13, 1), ("sg13_lv_pmos", 4.0, 0.13,
 
 # ---- geometry (um) ------------------------------------------------------------
 GRID = 0.005
-TRUNK = (24.5, 37.0)         # inner and outer edge of the dp and dn trunks
-CAP_EDGE = 23.58             # inner edge of the band capacitors under the trunks
+CAP_EDGE = 23.58             # inner edge of the band capacitors
+# The trunks clear the outer edge of the band capacitors, so neither lies over a switch node's plate.
+TRUNK_INNER = round(CAP_EDGE + max(BAND_CAP, BAND_FIXED_CAP) + 1.0, 3)
+TRUNK = (TRUNK_INNER, TRUNK_INNER + 7.0)     # inner and outer edge of the dp and dn trunks
+OUTSIDE = TRUNK[1] + 2.0     # first x clear of a trunk, for wiring beside the tank
+DRIVER_WIDTH = 12.5         # one bit driver column
+VBAND_RISER = 2.5            # vband from the segment row down to its link
 SPINE = (63.0, 66.0)         # vss spine on the left, vdd spine on the right, Metal4
 TAIL_RAILS = ("vss", "vdd", "iref", "ref_drain", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_drain",
               "sink_bias", "en", "en_n", "en_buf", "en_late", "cascode_gate", "dummy_gate", "mirror_drain",
@@ -379,9 +384,11 @@ def draw_pair(core, y):
         core.stack(end, source[1], end + 1.2, source[3], "Metal2", "Metal3")
         core.stack(end, tie[1], end + 1.2, tie[3], "Metal1", "Metal3")
 
-    # drain straps above the row, gate straps below
-    straps = {"dn": (y + finger + 0.7, y + finger + 1.7), "dp": (y + finger + 2.3, y + finger + 3.3),
-              "gn": (y - 2.2, y - 1.4), "gp": (y - 3.6, y - 2.8)}
+    # Drain straps above the row, gate straps below. The gate straps change places at the
+    # axis (gp inner on the left, outer on the right), so each net sees both surroundings.
+    straps = {"dn": (y + finger + 0.7, y + finger + 1.7), "dp": (y + finger + 2.3, y + finger + 3.3)}
+    inner, outer = (y - 2.2, y - 1.4), (y - 3.6, y - 2.8)
+    gate_level = {(-1, "gp"): inner, (-1, "gn"): outer, (1, "gp"): outer, (1, "gn"): inner}
     gate_of = {"dp": "gp", "dn": "gn"}
     ends = {}
     for device in devices:
@@ -389,7 +396,8 @@ def draw_pair(core, y):
             continue
         band = device.bands[device.drain]
         drain_low, drain_high = straps[device.drain]
-        gate_low, gate_high = straps[gate_of[device.drain]]
+        side = -1 if device.x + device.right < 0 else 1
+        gate_low, gate_high = gate_level[(side, gate_of[device.drain])]
         count = max(2, int((device.right - device.x) / 4.0))
         for index in range(count):
             middle = device.x + (index + 0.5) * (device.right - device.x) / count
@@ -398,13 +406,28 @@ def draw_pair(core, y):
             core.stack(middle - 0.3, device.bar[1], middle + 0.3, device.bar[3], "Metal1", "Metal2")
             core.rect("Metal2", middle - 0.3, gate_low, middle + 0.3, device.bar[3])
             core.stack(middle - 0.3, gate_low, middle + 0.3, gate_high, "Metal2", "Metal3")
-    a_devices = [device for device in devices if device.drain == "dp"]
-    b_devices = [device for device in devices if device.drain == "dn"]
-    for net, group in (("gp", a_devices), ("gn", b_devices), ("dp", a_devices), ("dn", b_devices)):
+    # Every strap spans the whole row, so the inner B straps are as long as the outer A ones.
+    active = [device for device in devices if device.drain != "dummy"]
+    for net in ("dp", "dn"):
         low, high = straps[net]
-        ends[net] = core.rect("Metal3", group[0].x, low, group[-1].right, high)
+        ends[net] = core.rect("Metal3", active[0].x, low, active[-1].right, high)
+    for (side, net), (low, high) in gate_level.items():
+        strap = core.rect("Metal3", active[0].x if side < 0 else 0.6, low, -0.6 if side < 0 else active[-1].right, high)
+        if (low, high) == outer:
+            ends[net] = strap
+
+    # crossover at the axis: gp over Metal4, gn under Metal2
+    core.stack(-1.6, inner[0], -0.6, inner[1], "Metal3", "Metal4")
+    core.rect("Metal4", -1.6, outer[0], -0.6, inner[1])
+    core.rect("Metal4", -1.6, outer[0], 1.6, outer[1])
+    core.stack(0.6, outer[0], 1.6, outer[1], "Metal3", "Metal4")
+    core.stack(-1.6, outer[0], -0.6, outer[1], "Metal2", "Metal3")
+    core.rect("Metal2", -1.6, outer[0], -0.6, inner[1])
+    core.rect("Metal2", -1.6, inner[0], 1.6, inner[1])
+    core.stack(0.6, inner[0], 1.6, inner[1], "Metal2", "Metal3")
     ends["vss"] = source
     ends["left"] = left - 2.0
+    ends["right"] = right + 0.8
     ends["top"] = straps["dp"][1]
     return ends
 
@@ -438,31 +461,29 @@ def band_unit(core, y, bit):
         core.stack(*pad, "Metal1", "Metal2")
         core.rect("Metal2", pad[0], band[1], pad[2], pad[3])
 
-    # capacitors: dp on the top plate of the left one, dn on the bottom plate of the right one.
-    # The plates follow the schematic's order (sn on top at the right), so the halves mirror in
-    # place but not in layer.
+    # capacitors: dp and dn on the top plates, the switch nodes on the bottom plates
     low = y + 6.0 - BAND_CAP / 2
-    right_cap = CAP_EDGE
-    left_cap = -right_cap - BAND_CAP
-    for x in (left_cap, right_cap):
+    for side, band in ((-1, sp), (1, sn)):
+        x = CAP_EDGE if side > 0 else -CAP_EDGE - BAND_CAP
         core.place("cmim", {"w": microns(BAND_CAP), "l": microns(BAND_CAP)}, x, low)
-    core.stack(-24.2, sp[1], -22.6, sp[3], "Metal2", "Metal5")
-    core.stack(left_cap + 1.0, low + 1.5, left_cap + BAND_CAP - 1.0, low + BAND_CAP - 1.5, "TopMetal1", "TopMetal2")
-    middle = (sn[1] + sn[3]) / 2
-    core.stack(19.2, sn[1], 20.9, sn[3], "Metal2", "TopMetal1")
-    core.rect("TopMetal1", 19.2, middle - 0.85, right_cap + 2.0, middle + 0.85)
-    right_edge = right_cap + BAND_CAP
-    core.rect("Metal5", right_edge, low - 0.6, 36.5, low + BAND_CAP + 0.6)
-    core.stack(right_edge + 1.7, y + 4.9, right_edge + 3.9, y + 7.1, "Metal5", "TopMetal2")
+        core.stack(side * 22.6, band[1], side * 24.2, band[3], "Metal2", "Metal5")
+        plate_to_trunk(core, side, "TopMetal1", side * (CAP_EDGE + 2.0), y + 6.0)
+
+
+def plate_to_trunk(core, side, metal, start, middle):
+    """A 2.2 um lead from a capacitor plate out to the trunk on that side, with its via stack."""
+    low, high = middle - 1.1, middle + 1.1
+    core.rect(metal, start, low, side * (TRUNK[1] - 0.5), high)
+    core.stack(side * (TRUNK[0] + 0.5), low, side * (TRUNK[1] - 0.5), high, metal, "TopMetal2")
 
 
 def fixed_caps(core, y):
     """Two antiparallel cap_cmim across dp and dn, each bottom plate led across to the far trunk."""
     size, right_cap = BAND_FIXED_CAP, CAP_EDGE
     low = y + 6.0 - size / 2
-    for x in (-right_cap - size, right_cap):
+    for side, x in ((-1, -right_cap - size), (1, right_cap)):
         core.place("cmim", {"w": microns(size), "l": microns(size)}, x, low)
-        core.stack(x + 1.0, low + 1.0, x + size - 1.0, low + size - 1.0, "TopMetal1", "TopMetal2")
+        plate_to_trunk(core, side, "TopMetal1", side * (right_cap + size - 2.0), y + 6.0)
     # leads at the TopMetal1 minimum keep the wide-metal space between them on a 4 um capacitor
     for side, level in ((1, low + 0.2), (-1, low + size - 1.84)):
         core.rect("Metal5", -side * (right_cap - 0.1), level, side * 20.9, level + 1.64)
@@ -470,66 +491,53 @@ def fixed_caps(core, y):
         core.rect("TopMetal1", side * 19.2, level, side * (right_cap + 2.0), level + 1.64)
 
 
-def draw_band(core, y):
-    """Bit drivers from y upward, then the seven units; returns the block's extent and its nets."""
+def draw_drivers(core, x, y):
+    """The three bit drivers side by side from (x, y) upward; returns their rails and top."""
     top_w, top_l, top_segments = BAND_TOP_BIAS
     bottom_w, bottom_l, bottom_segments = BAND_BOTTOM_BIAS
-    columns = {0: -21.0, 1: -6.25, 2: 8.5}
-    rails = {}
-    for bit, x in columns.items():
-        if bit == 1:
-            rails[bit] = {"vdd": -5.4, "vss": BIT_LINES["vss"], "g": BIT_LINES["g1"], "vb": BIT_LINES["vb1"],
-                          "nb": 4.8, "b": 6.0}
-        else:
-            rails[bit] = {net: x + 0.9 + 1.2 * index for index, net in enumerate(("vdd", "vss", "g", "vb", "nb", "b"))}
-    tops = []
-    for bit, x in columns.items():
-        net = rails[bit]
-        bottom = Resistor(core, bottom_w, bottom_l, bottom_segments, x, y + 0.5)
-        upper = Resistor(core, top_w, top_l, top_segments, x, y + bottom_l / bottom_segments + 2.5)
+    (n_inv, n_inv_w, n_inv_l, n_inv_ng), (p_inv, p_inv_w, p_inv_l, p_inv_ng) = BAND_INVERTER
+    (n_drv, n_drv_w, n_drv_l, n_drv_ng), (p_drv, p_drv_w, p_drv_l, p_drv_ng) = BAND_GATE_DRIVER
+    entries = [(n_inv, n_inv_w, n_inv_l, n_inv_ng, "b", "vss", "nb", "vss"),
+               (n_drv, n_drv_w, n_drv_l, n_drv_ng, "nb", "vss", "g", "vss"),
+               (p_inv, p_inv_w, p_inv_l, p_inv_ng, "b", "vdd", "nb", "vdd"),
+               (p_drv, p_drv_w, p_drv_l, p_drv_ng, "nb", "vdd", "g", "vdd")]
+    rails, tops = {}, []
+    for bit in range(3):
+        left = x + bit * (DRIVER_WIDTH + 2.0)
+        net = {name: left + 0.9 + 1.2 * index for index, name in enumerate(("vdd", "vss", "g", "vb", "nb", "b"))}
+        bottom = Resistor(core, bottom_w, bottom_l, bottom_segments, left, y + 0.5)
+        upper = Resistor(core, top_w, top_l, top_segments, left, y + bottom_l / bottom_segments + 2.5)
         to_rail(core, bottom.first, net["vss"])
         to_rail(core, bottom.last, net["vb"])
         to_rail(core, upper.first, net["vb"])
         to_rail(core, upper.last, net["nb"])
         start = y + bottom_l / bottom_segments + top_l / top_segments + 4.0
-        (n_inv, n_inv_w, n_inv_l, n_inv_ng), (p_inv, p_inv_w, p_inv_l, p_inv_ng) = BAND_INVERTER
-        (n_drv, n_drv_w, n_drv_l, n_drv_ng), (p_drv, p_drv_w, p_drv_l, p_drv_ng) = BAND_GATE_DRIVER
-        entries = [(n_inv, n_inv_w, n_inv_l, n_inv_ng, "b", "vss", "nb", "vss"),
-                   (n_drv, n_drv_w, n_drv_l, n_drv_ng, "nb", "vss", "g", "vss"),
-                   (p_inv, p_inv_w, p_inv_l, p_inv_ng, "b", "vdd", "nb", "vdd"),
-                   (p_drv, p_drv_w, p_drv_l, p_drv_ng, "nb", "vdd", "g", "vdd")]
-        tops.append(draw_column(core, x, start, 12.5, entries, net))
-    top = max(tops)
+        tops.append(draw_column(core, left, start, DRIVER_WIDTH, entries, net))
+        rails[bit] = net
+    return rails, max(tops)
 
-    # tracks between the drivers and the units
-    tracks = [("vdd", [rails[0]["vdd"], rails[1]["vdd"], rails[2]["vdd"]]),
-              ("vss", [rails[0]["vss"], rails[1]["vss"], rails[2]["vss"]]),
-              ("g0", [rails[0]["g"], BIT_LINES["g0"]]), ("vb0", [rails[0]["vb"], BIT_LINES["vb0"]]),
-              ("g2", [rails[2]["g"], BIT_LINES["g2"]]), ("vb2", [rails[2]["vb"], BIT_LINES["vb2"]])]
+
+def draw_band(core, rails, y, bottom):
+    """Tracks from the drivers (rails from y = bottom) at y, then the seven units; returns the nets' ends."""
+    tracks = [("vss", [rails[bit]["vss"] for bit in range(3)] + [BIT_LINES["vss"]]),
+              ("vdd", [rails[bit]["vdd"] for bit in range(3)])]
+    for bit in range(3):
+        tracks += [(f"g{bit}", [rails[bit]["g"], BIT_LINES[f"g{bit}"]]),
+                   (f"vb{bit}", [rails[bit]["vb"], BIT_LINES[f"vb{bit}"]])]
     ends = {}
     for index, (net, xs) in enumerate(tracks):
-        level = top + 1.0 + 1.0 * index
+        level = y + 1.0 * index
         ends[net] = core.rect("Metal4", min(xs) - 0.3, level, max(xs) + 0.3, level + 0.5)
         for x in xs:
             core.stack(x - 0.3, level, x + 0.3, level + 0.5, "Metal3", "Metal4")
-    units = top + 8.0
-    link = rails[2]["b"]
-    core.stack(link - 0.3, top + 7.0, link + 0.3, top + 7.5, "Metal3", "Metal4")
-    core.rect("Metal4", -40.3, top + 7.0, link + 0.3, top + 7.5)
-    ends["b2_link"] = core.stack(-40.3, top + 7.0, -39.7, top + 7.5, "Metal3", "Metal4")[0]
-    for bit, x in columns.items():
-        for net, rail in rails[bit].items():
-            reach = top + 7.5 if (bit, net) == (2, "b") else top
-            for index, (name, xs) in enumerate(tracks):
-                if rail in xs:
-                    reach = top + 1.5 + 1.0 * index
-            if rail in BIT_LINES.values():
-                reach = units
-            core.rect("Metal3", rail - 0.3, y, rail + 0.3, reach)
-            if net == "b":
-                ends[f"b{bit}"] = (rail - 0.3, y, rail + 0.3, reach)
+            if x in rails[0].values() or x in rails[1].values() or x in rails[2].values():
+                core.rect("Metal3", x - 0.3, bottom, x + 0.3, level + 0.5)
+    units = y + 1.0 * len(tracks) + 1.0
+    for bit in range(3):
+        core.rect("Metal3", rails[bit]["nb"] - 0.3, bottom, rails[bit]["nb"] + 0.3, y - 1.0)
+        ends[f"b{bit}"] = core.rect("Metal3", rails[bit]["b"] - 0.3, bottom, rails[bit]["b"] + 0.3, y - 1.0)
     for net, x in BIT_LINES.items():
-        core.rect("Metal3", x - 0.3, top + 1.0, x + 0.3, units + UNIT_PITCH * len(BAND_UNIT_BITS))
+        core.rect("Metal3", x - 0.3, y, x + 0.3, units + UNIT_PITCH * len(BAND_UNIT_BITS))
     for index, bit in enumerate(BAND_UNIT_BITS):
         band_unit(core, units + UNIT_PITCH * index, bit)
     ends["units"] = units
@@ -542,13 +550,15 @@ def draw_band(core, y):
 
 # ---- varactors ----------------------------------------------------------------
 
-def draw_varactor(core, y):
-    """vtune capacitor, the two mirrored device groups, then the coupling capacitors, from y upward."""
+def draw_varactor(core, y, segment, b2_riser):
+    """vtune capacitor, the two mirrored device groups, then the coupling capacitors, from y upward.
+    The b2 segment's switches start at y = segment, and b2 arrives on a Metal3 riser at x = b2_riser."""
     ends = {}
 
     # vtune capacitor, vss on its bottom plate
     core.place("cmim", {"w": microns(TUNE_CAP), "l": microns(TUNE_CAP)}, -TUNE_CAP / 2, y + 1.0)
-    ends["vss"] = core.rect("Metal5", -TUNE_CAP / 2 - 0.6, y + 2.0, -SPINE[1], y + 6.0)
+    # The vss strap runs on under the dn trunk as well, so both trunks cross it.
+    ends["vss"] = core.rect("Metal5", -SPINE[1], y + 2.0, TRUNK[1] + 1.0, y + 6.0)
     core.stack(-SPINE[1], y + 2.0, -SPINE[0], y + 6.0, "Metal4", "Metal5")
     tune_top = y + 1.0 + TUNE_CAP
     core.stack(-1.5, tune_top + 1.5, 1.5, tune_top + 3.5, "Metal3", "TopMetal1")
@@ -586,19 +596,21 @@ def draw_varactor(core, y):
             core.stack(-0.5, band[1], 0.5, band[3], "Metal2", "Metal3")
             tune_end = band[3]
         else:
-            band = core.rect("Metal2", -outer, bands[0][1], 22.3, bands[0][3])
-            core.stack(21.7, band[1], 22.3, band[3], "Metal2", "Metal3")
+            band = core.rect("Metal2", -outer, bands[0][1], outer, bands[0][3])
+            core.stack(VBAND_RISER - 0.3, band[1], VBAND_RISER + 0.3, band[3], "Metal2", "Metal3")
             segment_end = band[3]
     last_row = first_row + (len(rows) - 1) * (w / ng + 4.0)
-    ends["vtune"] = core.rect("Metal3", -0.5, y + 14.0, 0.5, tune_end)
+    ends["vtune"] = core.rect("Metal3", -0.5, segment + 8.0, 0.5, tune_end)
 
     # well, thick oxide and its tie to vdd
+    # Each tie also gets a stub out past the dp trunk, so both trunks cross vdd alike.
     tap = core.ntap(-outer, last_row + w / ng + 1.0, outer, last_row + w / ng + 2.0)
-    ends["vdd"] = core.stack(outer - 2.0, tap[1], outer - 1.0, tap[3], "Metal1", "Metal4")[-1]
-    core.rect("Metal4", outer - 2.0, tap[1], SPINE[1], tap[3])
     lower = core.ntap(-outer, first_row - 3.2, outer, first_row - 2.2)
-    core.stack(outer - 2.0, lower[1], outer - 1.0, lower[3], "Metal1", "Metal4")
-    core.rect("Metal4", outer - 2.0, lower[1], SPINE[1], lower[3])
+    for strip in (tap, lower):
+        for side in (-1, 1):
+            core.stack(side * (outer - 2.0), strip[1], side * (outer - 1.0), strip[3], "Metal1", "Metal4")
+        core.rect("Metal4", outer - 2.0, strip[1], SPINE[1], strip[3])
+        core.rect("Metal4", -(TRUNK[1] + 1.0), strip[1], -(outer - 2.0), strip[3])
     for layer in ("NWell", "ThickGateOx"):
         core.rect(layer, -outer - 0.8, first_row - 4.0, outer + 0.8, tap[3] + 0.8)
 
@@ -610,35 +622,53 @@ def draw_varactor(core, y):
         resistor = Resistor(core, bias_w, bias_l, segments, x, island[1] - bias_l - 0.43)
         core.stack(*resistor.last, "Metal1", "Metal2")
         core.rect("Metal2", resistor.last[0], resistor.last[1], island[0], resistor.last[3])
-        core.stack(*resistor.first, "Metal1", "Metal4")
-        core.rect("Metal4", resistor.first[0], resistor.first[1], -SPINE[1], resistor.first[3])
+        # vss is taken from the vtune capacitor's bottom plate, so each run stays on its own side.
+        pad = core.stack(*resistor.first, "Metal1", "Metal4")[-1]
+        plate = side * TUNE_CAP / 2
+        core.rect("Metal5", plate, pad[1] - 0.4, plate + side * 3.0, pad[3] + 0.4)
+        core.stack(plate + side * 1.5, pad[1] - 0.4, plate + side * 3.0, pad[3] + 0.4, "Metal4", "Metal5")
+        core.rect("Metal4", pad[0], pad[1], plate + side * 1.5, pad[3])
 
     # b2 segment: its switches, and its capacitor beside the vtune one
     if VARACTOR_SWITCHED:
         names = ("vss", "vdd", "b2", "b2_n", "vtune", "vband")
-        rails = {net: -34.1 + 1.2 * index for index, net in enumerate(names)}
-        column_top = draw_column(core, -35.0, y + 0.5, 12.5, SEGMENT_SWITCH, rails)
-        for x in rails.values():
-            core.rect("Metal3", x - 0.3, y + 0.5, x + 0.3, column_top)
-        core.place("cmim", {"w": microns(SEGMENT_CAP), "l": microns(SEGMENT_CAP)}, 21.0, y + 1.0)
-        core.rect("Metal5", TUNE_CAP / 2, y + 2.0, 21.0, y + 6.0)
-        core.stack(21.5, y + SEGMENT_CAP + 2.3, 23.5, y + SEGMENT_CAP + 4.3, "Metal3", "TopMetal1")
-        core.rect("TopMetal1", 21.5, y + SEGMENT_CAP, 23.5, y + SEGMENT_CAP + 4.3)
-        links = (("vss", -SPINE[1], 8.0), ("vdd", SPINE[1], 10.0), ("vband", 22.0, 12.0), ("vtune", 0.0, 14.0),
-                 ("b2", -40.0, 16.0))
+        left = -(OUTSIDE + 13.5)
+        rails = {net: left + 0.9 + 1.2 * index for index, net in enumerate(names)}
+        column_top = draw_column(core, left, segment + 0.5, 12.5, SEGMENT_SWITCH, rails)
+        for net, x in rails.items():
+            core.rect("Metal3", x - 0.3, segment + 0.5, x + 0.3, column_top if net != "vband" else column_top + 3.0)
+
+        # capacitor above the switches: vband on the top plate, vss on the bottom plate
+        low = column_top + 5.0
+        x = -(OUTSIDE + SEGMENT_CAP + 1.0)
+        core.place("cmim", {"w": microns(SEGMENT_CAP), "l": microns(SEGMENT_CAP)}, x, low)
+        core.rect("Metal5", -SPINE[1], low + 2.0, x, low + 5.0)
+        core.stack(-SPINE[1], low + 2.0, -SPINE[0], low + 5.0, "Metal4", "Metal5")
+        vband = rails["vband"]
+        core.rect("TopMetal1", vband - 1.0, low - 4.3, vband + 1.0, low + 1.0)
+        core.stack(vband - 1.0, low - 4.3, vband + 1.0, low - 2.3, "Metal3", "TopMetal1")
+        ends["segment_top"] = low + SEGMENT_CAP + 0.6
+
+        # The vband and vtune links run on past the dn trunk, and b2 comes from the right, so
+        # both trunks cross every link.
+        links = (("vss", -SPINE[1], 2.0), ("vdd", SPINE[1], 4.0), ("vband", TRUNK[1] + 1.0, 6.0),
+                 ("vtune", TRUNK[1] + 1.0, 8.0), ("b2", b2_riser, 10.0))
         for net, reach, level in links:
-            core.stack(rails[net] - 0.3, y + level, rails[net] + 0.3, y + level + 0.5, "Metal3", "Metal4")
-            core.rect("Metal4", min(rails[net], reach) - 0.3, y + level, max(rails[net], reach) + 0.3, y + level + 0.5)
-        core.stack(-0.3, y + 14.0, 0.3, y + 14.5, "Metal3", "Metal4")
-        core.stack(21.7, y + 12.0, 22.3, y + 12.5, "Metal3", "Metal4")
-        core.rect("Metal3", 21.7, y + 12.0, 22.3, segment_end)
-        ends["b2"] = core.stack(-40.3, y + 16.0, -39.7, y + 16.5, "Metal3", "Metal4")[0]
+            core.stack(rails[net] - 0.3, segment + level, rails[net] + 0.3, segment + level + 0.5, "Metal3", "Metal4")
+            core.rect("Metal4", min(rails[net], reach) - 0.3, segment + level, max(rails[net], reach) + 0.3,
+                      segment + level + 0.5)
+        core.stack(-0.3, segment + 8.0, 0.3, segment + 8.5, "Metal3", "Metal4")
+        core.stack(VBAND_RISER - 0.3, segment + 6.0, VBAND_RISER + 0.3, segment + 6.5, "Metal3", "Metal4")
+        core.rect("Metal3", VBAND_RISER - 0.3, segment + 6.0, VBAND_RISER + 0.3, segment_end)
+        ends["b2"] = core.stack(b2_riser - 0.3, segment + 10.0, b2_riser + 0.3, segment + 10.5, "Metal3", "Metal4")[0]
 
     # coupling capacitors: gate node on the top plate, dp or dn on the bottom plate
     low = last_row + w / ng + 5.0
     for side in (-1, 1):
         island = [box for which, box in islands if which == side][0]
-        x = side * 11.5 - (VARACTOR_CAP if side < 0 else 0)
+        # A wider varactor group moves the capacitor out, so the island stays inside its top plate.
+        reach = max(11.5 + VARACTOR_CAP, outer + 3.0)
+        x = side * reach - (VARACTOR_CAP if side > 0 else 0)
         core.place("cmim", {"w": microns(VARACTOR_CAP), "l": microns(VARACTOR_CAP)}, x, low)
         core.rect("TopMetal1", island[0], island[1], island[0] + side * 1.7, low + 2.0)
         tab = side * (TRUNK[0] + 1.0), side * (TRUNK[1] - 1.0)
@@ -809,22 +839,10 @@ def draw_tail(core, y):
     core.rect("Metal5", -size / 2 - 2.5, low + 20.0, -size / 2, low + 24.0)
     jumper(core, (-size / 2 - 2.5, low + 20.0, -size / 2 - 0.8, low + 24.0), "Metal5", rails["vss"])
 
-    # filter resistor beside the capacitor
-    res_w, res_l, segments = TAIL_FILTER_R
-    resistor = Resistor(core, res_w, res_l, segments, size / 2 + 3.0, low + 0.5)
-    jumper(core, resistor.first, "Metal1", rails["iref"])
-    if segments % 2:
-        jumper(core, resistor.last, "Metal1", filtered)
-    else:
-        # An even count puts both pads at the bottom, so the filtered run drops 1.5 um below the iref run.
-        pad = resistor.last
-        core.stack(*pad, "Metal1", "Metal2")
-        core.rect("Metal2", pad[0], pad[1] - 1.5, pad[2], pad[3])
-        jumper(core, (pad[0], pad[1] - 1.5, pad[2], pad[1] - 1.2), "Metal2", filtered)
-
-    # kick capacitor: cascode_bias on the top plate, en_late on the bottom
+    # kick capacitor: cascode_bias on the top plate, en_late on the bottom; the bit drivers go above it
     kick = TAIL_KICK_CAP
-    x = size / 2 + 3.0 + 2.0 * segments + 2.0
+    x = size / 2 + 2.0
+    ends["drivers"] = (size / 2, low + kick + 9.0)
     core.place("cmim", {"w": microns(kick), "l": microns(kick)}, x, low + 3.0)
     core.rect("TopMetal1", x + 2.0, low + 3.0 + kick - 1.0, x + 4.0, low + kick + 7.0)
     jumper(core, (x + 2.0, low + kick + 5.0, x + 4.0, low + kick + 7.0), "TopMetal1", rails["cascode_bias"])
@@ -840,8 +858,29 @@ def draw_tail(core, y):
     core.stack(rails["vdd"] - 0.3, y - 5.5, rails["vdd"] + 0.3, y - 4.0, "Metal3", "Metal4")
     for net in ("iref", "en", "vbn"):
         ends[net] = (rails[net] - 0.3, column_top - 2.0, rails[net] + 0.3, column_top)
-    ends["top"] = max(column_top, low + size + 1.0, low + res_l / segments + 2.0)
+    ends["rails"], ends["column_top"] = rails, column_top
+    ends["top"] = max(column_top, low + size + 1.0)
     return ends
+
+
+def draw_filter(core, y, rails, bottom):
+    """Filter resistor beside the dp trunk from y upward, on the iref and filtered rails raised from bottom."""
+    res_w, res_l, segments = TAIL_FILTER_R
+    # The body may run under the iref and filtered rails, so it starts just inside the vss spine.
+    x = -(SPINE[0] - 1.0)
+    resistor = Resistor(core, res_w, res_l, segments, x, y + 2.0)
+    for net in ("iref", "filtered"):
+        core.rect("Metal3", rails[net] - 0.3, bottom, rails[net] + 0.3, y + 2.0)
+    jumper(core, resistor.first, "Metal1", rails["iref"])
+    if segments % 2:
+        jumper(core, resistor.last, "Metal1", rails["filtered"])
+    else:
+        # An even count puts both pads at the bottom, so the filtered run drops 1.5 um below the iref run.
+        pad = resistor.last
+        core.stack(*pad, "Metal1", "Metal2")
+        core.rect("Metal2", pad[0], pad[1] - 1.5, pad[2], pad[3])
+        jumper(core, (pad[0], pad[1] - 1.5, pad[2], pad[1] - 1.2), "Metal2", rails["filtered"])
+    return y + 2.0 + res_l / segments + 0.5
 
 
 # ---- top level ----------------------------------------------------------------
@@ -849,8 +888,11 @@ def draw_tail(core, y):
 def main():
     core = Core("shuvik_core")
     tail = draw_tail(core, 0.0)
-    band = draw_band(core, tail["top"] + 5.0)
-    varactor = draw_varactor(core, band["top"] + 4.0)
+    rails, drivers_top = draw_drivers(core, *tail["drivers"])
+    band = draw_band(core, rails, max(tail["top"], drivers_top) + 2.0, tail["drivers"][1])
+    filter_top = draw_filter(core, band["units"], tail["rails"], tail["column_top"])
+    b2_riser = rails[2]["b"]
+    varactor = draw_varactor(core, band["top"] + 4.0, max(filter_top + 2.0, band["top"] + 4.0), b2_riser)
     pair = draw_pair(core, varactor["top"] + 8.0)
     edge = pair["top"] + 7.0
 
@@ -860,18 +902,21 @@ def main():
     core.rect("Metal4", SPINE[0], bottom, SPINE[1], pair["vss"][3])
     core.rect("Metal4", -SPINE[1], band["vss"][1], band["vss"][0], band["vss"][3])
     core.rect("Metal4", band["vdd"][2], band["vdd"][1], SPINE[1], band["vdd"][3])
-    rail = pair["left"]
-    core.stack(rail, pair["vss"][1], rail + 1.2, pair["vss"][3], "Metal3", "Metal4")
-    core.rect("Metal4", -SPINE[1], pair["vss"][1], rail + 1.2, pair["vss"][3])
+    # The pair's vss runs to the left spine; a stub on the right crosses the dn trunk alike.
+    for rail in (pair["left"], pair["right"]):
+        core.stack(rail, pair["vss"][1], rail + 1.2, pair["vss"][3], "Metal3", "Metal4")
+    core.rect("Metal4", -SPINE[1], pair["vss"][1], pair["left"] + 1.2, pair["vss"][3])
+    core.rect("Metal4", pair["right"], pair["vss"][1], OUTSIDE, pair["vss"][3])
 
     # tank trunks and the drain straps
     for side, net in ((-1, "dp"), (1, "dn")):
         core.rect("TopMetal2", side * TRUNK[0], band["units"], side * TRUNK[1], edge)
         strap = pair[net]
         middle = (strap[1] + strap[3]) / 2
-        core.rect("Metal3", strap[0], strap[1], side * 36.0, strap[3])
-        core.stack(side * 31.0, strap[1], side * 36.0, strap[3], "Metal3", "Metal4")
-        core.stack(side * 31.0, middle - 1.2, side * 36.0, middle + 1.2, "Metal4", "TopMetal2")
+        inner, outer = side * (TRUNK[0] + 1.0), side * (TRUNK[1] - 1.0)
+        core.rect("Metal3", strap[0] if side < 0 else strap[2], strap[1], outer, strap[3])
+        core.stack(inner, strap[1], outer, strap[3], "Metal3", "Metal4")
+        core.stack(inner, middle - 1.2, outer, middle + 1.2, "Metal4", "TopMetal2")
         core.label(net, "TopMetal2", side * (TRUNK[0] + TRUNK[1]) / 2, edge - 1.0)
 
     # gates fed from the middle of their straps
@@ -886,7 +931,7 @@ def main():
 
     # b2 reaches the varactor segment
     if VARACTOR_SWITCHED:
-        core.rect("Metal3", -40.3, band["b2_link"][1], -39.7, varactor["b2"][3])
+        core.rect("Metal3", b2_riser - 0.3, band["b2"][1], b2_riser + 0.3, varactor["b2"][3])
 
     # tap trunk from the cascode through the tap capacitor to the edge
     core.rect("TopMetal2", -2.0, tail["tap"][1], 2.0, edge)
