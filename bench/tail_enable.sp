@@ -46,7 +46,7 @@ vmeas2  tap2   load2  0
 
 * ---- analysis and measurements -----------------------------------------------
 .control
-save i(vmeas1) i(vmeas2) i(vsup1) v(vs1) v(en1) v(x1.xtail_ref_top) v(x1.xtail_filtered)
+save i(vmeas1) i(vmeas2) i(vsup1) v(vs1) v(en1) v(iref1) v(x1.xtail_filtered)
 + v(x1.xtail_cascode_gate) v(x2.xtail_cascode_gate)
 tran 5p 45n
 rusage time traniter tranpoints accept rejected
@@ -54,7 +54,7 @@ rusage time traniter tranpoints accept rejected
 * The figures are printed only from a settled en-low operating point. A DC point
 * that fell back to a transient one leaves the 4 us filter charging across R1.
 * Gate leakage of the long mirror alone leaves 1 to 7 mV.
-let filter_offset_uv = abs(v(x1.xtail_ref_top)[0] - v(x1.xtail_filtered)[0])*1e6
+let filter_offset_uv = abs(v(iref1)[0] - v(x1.xtail_filtered)[0])*1e6
 print filter_offset_uv
 let i_tap_disabled_na = i(vmeas1)[0]*1e9
 print i_tap_disabled_na

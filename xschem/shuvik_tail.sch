@@ -12,9 +12,10 @@ by 3 to 4 mV, which holds the tail up to 2.2% high for microseconds. Steered, M3
 M6 copies the pair so that mirror_drain sits at the same level in both states.
 The cascode gates dump about 0.27 pC into cascode_bias at enable. C4 takes it back on the falling
 edge of en_late, and the 38 pF reservoir (M15 to M18) holds the rest below 2 mV.
-M2 takes its gate from iref, 0.15 V below ref_top across R2, not from cascode_bias. A cascode biased
-from the mirror it feeds stays off when iref returns after power-down, and the pin then pulls
-the filter far below its level.} 1200 -820 0 0 0.22 0.22 {}
+The reference is a bare diode. Its earlier cascode took its gate from cascode_bias, which M14
+pulls towards vdd once iref is removed; when iref returned the cascode stayed off and the pin
+latched the tail at 21 mA. M1 now sits at Vds = Vgs, 0.64 V against M3's 0.38 V, which sets the
+tail 1.9% below the cascoded ratio at tt and holds it within 1.7% over the corners.} 1200 -820 0 0 0.22 0.22 {}
 C {devices/iopin.sym} 20 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -670 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 20 -640 0 0 {name=p3 lab=iref}
@@ -27,8 +28,8 @@ T {vbn and sink bias branches} 1300 -520 0 0 0.3 0.3 {}
 T {cascode bias and reservoir} 1900 -520 0 0 0.3 0.3 {}
 T {enable chain and cascode gate drivers} 100 120 0 0 0.3 0.3 {}
 T {10 x 7u at 1.3u, 1:34 to M3} 40 -480 0 0 0.2 0.2 {}
-T {self-biased cascode, gate on iref} 40 -320 0 0 0.2 0.2 {}
-T {ref_top ~0.56 V, 100 uA} 240 -215 0 0 0.2 0.2 {}
+T {no cascode: the diode restarts from any state} 40 -320 0 0 0.2 0.2 {}
+T {iref ~0.64 V, 100 uA} 240 -215 0 0 0.2 0.2 {}
 T {410 kohm, RC 4 us, 40 kHz} 40 -160 0 0 0.2 0.2 {}
 T {2 x 5 pF to vdd} 290 -160 0 0 0.2 0.2 {}
 T {filtered ~0.56 V} 290 -30 0 0 0.2 0.2 {}
@@ -65,22 +66,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -390 0 1 {name=l1 lab=ref_drain}
-C {lab_pin.sym} 180 -420 0 0 {name=l2 lab=ref_top}
+C {lab_pin.sym} 220 -390 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} 180 -420 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 220 -450 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=M2
-l=0.13u
-w=7u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=ref_top}
-C {lab_pin.sym} 180 -260 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 220 -290 0 1 {name=l7 lab=ref_drain}
-C {lab_pin.sym} 220 -260 0 1 {name=l8 lab=ref_drain}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=R1
 w=0.5e-6
 l=800e-6
@@ -90,7 +79,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=ref_top}
+C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} 200 -70 0 0 {name=l10 lab=filtered}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1
 model=cap_cmim
@@ -436,15 +425,3 @@ C {lab_pin.sym} 1420 330 0 1 {name=l131 lab=dummy_gate}
 C {lab_pin.sym} 1380 360 0 0 {name=l132 lab=en_late}
 C {lab_pin.sym} 1420 390 0 1 {name=l133 lab=cascode_bias}
 C {lab_pin.sym} 1420 360 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=R2
-w=0.5e-6
-l=2.9e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 100 -130 0 0 {name=l200 lab=ref_top}
-C {lab_pin.sym} 100 -70 0 0 {name=l201 lab=iref}
-T {1.5 kohm, 0.15 V for M2} 40 -40 0 0 0.2 0.2 {}

@@ -96,9 +96,9 @@ let v_mirror_vds_v = v(vdd1) - v(x1.mirror_drain)
 let v_cascode_bias_v = v(x1.cascode_bias)
 print i_tail_ma v_tap_v i_bias_ma v_vbn_v v_mirror_vds_v v_cascode_bias_v
 
-* filter pole, filtered gate over the diode node (ref_top)
+* filter pole, filtered gate over the diode node
 ac dec 40 1k 10meg
-let filter_gain = mag(v(x1.filtered)/v(x1.ref_top))
+let filter_gain = mag(v(x1.filtered)/v(iref1))
 meas ac f_filter_hz when filter_gain=0.70711 fall=1
 let f_filter_khz = f_filter_hz/1e3
 print f_filter_khz
@@ -133,13 +133,13 @@ foreach code 0 7
     alterparam band_code = $code
     alterparam iref_vco = {$scale}u
     reset
-    save v(outp) v(outn) v(xvco.xcore.xtail.ref_top) v(xvco.xcore.xtail.filtered)
+    save v(outp) v(outn) v(iref) v(xvco.xcore.xtail.filtered)
     tran 2p 40n 0 5p
     let vout = v(outp) - v(outn)
     meas tran t_first when vout=0 rise=1 td=30n
     meas tran t_last  when vout=0 rise=31 td=30n
     let freq = 30/(t_last - t_first)
-    let offset = abs(v(xvco.xcore.xtail.ref_top)[0] - v(xvco.xcore.xtail.filtered)[0])*1e6
+    let offset = abs(v(iref)[0] - v(xvco.xcore.xtail.filtered)[0])*1e6
     set run_{$code}_{$scale} = $curplot
   end
 end
