@@ -37,7 +37,7 @@ TAIL_TAP_CAP      = 45.0
 TAIL_KICK_CAP     = 12.0
 # name      w       l    ng   gate        drain           all sources on vdd
 TAIL_MIRROR = {
-    "M1":  (70.0,   1.3, 10,  "iref",     "ref_drain"),
+    "M1":  (70.0,   1.3, 10,  "iref",     "iref"),
     "M3":  (2380.0, 1.3, 340, "filtered", "mirror_drain"),
     "M7":  (35.0,   1.3, 5,   "filtered", "vbn_drain"),
     "M10": (17.5,   1.3, 3,   "filtered", "sink_drain"),
@@ -67,7 +67,6 @@ TAIL_SMALL = (
     ("M23", "sg13_lv_pmos", 4.0,  0.13, 1, "en_buf",       "vdd",          "en_late",      "vdd"),
     ("M25", "sg13_lv_pmos", 1.0,  0.13, 1, "en_buf",       "vdd",          "cascode_gate", "vdd"),
     ("M27", "sg13_lv_pmos", 1.0,  0.13, 1, "en_late",      "vdd",          "dummy_gate",   "vdd"),
-    ("M2",  "sg13_lv_pmos", 7.0,  0.13, 1, "cascode_bias", "ref_drain",    "iref",         "ref_drain"),
     ("M8",  "sg13_lv_pmos", 3.5,  0.13, 1, "cascode_bias", "vbn_drain",    "vbn",          "vbn_drain"),
     ("M11", "sg13_lv_pmos", 1.75, 0.13, 1, "cascode_bias", "sink_drain",   "sink_bias",    "sink_drain"),
 )
@@ -81,6 +80,7 @@ BAND_BOTTOM_BIAS  = (0.5, 154.0, 7)
 BAND_FIXED_CAP    = 0.0                      # antiparallel pair across dp and dn; 0 for none
 BAND_INVERTER     = (("sg13_lv_nmos", 1.0, 0.13, 1), ("sg13_lv_pmos", 2.0, 0.13, 1))
 BAND_GATE_DRIVER  = (("sg13_lv_nmos", 2.0, 0.13, 1), ("sg13_lv_pmos", 4.0, 0.13, 2))
+BAND_FOOT         = ("sg13_lv_nmos", 4.0, 0.13, 1)
 
 # ---- geometry (um) ------------------------------------------------------------
 GRID = 0.005
@@ -92,9 +92,8 @@ OUTSIDE = TRUNK[1] + 2.0     # first x clear of a trunk, for wiring beside the t
 DRIVER_WIDTH = 12.5         # one bit driver column
 VBAND_RISER = 2.5            # vband from the segment row down to its link
 SPINE = (63.0, 66.0)         # vss spine on the left, vdd spine on the right, Metal4
-TAIL_RAILS = ("vss", "vdd", "iref", "ref_drain", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_drain",
-              "sink_bias", "en", "en_n", "en_buf", "en_late", "cascode_gate", "dummy_gate", "mirror_drain",
-              "dummy_drain")
+TAIL_RAILS = ("vss", "vdd", "iref", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_drain", "sink_bias",
+              "en", "en_n", "en_buf", "en_late", "cascode_gate", "dummy_gate", "mirror_drain", "dummy_drain")
 UNIT_PITCH = 12.0
 BIT_LINES = {"vss": -3.6, "g0": -2.4, "vb0": -1.2, "g1": 0.0, "vb1": 1.2, "g2": 2.4, "vb2": 3.6}
 
@@ -491,8 +490,9 @@ def fixed_caps(core, y):
         core.rect("TopMetal1", side * 19.2, level, side * (right_cap + 2.0), level + 1.64)
 
 
-def draw_drivers(core, x, y):
-    """The three bit drivers side by side from (x, y) upward; returns their rails and top."""
+def draw_drivers(core, x, y, lane, vbn):
+    """The three bit drivers side by side from (x, y) upward, and the divider foot under the last one,
+    its gate on a Metal4 run at y = lane from the vbn rail at x = vbn; returns the drivers' rails and top."""
     top_w, top_l, top_segments = BAND_TOP_BIAS
     bottom_w, bottom_l, bottom_segments = BAND_BOTTOM_BIAS
     (n_inv, n_inv_w, n_inv_l, n_inv_ng), (p_inv, p_inv_w, p_inv_l, p_inv_ng) = BAND_INVERTER
@@ -501,19 +501,33 @@ def draw_drivers(core, x, y):
                (n_drv, n_drv_w, n_drv_l, n_drv_ng, "nb", "vss", "g", "vss"),
                (p_inv, p_inv_w, p_inv_l, p_inv_ng, "b", "vdd", "nb", "vdd"),
                (p_drv, p_drv_w, p_drv_l, p_drv_ng, "nb", "vdd", "g", "vdd")]
-    rails, tops = {}, []
-    for bit in range(3):
-        left = x + bit * (DRIVER_WIDTH + 2.0)
-        net = {name: left + 0.9 + 1.2 * index for index, name in enumerate(("vdd", "vss", "g", "vb", "nb", "b"))}
+    names = ("vdd", "vss", "g", "vb", "nb", "b", "divider_foot", "vbn")
+    rails = {bit: {name: x + bit * (DRIVER_WIDTH + 2.0) + 0.9 + 1.2 * index for index, name in enumerate(names)}
+             for bit in range(3)}
+    foot = rails[2]
+    tops = []
+    for bit, net in rails.items():
+        left = net["vdd"] - 0.9
         bottom = Resistor(core, bottom_w, bottom_l, bottom_segments, left, y + 0.5)
         upper = Resistor(core, top_w, top_l, top_segments, left, y + bottom_l / bottom_segments + 2.5)
-        to_rail(core, bottom.first, net["vss"])
+        to_rail(core, bottom.first, foot["divider_foot"])
         to_rail(core, bottom.last, net["vb"])
         to_rail(core, upper.first, net["vb"])
         to_rail(core, upper.last, net["nb"])
         start = y + bottom_l / bottom_segments + top_l / top_segments + 4.0
         tops.append(draw_column(core, left, start, DRIVER_WIDTH, entries, net))
-        rails[bit] = net
+
+    # divider foot under the last driver, vss taken up to that driver's rail
+    model, w, l, ng = BAND_FOOT
+    low = y - 8.0
+    foot_top = draw_column(core, foot["vdd"] - 0.9, low, DRIVER_WIDTH,
+                           [(model, w, l, ng, "vbn", "vss", "divider_foot", "vss")], foot)
+    core.rect("Metal3", foot["vss"] - 0.3, low, foot["vss"] + 0.3, y + 0.5)
+    core.rect("Metal3", foot["divider_foot"] - 0.3, low, foot["divider_foot"] + 0.3, bottom.first[3])
+    core.rect("Metal3", foot["vbn"] - 0.3, lane, foot["vbn"] + 0.3, foot_top)
+    for rail in (vbn, foot["vbn"]):
+        core.stack(rail - 0.3, lane, rail + 0.3, lane + 0.6, "Metal3", "Metal4")
+    core.rect("Metal4", vbn - 0.3, lane, foot["vbn"] + 0.3, lane + 0.6)
     return rails, max(tops)
 
 
@@ -829,7 +843,7 @@ def draw_tail(core, y):
     # small devices
     start = level + finger + 4.5
     entries = [entry[1:] for entry in TAIL_SMALL]
-    column_top = draw_column(core, left, start, 23.5, entries, rails)
+    column_top = draw_column(core, left, start, 1.2 * len(TAIL_RAILS) + 1.9, entries, rails)
 
     # tap capacitor under the trunk, vss on its bottom plate
     size = TAIL_TAP_CAP
@@ -843,6 +857,8 @@ def draw_tail(core, y):
     kick = TAIL_KICK_CAP
     x = size / 2 + 2.0
     ends["drivers"] = (size / 2, low + kick + 9.0)
+    # Metal4 is free between the kick capacitor's two runs, so vbn crosses to the divider foot there.
+    ends["lane"] = low + 10.0
     core.place("cmim", {"w": microns(kick), "l": microns(kick)}, x, low + 3.0)
     core.rect("TopMetal1", x + 2.0, low + 3.0 + kick - 1.0, x + 4.0, low + kick + 7.0)
     jumper(core, (x + 2.0, low + kick + 5.0, x + 4.0, low + kick + 7.0), "TopMetal1", rails["cascode_bias"])
@@ -888,7 +904,7 @@ def draw_filter(core, y, rails, bottom):
 def main():
     core = Core("shuvik_core")
     tail = draw_tail(core, 0.0)
-    rails, drivers_top = draw_drivers(core, *tail["drivers"])
+    rails, drivers_top = draw_drivers(core, *tail["drivers"], tail["lane"], tail["rails"]["vbn"])
     band = draw_band(core, rails, max(tail["top"], drivers_top) + 2.0, tail["drivers"][1])
     filter_top = draw_filter(core, band["units"], tail["rails"], tail["column_top"])
     b2_riser = rails[2]["b"]
