@@ -35,7 +35,7 @@ vmeas   tap    load   0
 * ---- analysis and measurements -----------------------------------------------
 .control
 save i(vsup) i(vmeas) v(iref)
-tran 1n 28u 0 50n
+tran 1n 160u 0 50n
 rusage time traniter tranpoints accept rejected
 
 * standby, read from the transient before iref returns
@@ -46,14 +46,14 @@ meas tran tail_off avg i(vmeas) from=0.5u to=1.9u
 let tail_off_na = tail_off*1e9
 
 * restart: last time the tail is outside 2% of its final current
-meas tran tail_final avg i(vmeas) from=27u to=28u
-meas tran tail_earlier avg i(vmeas) from=24u to=25u
+meas tran tail_final avg i(vmeas) from=155u to=160u
+meas tran tail_earlier avg i(vmeas) from=145u to=150u
 let drift_pct = abs(tail_final - tail_earlier)/tail_final*100
 let tail_error = abs(i(vmeas) - tail_final)/tail_final
 meas tran t_in when tail_error=0.02 fall=last
 let t_restart_us = (t_in - 2u)*1e6
 let tail_final_ma = tail_final*1e3
-meas tran idd_on avg idd from=27u to=28u
+meas tran idd_on avg idd from=155u to=160u
 let idd_on_ma = idd_on*1e3
 
 * The restart time is printed only when the end of the run has settled.

@@ -40,7 +40,7 @@ TAIL_MIRROR = {
     "M1":  (70.0,   1.3, 10,  "iref",     "iref"),
     "M3":  (2380.0, 1.3, 340, "filtered", "mirror_drain"),
     "M7":  (35.0,   1.3, 5,   "filtered", "vbn_drain"),
-    "M10": (17.5,   1.3, 3,   "filtered", "sink_drain"),
+    "M10": (17.5,   1.3, 3,   "filtered", "sink_bias"),
 }
 # fingers from left to right, bottom row first; every row is centred on x = 0
 TAIL_MIRROR_ROWS = (
@@ -68,7 +68,6 @@ TAIL_SMALL = (
     ("M25", "sg13_lv_pmos", 1.0,  0.13, 1, "en_buf",       "vdd",          "cascode_gate", "vdd"),
     ("M27", "sg13_lv_pmos", 1.0,  0.13, 1, "en_late",      "vdd",          "dummy_gate",   "vdd"),
     ("M8",  "sg13_lv_pmos", 3.5,  0.13, 1, "cascode_bias", "vbn_drain",    "vbn",          "vbn_drain"),
-    ("M11", "sg13_lv_pmos", 1.75, 0.13, 1, "cascode_bias", "sink_drain",   "sink_bias",    "sink_drain"),
 )
 
 BAND_UNIT_BITS    = (0, 1, 1, 2, 2, 2, 2)
@@ -92,7 +91,7 @@ OUTSIDE = TRUNK[1] + 2.0     # first x clear of a trunk, for wiring beside the t
 DRIVER_WIDTH = 12.5         # one bit driver column
 VBAND_RISER = 2.5            # vband from the segment row down to its link
 SPINE = (63.0, 66.0)         # vss spine on the left, vdd spine on the right, Metal4
-TAIL_RAILS = ("vss", "vdd", "iref", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_drain", "sink_bias",
+TAIL_RAILS = ("vss", "vdd", "iref", "filtered", "cascode_bias", "vbn_drain", "vbn", "sink_bias",
               "en", "en_n", "en_buf", "en_late", "cascode_gate", "dummy_gate", "mirror_drain", "dummy_drain")
 UNIT_PITCH = 12.0
 BIT_LINES = {"vss": -3.6, "g0": -2.4, "vb0": -1.2, "g1": 0.0, "vb1": 1.2, "g2": 2.4, "vb2": 3.6}

@@ -14,7 +14,8 @@ The cascode gates dump about 0.27 pC into cascode_bias at enable. C4 takes it ba
 edge of en_late, and the 38 pF reservoir (M15 to M18) holds the rest below 2 mV.
 The reference is a bare diode. Its earlier cascode took its gate from cascode_bias, which M14
 pulls towards vdd once iref is removed; when iref returned the cascode stayed off and the pin
-latched the tail at 21 mA. M1 now sits at Vds = Vgs, 0.64 V against M3's 0.38 V, which sets the
+latched the tail at 21 mA. The sink branch lost its cascode for the same reason: gated from
+cascode_bias, it kept M13 off and cascode_bias at vdd after iref returned. M1 now sits at Vds = Vgs, 0.64 V against M3's 0.38 V, which sets the
 tail 1.9% below the cascoded ratio at tt and holds it within 1.7% over the corners.} 1200 -820 0 0 0.22 0.22 {}
 C {devices/iopin.sym} 20 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -670 0 0 {name=p2 lab=vss}
@@ -44,7 +45,7 @@ T {50 uA} 1240 -480 0 0 0.2 0.2 {}
 T {Vds matched to M3} 1240 -320 0 0 0.2 0.2 {}
 T {vbn ~0.56 V, 1:36 to buffer tail} 1240 -160 0 0 0.2 0.2 {}
 T {25 uA} 1540 -480 0 0 0.2 0.2 {}
-T {Vds matched to M3} 1540 -320 0 0 0.2 0.2 {}
+T {no cascode: cascode_bias follows filtered from any state} 1540 -320 0 0 0.2 0.2 {}
 T {sink diode} 1540 -160 0 0 0.2 0.2 {}
 T {25 uA into M14} 1840 -160 0 0 0.2 0.2 {}
 T {1.2u at 1u, low 1/f on cascode_bias} 1840 -480 0 0 0.2 0.2 {}
@@ -197,22 +198,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -390 0 1 {name=l45 lab=sink_drain}
+C {lab_pin.sym} 1720 -390 0 1 {name=l45 lab=sink_bias}
 C {lab_pin.sym} 1680 -420 0 0 {name=l46 lab=filtered}
 C {lab_pin.sym} 1720 -450 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1720 -420 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -260 0 0 {name=M11
-l=0.13u
-w=1.75u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 -230 0 1 {name=l49 lab=sink_bias}
-C {lab_pin.sym} 1680 -260 0 0 {name=l50 lab=cascode_bias}
-C {lab_pin.sym} 1720 -290 0 1 {name=l51 lab=sink_drain}
-C {lab_pin.sym} 1720 -260 0 1 {name=l52 lab=sink_drain}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M12
 l=1u
 w=2u
