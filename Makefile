@@ -46,7 +46,7 @@ build/bench/%.sp: bench/%.sp
 # ---- transformer -------------------------------------------------------------
 # Stacked 2:3 turns, TopMetal2 over TopMetal1; writes the committed subcircuit
 transformer:
-	$(PYTHON) -m shuvik.transformer --style stacked --outer 266 --width 14 --spacing 3 \
+	$(PYTHON) -m shuvik.transformer --style stacked --outer 277 --width 14 --spacing 3 \
 	  --turns 2 3 --layers TopMetal2 TopMetal1 --out spice/shuvik_xfmr.spice
 
 # ---- simulation at typical --------------------------------------------------

@@ -222,6 +222,72 @@ with 75.5 fF against 145 fF before. In the tail block bench at tt (schematic lea
 from 4.791 to 5.120 GHz in band 0 and from 3.739 to 3.855 GHz in band 7, so the range must be
 centred again.
 
+1.14 Power-down by iref
+-----------------------
+
+With iref at 0 the band dividers, the buffer's input divider and the three bias branches still drew
+current from vdd. The dividers now return to vss through NMOS feet gated by vbn (divider_foot in the
+band array, bias_foot in the buffer), so every branch stops with the mirror.
+
+The first power-down bench showed that the tail did not come back when iref returned. The
+reference diode had a cascode whose gate was cascode_bias, and M14 pulls cascode_bias to vdd once
+its sink current stops. The cascode then stayed off and the tail latched at 21 mA through the pin.
+With that cascode removed, the tail still stayed at 0.9 uA 26 us after iref's return: the sink
+branch had the same cascode, so M13 never turned on and cascode_bias stayed at vdd. The reference
+is now a bare diode and the sink branch has no cascode, so cascode_bias follows filtered from any
+state. The reference diode sits at Vds = Vgs (0.64 V against 0.38 V for M3), which sets the tail
+1.9% below the cascoded ratio at tt (3.28 against 3.34 mA, tail block bench, schematic).
+
+The restart is slow because the mirror's 3100 um2 of gate charges through the 410 kohm filter
+resistor: the time constant is near 14 us, not the 4 us of the filter capacitors alone. The tail
+is within 2% of its final current 58 to 80 us after iref returns, and the macro draws 0.005 to
+3.5 uA with iref at 0 (powerdown bench on the extracted core at the five corners, 160 us runs).
+
+1.15 Range after the energy-lumped transformer
+----------------------------------------------
+
+With the transformer's capacitances lumped by energy, the extracted core ran from 3.634 to
+4.707 GHz at tt, and the low end at ff_hot was 3.699 GHz, 2% above its target of 3.626 GHz. The
+least overlap of adjacent bands was 20.1 MHz at ss_cold (bands 0 to 3), and the pair's peak there
+was 1.498 V. The high end had 7% to spare at every corner, so the range was wide enough and too
+high, and the band step too large for the varactor's range at ss.
+
+Three single changes were run at ss_cold and ff_hot (tune bench, extracted core, one run each):
+
+=================================  ===============  ===============  ==============  ===========
+Change from the core above         Range, ss_cold   Range, ff_hot    Least overlap   Pair peak
+=================================  ===============  ===============  ==============  ===========
+Band capacitors 8.2 um, not 9.4    3.791-4.760      3.905-4.774      67.7 MHz        1.522 V
+20 varactors a side, not 16        3.536-4.643      3.656-4.657      47.8 MHz        1.479 V
+Transformer outer 285 um, not 266  (*)              3.485-4.422      73.3 MHz (ff)   1.506 V
+=================================  ===============  ===============  ==============  ===========
+
+(*) Bands 6 and 7 at vtune 1.0 V held 19 cycles in the 6 ns window, one short of the post's
+minimum, so the row gave no overlap. The window holds 18 cycles at the 3 GHz floor, and the post
+now asks for 16.
+
+Smaller band capacitors buy overlap but shorten the range seven times as fast, and move the
+trunks inward, which raises band 0. More varactor buys overlap at a small cost in range and
+lowers the pair's peak, because the added capacitance lowers the tank's impedance. A larger
+transformer moves the whole range without changing its ratio, but raises the peak. The core now has
+20 varactors a side in three rows, 9.0 um band capacitors and a 277 um transformer
+(Lp 2.135 nH, Ls 3.746 nH). Over the five corners the low end is at most 3.589 GHz (ff_hot) and the high
+end at least 4.490 GHz (ss), the least overlap is 64.6 MHz (ss_cold), the Kvco ratio at most 1.43 and the pair's peak at most
+1.491 V (ss_cold, band 0 at vtune 0.2 V). Each figure is from the tune bench on the extracted
+core, one run a corner:
+
+========  =========  =========  ==========  ==========  ==========
+Corner    f_low      f_high     Overlap     Kvco ratio  Pair peak
+========  =========  =========  ==========  ==========  ==========
+tt        3.529 GHz  4.497 GHz  89.5 MHz    1.378       1.417 V
+ss_cold   3.482 GHz  4.490 GHz  64.6 MHz    1.389       1.491 V
+ss_hot    3.478 GHz  4.490 GHz  72.5 MHz    1.427       1.456 V
+ff_cold   3.578 GHz  4.501 GHz  116.0 MHz   1.260       1.346 V
+ff_hot    3.589 GHz  4.504 GHz  117.4 MHz   1.332       1.292 V
+========  =========  =========  ==========  ==========  ==========
+
+The varactor's bias was not moved, so the curve is still centred near 0.8 V.
+
 2. Benches
 ==========
 

@@ -268,3 +268,101 @@ The plan revised after F1 to F5 was read again with the specification, by hand c
      - tail_enable drives the tail through shuvik_core's ports, with dp, dn, gp and gn tied to tap
        through an ammeter.
      - tail_step row at every corner on the extracted core.
+
+5. Review of the signed-off VCO
+===============================
+
+The signed-off VCO was read with its netlists, extraction, waveforms, model and transformer tool, and
+the plan for the band-select search and the quadrature version was read against the specification.
+The findings and what the design took from them are below. PR-2 to PR-5 concern blocks that are not
+built yet, so their tests stand in signoff/pending with those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - Transformer capacitances lumped by position load the tank with 145 fF across the primary
+       (secondary at 1.3 times its voltage), where energy lumping of the same pieces gives 75 fF.
+       The range moves up by 3 to 7% and the ff_hot low end leaves the 3.7 GHz limit.
+     - serious
+     - Each piece adds c (w_a - w_b)(w_a - w_b)^T to a node matrix, written as branch capacitors.
+       The range was re-centred with 20 varactors a side, 9.0 um band capacitors and a 277 um
+       transformer (design notes 1.15).
+     - tests/test_transformer.py (uniform line C/3, equal stacked pieces, terminal-to-tap piece,
+       unequal pieces in both orders). Rows tune_low_margin and tune_high_margin at every corner.
+   * - SR-2
+     - The phase-noise estimate rests on a DC noise factor, while each drain spends about 75
+       degrees of the cycle in deep triode, and the pair's flicker noise has no term.
+     - serious
+     - A second estimate from the impulse sensitivity function, measured with charge impulses at
+       16 phases on the extracted core, with each device's noise from .noise along the waveform.
+     - ISF_COVER
+   * - SR-3
+     - Extracted wiring of 81.9 fF on dp against 102.2 fF on dn, and 19.6 fF on gp against 16.6 fF
+       on gn.
+     - serious
+     - The core was redrawn with routing mirrored about its axis.
+     - Rows tank_drain_balance and tank_gate_balance (within 3%) in signoff/core.toml, from the
+       extracted netlist (layout/symmetry.py and its tests).
+   * - SR-4
+     - A whole CI run took 217 CPU-minutes, about two hours on a 2-core machine.
+     - serious
+     - Trapezoidal integration at reltol 1e-3 with KLU, every tuning point a 14 ns run kicked near
+       its final amplitude, the circuit faults on a short row at tt and the model's fault on a row
+       at tt.
+     - Profiles in the design notes (section 2.8) and the CPU-minutes of each run in the README.
+   * - SR-5
+     - 3.6 mA flows with en low, and the power-down by iref was never measured.
+     - minor
+     - A power-down bench. It found the self-biased cascodes latched off after iref returned, so
+       the reference and sink branches lost their cascodes (design notes 1.14).
+     - Rows standby (at most 10 uA) and restart (at most 100 us) at every corner.
+   * - SR-6
+     - The gate swing falls below vdd at ff_hot in band 7.
+     - minor
+     - None. The pair's stress at ss_cold bounds the gate gain (RV-2).
+     - Gate swing over vdd printed at every corner in the datasheet.
+   * - SR-7
+     - The core was about 35% whitespace.
+     - minor
+     - Compacted when it was redrawn for SR-3.
+     - shuvik_core.area_um2, printed by the core's sign-off.
+   * - SR-8
+     - The tuning curve is centred near 0.8 V, so a band reaches 30 MHz above f(0.6 V) and
+       140 MHz below.
+     - serious
+     - Not settled by the re-centring, which left the varactor's bias alone. The band-select
+       search is to run at a balanced calibration voltage.
+     - Open with the search (signoff/pending).
+   * - PR-1
+     - A 14.5 MHz overlap cannot give the search a 10 MHz margin at both band ends.
+     - serious
+     - An overlap of at least 45 MHz designed in (20 varactors a side and smaller band steps).
+     - Rows search_overlap at every corner and search_overlap_mismatch over 8 samples. The logic
+       bench is open with the search.
+   * - PR-2
+     - An 8-bit divide ratio holds no target below a 16.9 MHz reference.
+     - serious
+     - A 9-bit ratio and a 13-bit counter in the search.
+     - Open with the search (signoff/pending).
+   * - PR-3
+     - Coupling loads each quadrature tank by 50 to 80 fF and loses the 4.3 GHz end.
+     - serious
+     - An own transformer for the quadrature version.
+     - Open with the quadrature version.
+   * - PR-4
+     - A divider on the I outputs alone skews I against Q by 4 to 6 degrees.
+     - serious
+     - A dummy divider input on the Q outputs.
+     - Open with the quadrature version.
+   * - PR-5
+     - The search and quadrature runs were budgeted several times short.
+     - serious
+     - The search runs at every corner with a short window, and long searches become make targets.
+     - Open with the search. The README records the CPU-minutes of every run.

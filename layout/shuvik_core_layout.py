@@ -11,8 +11,8 @@ PAIR_L            = 0.13
 PAIR_FINGER_W     = 2.0
 PAIR_DUMMY_NG     = 2
 
-VARACTOR_COUNT    = 16                       # devices on each side
-VARACTOR_ROWS     = 2
+VARACTOR_COUNT    = 20                       # devices on each side
+VARACTOR_ROWS     = 3
 VARACTOR_DEVICE   = (16.0, 0.4, 4)           # w, l, ng
 VARACTOR_CAP      = 30.0
 VARACTOR_BIAS     = (1.0, 8.5, 1)
@@ -71,7 +71,7 @@ TAIL_SMALL = (
 )
 
 BAND_UNIT_BITS    = (0, 1, 1, 2, 2, 2, 2)
-BAND_CAP          = 9.4
+BAND_CAP          = 9.0
 BAND_SWITCH       = (60.0, 0.13, 25)         # w, l, ng
 BAND_BIAS         = (0.5, 57.0, 3)           # w, l, segments
 BAND_TOP_BIAS     = (0.5, 77.0, 7)

@@ -10,9 +10,10 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
 # Times in seconds. Every tuning point is its own run, kicked near its final
 # amplitude at 0.1 ns. The window starts after about two time constants of the
 # varactor gate node (near 4 ns on the extracted core), where f is within 0.05%
-# of its value 30 ns on, and holds at least 21 cycles.
+# of its value 30 ns on, and holds 18 cycles at F_MIN_HZ.
 VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
 WINDOW = (8e-9, 14e-9)
+MIN_CYCLES = 16
 
 
 def point_file(code, index):
@@ -50,7 +51,7 @@ def measure_point(waves, start, stop, vtune=None):
 
     t_out, vout = window(time, column(waves, "vout"), start, stop)
     try:
-        result["f_hz"] = frequency(t_out, vout)
+        result["f_hz"] = frequency(t_out, vout, MIN_CYCLES)
         _, _, out_amplitudes = cycle_amplitudes(t_out, vout)
         result["vout_v"] = float(np.min(out_amplitudes))
     except MeasurementError:

@@ -158,6 +158,18 @@ def test_measure_point_from_waveforms():
     assert result["steady"]
 
 
+def test_low_band_in_the_bench_window():
+    start, stop = tune.WINDOW
+    waves = synthetic_waves(3.1e9, 0.8, 0.5, 1.0, stop=16e-9)
+    assert tune.measure_point(waves, start, stop, vtune=1.0)["f_hz"] == pytest.approx(3.1e9, rel=1e-4)
+
+
+def test_too_few_cycles_give_no_frequency():
+    start, stop = tune.WINDOW
+    waves = synthetic_waves(2.4e9, 0.8, 0.5, 1.0, stop=16e-9)
+    assert tune.measure_point(waves, start, stop, vtune=1.0)["f_hz"] is None
+
+
 def test_measure_point_wrong_vtune_fails():
     waves = synthetic_waves(4.2e9, 0.8, 0.5, 0.65)
     with pytest.raises(MeasurementError):

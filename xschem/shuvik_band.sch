@@ -265,8 +265,8 @@ T {29 kohm, off Q 39} 1525 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1525 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -1100 0 0 {name=CP1
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -286,8 +286,8 @@ C {lab_pin.sym} 1400 -920 0 1 {name=l81 lab=sn1}
 C {lab_pin.sym} 1400 -950 0 1 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 -800 0 0 {name=CN1
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -325,8 +325,8 @@ T {29 kohm, off Q 39} 1965 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 1965 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1840 -1100 0 0 {name=CP2
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -346,8 +346,8 @@ C {lab_pin.sym} 1840 -920 0 1 {name=l97 lab=sn2}
 C {lab_pin.sym} 1840 -950 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1840 -800 0 0 {name=CN2
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -385,8 +385,8 @@ T {29 kohm, off Q 39} 2405 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2405 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2280 -1100 0 0 {name=CP3
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -406,8 +406,8 @@ C {lab_pin.sym} 2280 -920 0 1 {name=l113 lab=sn3}
 C {lab_pin.sym} 2280 -950 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2280 -800 0 0 {name=CN3
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -445,8 +445,8 @@ T {29 kohm, off Q 39} 2845 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 2845 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 -1100 0 0 {name=CP4
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -466,8 +466,8 @@ C {lab_pin.sym} 2720 -920 0 1 {name=l129 lab=sn4}
 C {lab_pin.sym} 2720 -950 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2720 -800 0 0 {name=CN4
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -505,8 +505,8 @@ T {29 kohm, off Q 39} 3285 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3285 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3160 -1100 0 0 {name=CP5
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -526,8 +526,8 @@ C {lab_pin.sym} 3160 -920 0 1 {name=l145 lab=sn5}
 C {lab_pin.sym} 3160 -950 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3160 -800 0 0 {name=CN5
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -565,8 +565,8 @@ T {29 kohm, off Q 39} 3725 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 3725 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -1100 0 0 {name=CP6
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -586,8 +586,8 @@ C {lab_pin.sym} 3600 -920 0 1 {name=l161 lab=sn6}
 C {lab_pin.sym} 3600 -950 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3600 -800 0 0 {name=CN6
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -625,8 +625,8 @@ T {29 kohm, off Q 39} 4165 -1112 0 0 0.2 0.2 {}
 T {29 kohm, off Q 39} 4165 -812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4040 -1100 0 0 {name=CP7
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }
@@ -646,8 +646,8 @@ C {lab_pin.sym} 4040 -920 0 1 {name=l177 lab=sn7}
 C {lab_pin.sym} 4040 -950 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 4040 -800 0 0 {name=CN7
 model=cap_cmim
-w=9.4e-6
-l=9.4e-6
+w=9.0e-6
+l=9.0e-6
 m=1
 spiceprefix=X
 }

@@ -129,7 +129,7 @@ C {lab_pin.sym} 2180 -330 0 1 {name=l33 lab=vtune}
 C {lab_pin.sym} 2140 -300 0 0 {name=l34 lab=gp}
 C {lab_pin.sym} 2180 -270 0 1 {name=l35 lab=vtune}
 C {lab_pin.sym} 2180 -300 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -180 0 0 {name=M9
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -300 0 0 {name=M9
 l=0.4u
 w=16u
 ng=4
@@ -137,11 +137,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -210 0 1 {name=l37 lab=vtune}
-C {lab_pin.sym} 740 -180 0 0 {name=l38 lab=gp}
-C {lab_pin.sym} 780 -150 0 1 {name=l39 lab=vtune}
-C {lab_pin.sym} 780 -180 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -180 0 0 {name=M10
+C {lab_pin.sym} 2380 -330 0 1 {name=l37 lab=vtune}
+C {lab_pin.sym} 2340 -300 0 0 {name=l38 lab=gp}
+C {lab_pin.sym} 2380 -270 0 1 {name=l39 lab=vtune}
+C {lab_pin.sym} 2380 -300 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 -300 0 0 {name=M10
 l=0.4u
 w=16u
 ng=4
@@ -149,11 +149,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 -210 0 1 {name=l41 lab=vtune}
-C {lab_pin.sym} 940 -180 0 0 {name=l42 lab=gp}
-C {lab_pin.sym} 980 -150 0 1 {name=l43 lab=vtune}
-C {lab_pin.sym} 980 -180 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -180 0 0 {name=M11
+C {lab_pin.sym} 2580 -330 0 1 {name=l41 lab=vtune}
+C {lab_pin.sym} 2540 -300 0 0 {name=l42 lab=gp}
+C {lab_pin.sym} 2580 -270 0 1 {name=l43 lab=vtune}
+C {lab_pin.sym} 2580 -300 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -180 0 0 {name=M11
 l=0.4u
 w=16u
 ng=4
@@ -161,11 +161,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -210 0 1 {name=l45 lab=vtune}
-C {lab_pin.sym} 1140 -180 0 0 {name=l46 lab=gp}
-C {lab_pin.sym} 1180 -150 0 1 {name=l47 lab=vtune}
-C {lab_pin.sym} 1180 -180 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -180 0 0 {name=M12
+C {lab_pin.sym} 780 -210 0 1 {name=l45 lab=vtune}
+C {lab_pin.sym} 740 -180 0 0 {name=l46 lab=gp}
+C {lab_pin.sym} 780 -150 0 1 {name=l47 lab=vtune}
+C {lab_pin.sym} 780 -180 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -180 0 0 {name=M12
 l=0.4u
 w=16u
 ng=4
@@ -173,11 +173,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 -210 0 1 {name=l49 lab=vtune}
-C {lab_pin.sym} 1340 -180 0 0 {name=l50 lab=gp}
-C {lab_pin.sym} 1380 -150 0 1 {name=l51 lab=vtune}
-C {lab_pin.sym} 1380 -180 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -180 0 0 {name=M13
+C {lab_pin.sym} 980 -210 0 1 {name=l49 lab=vtune}
+C {lab_pin.sym} 940 -180 0 0 {name=l50 lab=gp}
+C {lab_pin.sym} 980 -150 0 1 {name=l51 lab=vtune}
+C {lab_pin.sym} 980 -180 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -180 0 0 {name=M13
 l=0.4u
 w=16u
 ng=4
@@ -185,11 +185,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 -210 0 1 {name=l53 lab=vtune}
-C {lab_pin.sym} 1540 -180 0 0 {name=l54 lab=gp}
-C {lab_pin.sym} 1580 -150 0 1 {name=l55 lab=vtune}
-C {lab_pin.sym} 1580 -180 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -180 0 0 {name=M14
+C {lab_pin.sym} 1180 -210 0 1 {name=l53 lab=vtune}
+C {lab_pin.sym} 1140 -180 0 0 {name=l54 lab=gp}
+C {lab_pin.sym} 1180 -150 0 1 {name=l55 lab=vtune}
+C {lab_pin.sym} 1180 -180 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -180 0 0 {name=M14
 l=0.4u
 w=16u
 ng=4
@@ -197,11 +197,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 -210 0 1 {name=l57 lab=vtune}
-C {lab_pin.sym} 1740 -180 0 0 {name=l58 lab=gp}
-C {lab_pin.sym} 1780 -150 0 1 {name=l59 lab=vtune}
-C {lab_pin.sym} 1780 -180 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=M15
+C {lab_pin.sym} 1380 -210 0 1 {name=l57 lab=vtune}
+C {lab_pin.sym} 1340 -180 0 0 {name=l58 lab=gp}
+C {lab_pin.sym} 1380 -150 0 1 {name=l59 lab=vtune}
+C {lab_pin.sym} 1380 -180 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -180 0 0 {name=M15
 l=0.4u
 w=16u
 ng=4
@@ -209,11 +209,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 -210 0 1 {name=l61 lab=vtune}
-C {lab_pin.sym} 1940 -180 0 0 {name=l62 lab=gp}
-C {lab_pin.sym} 1980 -150 0 1 {name=l63 lab=vtune}
-C {lab_pin.sym} 1980 -180 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -180 0 0 {name=M16
+C {lab_pin.sym} 1580 -210 0 1 {name=l61 lab=vtune}
+C {lab_pin.sym} 1540 -180 0 0 {name=l62 lab=gp}
+C {lab_pin.sym} 1580 -150 0 1 {name=l63 lab=vtune}
+C {lab_pin.sym} 1580 -180 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -180 0 0 {name=M16
 l=0.4u
 w=16u
 ng=4
@@ -221,11 +221,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 -210 0 1 {name=l65 lab=vtune}
-C {lab_pin.sym} 2140 -180 0 0 {name=l66 lab=gp}
-C {lab_pin.sym} 2180 -150 0 1 {name=l67 lab=vtune}
-C {lab_pin.sym} 2180 -180 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=M33
+C {lab_pin.sym} 1780 -210 0 1 {name=l65 lab=vtune}
+C {lab_pin.sym} 1740 -180 0 0 {name=l66 lab=gp}
+C {lab_pin.sym} 1780 -150 0 1 {name=l67 lab=vtune}
+C {lab_pin.sym} 1780 -180 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=M17
 l=0.4u
 w=16u
 ng=4
@@ -233,11 +233,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -330 0 1 {name=l69 lab=vband}
-C {lab_pin.sym} 2080 -300 0 0 {name=l70 lab=gp}
-C {lab_pin.sym} 2120 -270 0 1 {name=l71 lab=vband}
-C {lab_pin.sym} 2120 -300 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -300 0 0 {name=M34
+C {lab_pin.sym} 1980 -210 0 1 {name=l69 lab=vtune}
+C {lab_pin.sym} 1940 -180 0 0 {name=l70 lab=gp}
+C {lab_pin.sym} 1980 -150 0 1 {name=l71 lab=vtune}
+C {lab_pin.sym} 1980 -180 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -180 0 0 {name=M18
 l=0.4u
 w=16u
 ng=4
@@ -245,11 +245,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 -330 0 1 {name=l73 lab=vband}
-C {lab_pin.sym} 2280 -300 0 0 {name=l74 lab=gp}
-C {lab_pin.sym} 2320 -270 0 1 {name=l75 lab=vband}
-C {lab_pin.sym} 2320 -300 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -300 0 0 {name=M35
+C {lab_pin.sym} 2180 -210 0 1 {name=l73 lab=vtune}
+C {lab_pin.sym} 2140 -180 0 0 {name=l74 lab=gp}
+C {lab_pin.sym} 2180 -150 0 1 {name=l75 lab=vtune}
+C {lab_pin.sym} 2180 -180 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -180 0 0 {name=M19
 l=0.4u
 w=16u
 ng=4
@@ -257,11 +257,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 -330 0 1 {name=l77 lab=vband}
-C {lab_pin.sym} 2480 -300 0 0 {name=l78 lab=gp}
-C {lab_pin.sym} 2520 -270 0 1 {name=l79 lab=vband}
-C {lab_pin.sym} 2520 -300 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -300 0 0 {name=M36
+C {lab_pin.sym} 2380 -210 0 1 {name=l77 lab=vtune}
+C {lab_pin.sym} 2340 -180 0 0 {name=l78 lab=gp}
+C {lab_pin.sym} 2380 -150 0 1 {name=l79 lab=vtune}
+C {lab_pin.sym} 2380 -180 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 -180 0 0 {name=M20
 l=0.4u
 w=16u
 ng=4
@@ -269,10 +269,58 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -330 0 1 {name=l81 lab=vband}
-C {lab_pin.sym} 2680 -300 0 0 {name=l82 lab=gp}
-C {lab_pin.sym} 2720 -270 0 1 {name=l83 lab=vband}
-C {lab_pin.sym} 2720 -300 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 2580 -210 0 1 {name=l81 lab=vtune}
+C {lab_pin.sym} 2540 -180 0 0 {name=l82 lab=gp}
+C {lab_pin.sym} 2580 -150 0 1 {name=l83 lab=vtune}
+C {lab_pin.sym} 2580 -180 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=M41
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -330 0 1 {name=l85 lab=vband}
+C {lab_pin.sym} 2080 -300 0 0 {name=l86 lab=gp}
+C {lab_pin.sym} 2120 -270 0 1 {name=l87 lab=vband}
+C {lab_pin.sym} 2120 -300 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -300 0 0 {name=M42
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 -330 0 1 {name=l89 lab=vband}
+C {lab_pin.sym} 2280 -300 0 0 {name=l90 lab=gp}
+C {lab_pin.sym} 2320 -270 0 1 {name=l91 lab=vband}
+C {lab_pin.sym} 2320 -300 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -300 0 0 {name=M43
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 -330 0 1 {name=l93 lab=vband}
+C {lab_pin.sym} 2480 -300 0 0 {name=l94 lab=gp}
+C {lab_pin.sym} 2520 -270 0 1 {name=l95 lab=vband}
+C {lab_pin.sym} 2520 -300 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -300 0 0 {name=M44
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -330 0 1 {name=l97 lab=vband}
+C {lab_pin.sym} 2680 -300 0 0 {name=l98 lab=gp}
+C {lab_pin.sym} 2720 -270 0 1 {name=l99 lab=vband}
+C {lab_pin.sym} 2720 -300 0 1 {name=l100 lab=vdd}
 T {Cc 1.35 pF} 150 -240 0 0 0.22 0.22 {}
 T {coupling 0.75 to 0.88} 150 -220 0 0 0.22 0.22 {}
 T {Rb 2.27 kohm} 300 -240 0 0 0.22 0.22 {}
@@ -285,8 +333,8 @@ l=30e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 200 70 0 0 {name=l85 lab=gn}
-C {lab_pin.sym} 200 130 0 0 {name=l86 lab=dn}
+C {lab_pin.sym} 200 70 0 0 {name=l101 lab=gn}
+C {lab_pin.sym} 200 130 0 0 {name=l102 lab=dn}
 C {sg13g2_pr/rppd.sym} 340 100 0 0 {name=R2
 w=1e-6
 l=8.5e-6
@@ -296,9 +344,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 340 70 0 0 {name=l87 lab=gn}
-C {lab_pin.sym} 340 130 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 100 0 0 {name=M17
+C {lab_pin.sym} 340 70 0 0 {name=l103 lab=gn}
+C {lab_pin.sym} 340 130 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 100 0 0 {name=M21
 l=0.4u
 w=16u
 ng=4
@@ -306,11 +354,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 70 0 1 {name=l89 lab=vtune}
-C {lab_pin.sym} 740 100 0 0 {name=l90 lab=gn}
-C {lab_pin.sym} 780 130 0 1 {name=l91 lab=vtune}
-C {lab_pin.sym} 780 100 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 100 0 0 {name=M18
+C {lab_pin.sym} 780 70 0 1 {name=l105 lab=vtune}
+C {lab_pin.sym} 740 100 0 0 {name=l106 lab=gn}
+C {lab_pin.sym} 780 130 0 1 {name=l107 lab=vtune}
+C {lab_pin.sym} 780 100 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 100 0 0 {name=M22
 l=0.4u
 w=16u
 ng=4
@@ -318,11 +366,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 70 0 1 {name=l93 lab=vtune}
-C {lab_pin.sym} 940 100 0 0 {name=l94 lab=gn}
-C {lab_pin.sym} 980 130 0 1 {name=l95 lab=vtune}
-C {lab_pin.sym} 980 100 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 100 0 0 {name=M19
+C {lab_pin.sym} 980 70 0 1 {name=l109 lab=vtune}
+C {lab_pin.sym} 940 100 0 0 {name=l110 lab=gn}
+C {lab_pin.sym} 980 130 0 1 {name=l111 lab=vtune}
+C {lab_pin.sym} 980 100 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 100 0 0 {name=M23
 l=0.4u
 w=16u
 ng=4
@@ -330,11 +378,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 70 0 1 {name=l97 lab=vtune}
-C {lab_pin.sym} 1140 100 0 0 {name=l98 lab=gn}
-C {lab_pin.sym} 1180 130 0 1 {name=l99 lab=vtune}
-C {lab_pin.sym} 1180 100 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 100 0 0 {name=M20
+C {lab_pin.sym} 1180 70 0 1 {name=l113 lab=vtune}
+C {lab_pin.sym} 1140 100 0 0 {name=l114 lab=gn}
+C {lab_pin.sym} 1180 130 0 1 {name=l115 lab=vtune}
+C {lab_pin.sym} 1180 100 0 1 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 100 0 0 {name=M24
 l=0.4u
 w=16u
 ng=4
@@ -342,11 +390,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 70 0 1 {name=l101 lab=vtune}
-C {lab_pin.sym} 1340 100 0 0 {name=l102 lab=gn}
-C {lab_pin.sym} 1380 130 0 1 {name=l103 lab=vtune}
-C {lab_pin.sym} 1380 100 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 100 0 0 {name=M21
+C {lab_pin.sym} 1380 70 0 1 {name=l117 lab=vtune}
+C {lab_pin.sym} 1340 100 0 0 {name=l118 lab=gn}
+C {lab_pin.sym} 1380 130 0 1 {name=l119 lab=vtune}
+C {lab_pin.sym} 1380 100 0 1 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 100 0 0 {name=M25
 l=0.4u
 w=16u
 ng=4
@@ -354,11 +402,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 70 0 1 {name=l105 lab=vtune}
-C {lab_pin.sym} 1540 100 0 0 {name=l106 lab=gn}
-C {lab_pin.sym} 1580 130 0 1 {name=l107 lab=vtune}
-C {lab_pin.sym} 1580 100 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=M22
+C {lab_pin.sym} 1580 70 0 1 {name=l121 lab=vtune}
+C {lab_pin.sym} 1540 100 0 0 {name=l122 lab=gn}
+C {lab_pin.sym} 1580 130 0 1 {name=l123 lab=vtune}
+C {lab_pin.sym} 1580 100 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=M26
 l=0.4u
 w=16u
 ng=4
@@ -366,11 +414,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 70 0 1 {name=l109 lab=vtune}
-C {lab_pin.sym} 1740 100 0 0 {name=l110 lab=gn}
-C {lab_pin.sym} 1780 130 0 1 {name=l111 lab=vtune}
-C {lab_pin.sym} 1780 100 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 100 0 0 {name=M23
+C {lab_pin.sym} 1780 70 0 1 {name=l125 lab=vtune}
+C {lab_pin.sym} 1740 100 0 0 {name=l126 lab=gn}
+C {lab_pin.sym} 1780 130 0 1 {name=l127 lab=vtune}
+C {lab_pin.sym} 1780 100 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 100 0 0 {name=M27
 l=0.4u
 w=16u
 ng=4
@@ -378,11 +426,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 70 0 1 {name=l113 lab=vtune}
-C {lab_pin.sym} 1940 100 0 0 {name=l114 lab=gn}
-C {lab_pin.sym} 1980 130 0 1 {name=l115 lab=vtune}
-C {lab_pin.sym} 1980 100 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 100 0 0 {name=M24
+C {lab_pin.sym} 1980 70 0 1 {name=l129 lab=vtune}
+C {lab_pin.sym} 1940 100 0 0 {name=l130 lab=gn}
+C {lab_pin.sym} 1980 130 0 1 {name=l131 lab=vtune}
+C {lab_pin.sym} 1980 100 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 100 0 0 {name=M28
 l=0.4u
 w=16u
 ng=4
@@ -390,11 +438,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 70 0 1 {name=l117 lab=vtune}
-C {lab_pin.sym} 2140 100 0 0 {name=l118 lab=gn}
-C {lab_pin.sym} 2180 130 0 1 {name=l119 lab=vtune}
-C {lab_pin.sym} 2180 100 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 220 0 0 {name=M25
+C {lab_pin.sym} 2180 70 0 1 {name=l133 lab=vtune}
+C {lab_pin.sym} 2140 100 0 0 {name=l134 lab=gn}
+C {lab_pin.sym} 2180 130 0 1 {name=l135 lab=vtune}
+C {lab_pin.sym} 2180 100 0 1 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 100 0 0 {name=M29
 l=0.4u
 w=16u
 ng=4
@@ -402,11 +450,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 190 0 1 {name=l121 lab=vtune}
-C {lab_pin.sym} 740 220 0 0 {name=l122 lab=gn}
-C {lab_pin.sym} 780 250 0 1 {name=l123 lab=vtune}
-C {lab_pin.sym} 780 220 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 220 0 0 {name=M26
+C {lab_pin.sym} 2380 70 0 1 {name=l137 lab=vtune}
+C {lab_pin.sym} 2340 100 0 0 {name=l138 lab=gn}
+C {lab_pin.sym} 2380 130 0 1 {name=l139 lab=vtune}
+C {lab_pin.sym} 2380 100 0 1 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 100 0 0 {name=M30
 l=0.4u
 w=16u
 ng=4
@@ -414,11 +462,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 190 0 1 {name=l125 lab=vtune}
-C {lab_pin.sym} 940 220 0 0 {name=l126 lab=gn}
-C {lab_pin.sym} 980 250 0 1 {name=l127 lab=vtune}
-C {lab_pin.sym} 980 220 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 220 0 0 {name=M27
+C {lab_pin.sym} 2580 70 0 1 {name=l141 lab=vtune}
+C {lab_pin.sym} 2540 100 0 0 {name=l142 lab=gn}
+C {lab_pin.sym} 2580 130 0 1 {name=l143 lab=vtune}
+C {lab_pin.sym} 2580 100 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 220 0 0 {name=M31
 l=0.4u
 w=16u
 ng=4
@@ -426,11 +474,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 190 0 1 {name=l129 lab=vtune}
-C {lab_pin.sym} 1140 220 0 0 {name=l130 lab=gn}
-C {lab_pin.sym} 1180 250 0 1 {name=l131 lab=vtune}
-C {lab_pin.sym} 1180 220 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 220 0 0 {name=M28
+C {lab_pin.sym} 780 190 0 1 {name=l145 lab=vtune}
+C {lab_pin.sym} 740 220 0 0 {name=l146 lab=gn}
+C {lab_pin.sym} 780 250 0 1 {name=l147 lab=vtune}
+C {lab_pin.sym} 780 220 0 1 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 220 0 0 {name=M32
 l=0.4u
 w=16u
 ng=4
@@ -438,11 +486,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 190 0 1 {name=l133 lab=vtune}
-C {lab_pin.sym} 1340 220 0 0 {name=l134 lab=gn}
-C {lab_pin.sym} 1380 250 0 1 {name=l135 lab=vtune}
-C {lab_pin.sym} 1380 220 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 220 0 0 {name=M29
+C {lab_pin.sym} 980 190 0 1 {name=l149 lab=vtune}
+C {lab_pin.sym} 940 220 0 0 {name=l150 lab=gn}
+C {lab_pin.sym} 980 250 0 1 {name=l151 lab=vtune}
+C {lab_pin.sym} 980 220 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 220 0 0 {name=M33
 l=0.4u
 w=16u
 ng=4
@@ -450,11 +498,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 190 0 1 {name=l137 lab=vtune}
-C {lab_pin.sym} 1540 220 0 0 {name=l138 lab=gn}
-C {lab_pin.sym} 1580 250 0 1 {name=l139 lab=vtune}
-C {lab_pin.sym} 1580 220 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=M30
+C {lab_pin.sym} 1180 190 0 1 {name=l153 lab=vtune}
+C {lab_pin.sym} 1140 220 0 0 {name=l154 lab=gn}
+C {lab_pin.sym} 1180 250 0 1 {name=l155 lab=vtune}
+C {lab_pin.sym} 1180 220 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 220 0 0 {name=M34
 l=0.4u
 w=16u
 ng=4
@@ -462,11 +510,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 190 0 1 {name=l141 lab=vtune}
-C {lab_pin.sym} 1740 220 0 0 {name=l142 lab=gn}
-C {lab_pin.sym} 1780 250 0 1 {name=l143 lab=vtune}
-C {lab_pin.sym} 1780 220 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 220 0 0 {name=M31
+C {lab_pin.sym} 1380 190 0 1 {name=l157 lab=vtune}
+C {lab_pin.sym} 1340 220 0 0 {name=l158 lab=gn}
+C {lab_pin.sym} 1380 250 0 1 {name=l159 lab=vtune}
+C {lab_pin.sym} 1380 220 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 220 0 0 {name=M35
 l=0.4u
 w=16u
 ng=4
@@ -474,11 +522,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 190 0 1 {name=l145 lab=vtune}
-C {lab_pin.sym} 1940 220 0 0 {name=l146 lab=gn}
-C {lab_pin.sym} 1980 250 0 1 {name=l147 lab=vtune}
-C {lab_pin.sym} 1980 220 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 220 0 0 {name=M32
+C {lab_pin.sym} 1580 190 0 1 {name=l161 lab=vtune}
+C {lab_pin.sym} 1540 220 0 0 {name=l162 lab=gn}
+C {lab_pin.sym} 1580 250 0 1 {name=l163 lab=vtune}
+C {lab_pin.sym} 1580 220 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 220 0 0 {name=M36
 l=0.4u
 w=16u
 ng=4
@@ -486,11 +534,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 190 0 1 {name=l149 lab=vtune}
-C {lab_pin.sym} 2140 220 0 0 {name=l150 lab=gn}
-C {lab_pin.sym} 2180 250 0 1 {name=l151 lab=vtune}
-C {lab_pin.sym} 2180 220 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M37
+C {lab_pin.sym} 1780 190 0 1 {name=l165 lab=vtune}
+C {lab_pin.sym} 1740 220 0 0 {name=l166 lab=gn}
+C {lab_pin.sym} 1780 250 0 1 {name=l167 lab=vtune}
+C {lab_pin.sym} 1780 220 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 220 0 0 {name=M37
 l=0.4u
 w=16u
 ng=4
@@ -498,11 +546,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 70 0 1 {name=l153 lab=vband}
-C {lab_pin.sym} 2080 100 0 0 {name=l154 lab=gn}
-C {lab_pin.sym} 2120 130 0 1 {name=l155 lab=vband}
-C {lab_pin.sym} 2120 100 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=M38
+C {lab_pin.sym} 1980 190 0 1 {name=l169 lab=vtune}
+C {lab_pin.sym} 1940 220 0 0 {name=l170 lab=gn}
+C {lab_pin.sym} 1980 250 0 1 {name=l171 lab=vtune}
+C {lab_pin.sym} 1980 220 0 1 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 220 0 0 {name=M38
 l=0.4u
 w=16u
 ng=4
@@ -510,11 +558,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 70 0 1 {name=l157 lab=vband}
-C {lab_pin.sym} 2280 100 0 0 {name=l158 lab=gn}
-C {lab_pin.sym} 2320 130 0 1 {name=l159 lab=vband}
-C {lab_pin.sym} 2320 100 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=M39
+C {lab_pin.sym} 2180 190 0 1 {name=l173 lab=vtune}
+C {lab_pin.sym} 2140 220 0 0 {name=l174 lab=gn}
+C {lab_pin.sym} 2180 250 0 1 {name=l175 lab=vtune}
+C {lab_pin.sym} 2180 220 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 220 0 0 {name=M39
 l=0.4u
 w=16u
 ng=4
@@ -522,11 +570,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 70 0 1 {name=l161 lab=vband}
-C {lab_pin.sym} 2480 100 0 0 {name=l162 lab=gn}
-C {lab_pin.sym} 2520 130 0 1 {name=l163 lab=vband}
-C {lab_pin.sym} 2520 100 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=M40
+C {lab_pin.sym} 2380 190 0 1 {name=l177 lab=vtune}
+C {lab_pin.sym} 2340 220 0 0 {name=l178 lab=gn}
+C {lab_pin.sym} 2380 250 0 1 {name=l179 lab=vtune}
+C {lab_pin.sym} 2380 220 0 1 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 220 0 0 {name=M40
 l=0.4u
 w=16u
 ng=4
@@ -534,10 +582,58 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 70 0 1 {name=l165 lab=vband}
-C {lab_pin.sym} 2680 100 0 0 {name=l166 lab=gn}
-C {lab_pin.sym} 2720 130 0 1 {name=l167 lab=vband}
-C {lab_pin.sym} 2720 100 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 2580 190 0 1 {name=l181 lab=vtune}
+C {lab_pin.sym} 2540 220 0 0 {name=l182 lab=gn}
+C {lab_pin.sym} 2580 250 0 1 {name=l183 lab=vtune}
+C {lab_pin.sym} 2580 220 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M45
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 70 0 1 {name=l185 lab=vband}
+C {lab_pin.sym} 2080 100 0 0 {name=l186 lab=gn}
+C {lab_pin.sym} 2120 130 0 1 {name=l187 lab=vband}
+C {lab_pin.sym} 2120 100 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 100 0 0 {name=M46
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 70 0 1 {name=l189 lab=vband}
+C {lab_pin.sym} 2280 100 0 0 {name=l190 lab=gn}
+C {lab_pin.sym} 2320 130 0 1 {name=l191 lab=vband}
+C {lab_pin.sym} 2320 100 0 1 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 100 0 0 {name=M47
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 70 0 1 {name=l193 lab=vband}
+C {lab_pin.sym} 2480 100 0 0 {name=l194 lab=gn}
+C {lab_pin.sym} 2520 130 0 1 {name=l195 lab=vband}
+C {lab_pin.sym} 2520 100 0 1 {name=l196 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=M48
+l=0.4u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 70 0 1 {name=l197 lab=vband}
+C {lab_pin.sym} 2680 100 0 0 {name=l198 lab=gn}
+C {lab_pin.sym} 2720 130 0 1 {name=l199 lab=vband}
+C {lab_pin.sym} 2720 100 0 1 {name=l200 lab=vdd}
 T {Cc 1.35 pF} 150 160 0 0 0.22 0.22 {}
 T {coupling 0.75 to 0.88} 150 180 0 0 0.22 0.22 {}
 T {Rb 2.27 kohm} 300 160 0 0 0.22 0.22 {}
@@ -554,8 +650,8 @@ l=36.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 200 530 0 0 {name=l169 lab=vtune}
-C {lab_pin.sym} 200 590 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 200 530 0 0 {name=l201 lab=vtune}
+C {lab_pin.sym} 200 590 0 0 {name=l202 lab=vss}
 T {2.0 pF, second-harmonic return} 160 620 0 0 0.22 0.22 {}
 T {80 mV ripple on 1 kohm without it} 160 640 0 0 0.22 0.22 {}
 T {no DC branch current} 300 420 0 0 0.22 0.22 {}
@@ -563,7 +659,7 @@ T {vtune load under 1 nA} 300 440 0 0 0.22 0.22 {}
 T {b2 segment: vband follows vtune in bands 4 to 7, held at vss in 0 to 3} 2060 -420 0 0 0.25 0.25 {}
 T {4 per side, Kvco +25% in the low bands} 2060 -380 0 0 0.22 0.22 {}
 T {minimum C at vss, so band 3 to 4 overlap holds} 2060 -360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M41
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 420 0 0 {name=M49
 l=0.13u
 w=2u
 ng=1
@@ -571,11 +667,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 390 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 2080 420 0 0 {name=l172 lab=b2}
-C {lab_pin.sym} 2120 450 0 1 {name=l173 lab=b2_n}
-C {lab_pin.sym} 2120 420 0 1 {name=l174 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 560 0 0 {name=M42
+C {lab_pin.sym} 2120 390 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 2080 420 0 0 {name=l204 lab=b2}
+C {lab_pin.sym} 2120 450 0 1 {name=l205 lab=b2_n}
+C {lab_pin.sym} 2120 420 0 1 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 560 0 0 {name=M50
 l=0.13u
 w=1u
 ng=1
@@ -583,12 +679,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 530 0 1 {name=l175 lab=b2_n}
-C {lab_pin.sym} 2080 560 0 0 {name=l176 lab=b2}
-C {lab_pin.sym} 2120 590 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 2120 560 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 2120 530 0 1 {name=l207 lab=b2_n}
+C {lab_pin.sym} 2080 560 0 0 {name=l208 lab=b2}
+C {lab_pin.sym} 2120 590 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2120 560 0 1 {name=l210 lab=vss}
 T {b2 inverter} 2060 620 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 420 0 0 {name=M43
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 420 0 0 {name=M51
 l=0.13u
 w=4u
 ng=2
@@ -596,11 +692,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 390 0 1 {name=l179 lab=vtune}
-C {lab_pin.sym} 2280 420 0 0 {name=l180 lab=b2}
-C {lab_pin.sym} 2320 450 0 1 {name=l181 lab=vband}
-C {lab_pin.sym} 2320 420 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 560 0 0 {name=M44
+C {lab_pin.sym} 2320 390 0 1 {name=l211 lab=vtune}
+C {lab_pin.sym} 2280 420 0 0 {name=l212 lab=b2}
+C {lab_pin.sym} 2320 450 0 1 {name=l213 lab=vband}
+C {lab_pin.sym} 2320 420 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 560 0 0 {name=M52
 l=0.13u
 w=8u
 ng=4
@@ -608,12 +704,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 530 0 1 {name=l183 lab=vtune}
-C {lab_pin.sym} 2280 560 0 0 {name=l184 lab=b2_n}
-C {lab_pin.sym} 2320 590 0 1 {name=l185 lab=vband}
-C {lab_pin.sym} 2320 560 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} 2320 530 0 1 {name=l215 lab=vtune}
+C {lab_pin.sym} 2280 560 0 0 {name=l216 lab=b2_n}
+C {lab_pin.sym} 2320 590 0 1 {name=l217 lab=vband}
+C {lab_pin.sym} 2320 560 0 1 {name=l218 lab=vdd}
 T {pass gate, ~0.5 kohm} 2260 620 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 420 0 0 {name=M45
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 420 0 0 {name=M53
 l=0.13u
 w=2u
 ng=1
@@ -621,10 +717,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 390 0 1 {name=l187 lab=vband}
-C {lab_pin.sym} 2480 420 0 0 {name=l188 lab=b2_n}
-C {lab_pin.sym} 2520 450 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 2520 420 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 2520 390 0 1 {name=l219 lab=vband}
+C {lab_pin.sym} 2480 420 0 0 {name=l220 lab=b2_n}
+C {lab_pin.sym} 2520 450 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 2520 420 0 1 {name=l222 lab=vss}
 T {holds vband at vss} 2460 480 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 420 0 0 {name=C9
 model=cap_cmim
@@ -633,6 +729,6 @@ l=18e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 390 0 0 {name=l191 lab=vband}
-C {lab_pin.sym} 2700 450 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 2700 390 0 0 {name=l223 lab=vband}
+C {lab_pin.sym} 2700 450 0 0 {name=l224 lab=vss}
 T {0.5 pF, second-harmonic return} 2660 480 0 0 0.22 0.22 {}

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- sizes -----------------------------------------------------------------
-VARACTORS_PER_SIDE = 16
+VARACTORS_PER_SIDE = 20
 SWITCHED_PER_SIDE = 4
 VARACTOR = dict(l="0.4u", w="16u", ng=4)
 COUPLING = dict(w="30e-6", l="30e-6")
