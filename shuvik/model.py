@@ -9,12 +9,15 @@ import sys
 import numpy as np
 
 from . import model_sim as sim
-from .waveform import MeasurementError
+from .waveform import MeasurementError, average, read_wrdata, rising_crossings
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1.0e6
 CURVE_OFFSETS_HZ = np.logspace(4, 7, 31)
 TERMS = ("leeson", "vtune", "varactor_bias", "tail")
+ISF_HARMONICS = 5
+ISF_SAMPLES = 64
+ISF_WHITE_HZ = 100e6
 
 
 # ---- transformer ----------------------------------------------------------------
@@ -252,6 +255,165 @@ def phase_noise_terms(point, offset_hz):
     }
 
 
+# ---- impulse sensitivity --------------------------------------------------------------------
+# After A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators",
+# IEEE J. Solid-State Circuits, 1998. The phase x is that of the fundamental of the
+# differential drain voltage, which reads A cos(x), so an ideal LC tank has Gamma = -sin(x).
+
+def crossings(time, value):
+    """Rising and falling zero crossings, in time order."""
+    both = np.concatenate((rising_crossings(time, value), rising_crossings(time, -value)))
+    return np.sort(both)
+
+
+def excess_phase(reference, perturbed, freq):
+    """Excess phase of the perturbed run at each reference crossing: phi = -2 pi f dt.
+
+    A phase advance (phi > 0) makes a crossing come early. The crossings are paired in order,
+    so the two runs must keep the same count and stay within a quarter period.
+    """
+    first = crossings(reference["time"], reference["tank"])
+    second = crossings(perturbed["time"], perturbed["tank"])
+    stop = min(reference["time"][-1], perturbed["time"][-1])
+    first, second = first[first < stop - 0.5 / freq], second[second < stop - 0.5 / freq]
+    count = min(len(first), len(second))
+    if count < 4 or abs(len(first) - len(second)) > 1:
+        raise MeasurementError("the reference and impulse runs do not cross alike")
+    shift = second[:count] - first[:count]
+    if np.max(np.abs(shift)) > 0.25 / freq:
+        raise MeasurementError("the impulses moved a crossing by more than a quarter period")
+    return first[:count], -2 * math.pi * freq * shift
+
+
+def carrier_phase(time, value, at, freq, cycles=3):
+    """Phase x of A cos(x) at a time, from the fundamental over the cycles before it."""
+    start = at - cycles / freq
+    if start < time[0] or at > time[-1]:
+        raise MeasurementError(f"no {cycles} cycles of the run before {at * 1e9:.3f} ns")
+    sine_cosine = fundamental_parts(time, value, freq, start, at)
+    theta = math.atan2(sine_cosine.real, sine_cosine.imag)
+    return (2 * math.pi * freq * (at - start) - theta) % (2 * math.pi)
+
+
+def fundamental_parts(time, value, freq, start, stop):
+    """a + jb with value = a sin(2 pi f (t - start)) + b cos(2 pi f (t - start))."""
+    grid = np.linspace(start, stop, 512, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    phase = 2 * math.pi * freq * (grid - start)
+    return complex(2 * np.mean(sampled * np.sin(phase)), 2 * np.mean(sampled * np.cos(phase)))
+
+
+def impulse_responses(reference, perturbed, impulses, freq, skip_s, stop_s):
+    """Phase step of each impulse: the mean excess phase after it less the mean before it.
+
+    impulses: (site, slot, time, charge, repeat) of one run, in time order, and stop_s the end of
+    that run. Each mean is taken over the crossings from skip_s after an impulse to a quarter
+    period before the next one or the end, so the amplitude has settled and no crossing feels the
+    next impulse. Returns dicts with site, charge, phase x, dphi and the drift over the window.
+    """
+    if stop_s > perturbed["time"][-1] + 1e-12:
+        raise MeasurementError(f"the impulse run ends before {stop_s * 1e9:.3f} ns")
+    times, phase = excess_phase(reference, perturbed, freq)
+    edges = [impulse[2] for impulse in impulses] + [stop_s]
+    before = phase[(times > edges[0] - 3 / freq) & (times < edges[0] - 0.25 / freq)]
+    if len(before) < 2 or np.max(np.abs(before)) > 1e-9 + 1e-3 * np.max(np.abs(phase)):
+        raise MeasurementError("the runs differ before the first impulse")
+    if np.max(np.abs(phase[times > edges[0]])) <= 1e-9:
+        raise MeasurementError("the impulses did not move the phase")
+    level = float(np.mean(before))
+    results = []
+    for index, (site, slot, time, charge, repeat) in enumerate(impulses):
+        keep = (times > time + skip_s) & (times < edges[index + 1] - 0.25 / freq)
+        if np.count_nonzero(keep) < 4:
+            raise MeasurementError(f"too few crossings after the impulse at {time * 1e9:.3f} ns")
+        after = float(np.mean(phase[keep]))
+        slope = float(np.polyfit(times[keep], phase[keep], 1)[0])
+        results.append({"site": site, "slot": slot, "time": time, "charge": charge, "repeat": repeat,
+                        "x": carrier_phase(perturbed["time"], perturbed["tank"], time, freq),
+                        "dphi": after - level, "drift": slope * (edges[index + 1] - time - skip_s)})
+        level = after
+    return results
+
+
+def fourier_fit(x, values, harmonics):
+    """Coefficients c0, a1, b1, ... of c0 + sum a_n cos(n x) + b_n sin(n x), least squares."""
+    columns = [np.ones_like(x)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * x), np.sin(n * x)]
+    design = np.array(columns).T
+    if len(x) < design.shape[1] or np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("too few distinct phases for the Fourier fit")
+    coefficients, *_ = np.linalg.lstsq(design, values, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, x):
+    x = np.asarray(x, dtype=float)
+    value = np.full_like(x, coefficients[0])
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * n - 1] * np.cos(n * x) + coefficients[2 * n] * np.sin(n * x)
+    return value
+
+
+def gamma_dc_rms(coefficients):
+    """Gamma_dc = c0 and Gamma_rms^2 = c0^2 + sum (a_n^2 + b_n^2) / 2 of a Fourier series."""
+    dc = coefficients[0]
+    rms = math.sqrt(dc ** 2 + 0.5 * float(np.sum(np.asarray(coefficients[1:]) ** 2)))
+    return dc, rms
+
+
+def white_weight(gamma, density):
+    """Gamma_eff,rms^2 i_n^2 = mean over the cycle of Gamma(x)^2 S(x), per unit charge squared.
+
+    A cyclostationary white source i(t) = i_n0 alpha(x) has Gamma_eff = Gamma alpha (section
+    IV-E of the paper), so its power is the cycle average of Gamma^2 S(x).
+    """
+    gamma, density = np.asarray(gamma), np.asarray(density)
+    if np.any(density < 0):
+        raise MeasurementError("a noise density is negative")
+    return float(np.mean(gamma ** 2 * density))
+
+
+def flicker_weight(gamma, density):
+    """(Gamma_eff,dc)^2 i_n^2 = [mean over the cycle of Gamma(x) sqrt(S(x))]^2.
+
+    Only the DC term of Gamma_eff turns noise near DC into phase noise at the same offset
+    (section IV-D of the paper, the 1/f^3 region), with the modulation alpha = sqrt(S(x) / S0).
+    """
+    gamma, density = np.asarray(gamma), np.asarray(density)
+    if np.any(density < 0):
+        raise MeasurementError("a noise density is negative")
+    return float(np.mean(gamma * np.sqrt(density))) ** 2
+
+
+def isf_dbc(weight, offset_hz):
+    """L(df) = 10 log10[Gamma_eff^2 i_n^2 / (2 q_max^2 (2 pi df)^2)], eq. (21) of the paper.
+
+    weight holds Gamma_eff^2 i_n^2 / q_max^2, that is (dphi / dq)^2 times the one-sided current
+    density, in 1/s.
+    """
+    if weight < 0 or offset_hz <= 0:
+        raise MeasurementError("an ISF term needs a non-negative weight and a positive offset")
+    if weight == 0:
+        return -math.inf
+    return 10 * math.log10(weight / (2 * (2 * math.pi * offset_hz) ** 2))
+
+
+def white_and_flicker(density_low, density_high, low_hz, high_hz):
+    """S = W + K / f through two densities: W and the flicker part K / low_hz at low_hz."""
+    if not 0 < low_hz < high_hz:
+        raise MeasurementError("the two noise offsets are out of order")
+    if not (math.isfinite(density_low) and math.isfinite(density_high)
+            and density_low > 0 and density_high > 0):
+        raise MeasurementError("a pair noise density is not positive")
+    white = (high_hz * density_high - low_hz * density_low) / (high_hz - low_hz)
+    if white < 0:
+        raise MeasurementError("the pair noise falls faster than 1/f between the two offsets")
+    # A device held off has no 1/f noise to show, and its density, seven decades down, rises
+    # by a hair with frequency. Its flicker part is zero.
+    return white, max(density_low - white, 0.0)
+
+
 # ---- the run -------------------------------------------------------------------------------
 
 def environment():
@@ -323,6 +485,154 @@ def measure_noise(folder, header, netlist, flat, devices, points, vdd):
     sim.run_deck(folder, "model_tail", sim.tail_deck(header, netlist, points))
     for number, point in enumerate(points):
         point["s_tail"] = sim.spectrum(os.path.join(folder, f"model_tail{number}.dat"))
+
+
+def local_frequency(waves, start, stop):
+    """Mean frequency of the tank over the whole cycles between two times."""
+    rising = rising_crossings(waves["time"], waves["tank"])
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 4:
+        raise MeasurementError(f"{len(rising) - 1} cycles from {start * 1e9:.2f} ns")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def settled_gate_sensitivity(reference, step_s, hold_s, window_s):
+    """k_gate = df / dvg between the ends of the up and down gate steps, both settled."""
+    end = reference["time"][-1]
+    if end < step_s + 2 * hold_s - 1e-12:
+        raise MeasurementError("the reference run ends before its gate-bias steps")
+    values = []
+    for stop in (step_s + hold_s, min(step_s + 2 * hold_s, end)):
+        keep = (reference["time"] >= stop - window_s) & (reference["time"] <= stop)
+        values.append((local_frequency(reference, stop - window_s, stop),
+                       average(reference["time"][keep], reference["vgate"][keep])))
+    (f_up, v_up), (f_down, v_down) = values
+    if abs(v_up - v_down) < 1e-3:
+        raise MeasurementError("the gate steps did not move the varactor gate bias")
+    return (f_up - f_down) / (v_up - v_down), v_up - v_down
+
+
+def isf_sites(responses, q_max):
+    """Fourier fit of dphi / dq at each site, and the linearity of the charge at dp."""
+    sites = {}
+    for site in sim.ISF_SITES:
+        own = [r for r in responses if r["site"] == site and not r["repeat"]]
+        x = np.array([r["x"] for r in own])
+        sensitivity = np.array([r["dphi"] / r["charge"] for r in own])
+        coefficients = fourier_fit(x, sensitivity, ISF_HARMONICS)
+        residual = sensitivity - fourier_value(coefficients, x)
+        scale = max(float(np.max(np.abs(sensitivity))), 1e-30)
+        sites[site] = {"coefficients": coefficients, "x": x, "gamma": sensitivity * q_max,
+                       "fit_residual": float(np.sqrt(np.mean(residual ** 2))) / scale}
+    repeats = [r for r in responses if r["repeat"]]
+    ratios = [r["dphi"] / r["charge"] / float(fourier_value(sites[r["site"]]["coefficients"], r["x"]))
+              for r in repeats]
+    strong = [ratio for ratio, r in zip(ratios, repeats)
+              if abs(fourier_value(sites[r["site"]]["coefficients"], r["x"])) * q_max > 0.3]
+    if not strong:
+        raise MeasurementError("no linearity impulse landed where Gamma is large")
+    return sites, float(np.mean(strong))
+
+
+def waveform_biases(reference, freq, before_s, samples):
+    """Node voltages over the last whole cycle before a time, at evenly spaced phases."""
+    start = before_s - 1.0 / freq
+    times = start + np.arange(samples) / (samples * freq)
+    x0 = carrier_phase(reference["time"], reference["tank"], start, freq)
+    x = (x0 + 2 * math.pi * np.arange(samples) / samples) % (2 * math.pi)
+    nodes = {name: np.interp(times, reference["time"], reference[name])
+             for name in ("dp", "dn", "gp", "gn", "tap")}
+    return x, nodes
+
+
+def isf_contributions(sites, devices, tail, tank_density):
+    """Each source's Gamma_eff^2 i_n^2 / q_max^2 at the offset, in 1/s.
+
+    devices: side to (x, white, flicker) densities along the waveform; tail: its density at the
+    offset and at the first two harmonics of the carrier.
+    """
+    terms = {}
+    for side, node in (("p", "dp"), ("n", "dn")):
+        x, white, flicker = devices[side]
+        gamma = fourier_value(sites[node]["coefficients"], x)
+        terms[f"pair_{side}_white"] = white_weight(gamma, white)
+        terms[f"pair_{side}_flicker"] = flicker_weight(gamma, flicker)
+    difference = sites["dp"]["coefficients"] - sites["dn"]["coefficients"]
+    terms["tank"] = gamma_dc_rms(difference)[1] ** 2 * tank_density
+    tap = sites["tap"]["coefficients"]
+    harmonic = [0.5 * (tap[2 * n - 1] ** 2 + tap[2 * n] ** 2) for n in range(1, ISF_HARMONICS + 1)]
+    terms["tail_low"] = tap[0] ** 2 * tail["offset"]
+    terms["tail_carrier"] = harmonic[0] * tail["h1"] + sum(harmonic[1:]) * tail["h2"]
+    return terms
+
+
+def measure_isf(folder, header, netlist, netlist_text, flat, point):
+    """The second estimate at one point: impulse sensitivity, pair noise along the waveform.
+
+    Adds the ISF terms in dBc/Hz at OFFSET_HZ to the point, with the sites' Gamma, the charge
+    linearity and the settled gate-bias sensitivity.
+    """
+    period = 1.0 / point["f_tr_hz"]
+    q_max = point["c_eff"] * point["tank_v"]
+    runs = sim.isf_schedule(period, sim.ISF_CHARGE_FRACTION * q_max)
+    sim.run_deck(folder, "model_isf", sim.isf_deck(header, netlist, flat, point, runs))
+    reference = read_wrdata(os.path.join(folder, "model_isf_reference.dat"))
+    for name in ("tank", "dp", "dn", "gp", "gn", "tap", "vgate"):
+        if name not in reference:
+            raise MeasurementError(f"the ISF reference run has no {name}")
+
+    # carrier and phase steps
+    first = min(impulses[0][2] for impulses, _ in runs.values())
+    step = sim.isf_gate_step_s(runs)
+    freq = local_frequency(reference, first, step)
+    responses = []
+    for site, (impulses, end) in runs.items():
+        perturbed = read_wrdata(os.path.join(folder, f"model_isf_{site}.dat"))
+        if "tank" not in perturbed:
+            raise MeasurementError(f"the ISF run at {site} has no tank")
+        responses += impulse_responses(reference, perturbed, impulses, freq,
+                                       sim.ISF_SKIP_CYCLES / freq, end)
+    sites, linearity = isf_sites(responses, q_max)
+    k_gate, gate_step = settled_gate_sensitivity(reference, step, sim.GATE_CHECK_NS * 1e-9,
+                                                 sim.GATE_CHECK_WINDOW_NS * 1e-9)
+
+    # pair noise along the waveform
+    x, nodes = waveform_biases(reference, freq, first - period, ISF_SAMPLES)
+    biases = {"p": list(zip(nodes["gp"], nodes["dp"])), "n": list(zip(nodes["gn"], nodes["dn"]))}
+    log = sim.run_deck(folder, "model_isf_pair",
+                       sim.pair_noise_deck(header, sim.pair_sides(netlist_text, flat), biases,
+                                           (OFFSET_HZ, ISF_WHITE_HZ)))
+    values = sim.printed_values(log)
+    devices = {}
+    for side in biases:
+        white, flicker = [], []
+        for index in range(ISF_SAMPLES):
+            low = sim.need(values, f"n{side}{index}_0") ** 2
+            high = sim.need(values, f"n{side}{index}_1") ** 2
+            parts = white_and_flicker(low, high, OFFSET_HZ, ISF_WHITE_HZ)
+            white.append(parts[0])
+            flicker.append(parts[1])
+        devices[side] = (x, np.array(white), np.array(flicker))
+
+    # tail at the carrier's harmonics
+    log = sim.run_deck(folder, "model_isf_tail",
+                       sim.tail_carrier_deck(header, netlist, float(np.mean(nodes["tap"])),
+                                             (freq, 2 * freq)))
+    values = sim.printed_values(log)
+    tail = {"offset": density_at(*point["s_tail"], OFFSET_HZ),
+            "h1": sim.need(values, "tail_h0") ** 2, "h2": sim.need(values, "tail_h1") ** 2}
+
+    tank_density = 4 * BOLTZMANN * point["temperature_k"] / point["r_p"]
+    weights = isf_contributions(sites, devices, tail, tank_density)
+    terms = {name: isf_dbc(weight, OFFSET_HZ) for name, weight in weights.items()}
+    terms["vtune"] = point["terms"]["vtune"]
+    terms["varactor_bias"] = fm_dbc(k_gate, density_at(*point["s_gate"], OFFSET_HZ), OFFSET_HZ)
+    point["isf"] = {"terms": terms, "pn_dbc": power_sum_dbc(terms.values()), "sites": sites,
+                    "linearity": linearity, "freq": freq, "q_max": q_max,
+                    "k_gate_settled": k_gate, "gate_step_v": gate_step,
+                    "k_tail_isf": sites["tap"]["coefficients"][0] / (2 * math.pi),
+                    "drift": max(abs(r["drift"]) for r in responses),
+                    "responses": responses, "devices": devices, "tail": tail}
 
 
 def write_tables(folder, points):
@@ -398,6 +708,62 @@ def report(points, corner):
     print(f"f_err_pct = {worst_err['f_err_pct']:.4f}")
 
 
+ISF_TERMS = (("pair_p_white", "pair dp, white"), ("pair_n_white", "pair dn, white"),
+             ("pair_p_flicker", "pair dp, 1/f"), ("pair_n_flicker", "pair dn, 1/f"),
+             ("tank", "tank and transformer losses"), ("tail_low", "tail near DC"),
+             ("tail_carrier", "tail at the carrier's harmonics"), ("vtune", "vtune (FM)"),
+             ("varactor_bias", "varactor gate bias (FM)"))
+
+
+def write_isf_table(folder, point):
+    isf = point["isf"]
+    with open(os.path.join(folder, "model_isf.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["site", "slot", "charge_fc", "x_rad", "dphi_mrad", "gamma", "gamma_fit"])
+        for r in isf["responses"]:
+            coefficients = isf["sites"][r["site"]]["coefficients"]
+            writer.writerow([r["site"], r["slot"], f"{r['charge'] * 1e15:.4f}", f"{r['x']:.4f}",
+                             f"{r['dphi'] * 1e3:.5f}",
+                             f"{r['dphi'] / r['charge'] * isf['q_max']:.4f}",
+                             f"{float(fourier_value(coefficients, r['x'])) * isf['q_max']:.4f}"])
+
+
+def report_isf(point, corner):
+    isf = point["isf"]
+    q_max = isf["q_max"]
+    print(f"Second estimate at {corner}, band {point['band']} at vtune {point['vtune']} V "
+          "(the worst point of the first): the impulse sensitivity function of Hajimiri and Lee "
+          "from charge impulses in a transistor transient, with the pair's white and 1/f noise "
+          "from .noise at its bias along the waveform.")
+    print(f"Carrier {isf['freq'] / 1e9:.4f} GHz, q_max = C_eff A = {q_max * 1e12:.4f} pC, "
+          f"{sim.ISF_PHASES} phases a site, charge {100 * sim.ISF_CHARGE_FRACTION:.1f}% of q_max.")
+    print(f"{'site':>5} {'Gamma_rms':>9} {'Gamma_dc':>9} {'residual':>9}")
+    difference = isf["sites"]["dp"]["coefficients"] - isf["sites"]["dn"]["coefficients"]
+    rows = [(site, isf["sites"][site]["coefficients"], isf["sites"][site]["fit_residual"])
+            for site in sim.ISF_SITES] + [("dp-dn", difference, math.nan)]
+    for site, coefficients, residual in rows:
+        dc, rms = gamma_dc_rms(coefficients * q_max)
+        print(f"{site:>5} {rms:>9.4f} {dc:>9.4f} {residual:>9.4f}")
+    print(f"Charge linearity (twice the charge against the fit): {isf['linearity']:.3f}; "
+          f"largest phase drift after settling {isf['drift'] * 1e3:.2f} mrad.")
+    print(f"Tail sensitivity: {point['k_tail'] / 1e9:.2f} MHz/mA fitted, "
+          f"{isf['k_tail_isf'] / 1e9:.2f} MHz/mA from Gamma_dc at tap.")
+    print(f"Gate-bias sensitivity: {point['k_gate'] / 1e6:.1f} MHz/V fitted, "
+          f"{isf['k_gate_settled'] / 1e6:.1f} MHz/V from settled steps of both varactor gates "
+          f"({isf['gate_step_v'] * 1e3:.0f} mV apart).")
+    total = sum(10 ** (value / 10) for value in isf["terms"].values() if value != -math.inf)
+    print(f"{'contribution at 1 MHz':<34} {'dBc/Hz':>7} {'share':>6}")
+    for name, label in ISF_TERMS:
+        value = isf["terms"][name]
+        share = 100 * 10 ** (value / 10) / total if value != -math.inf else 0.0
+        print(f"{label:<34} {value:>7.1f} {share:>5.0f}%")
+    gap = isf["pn_dbc"] - point["pn_dbc"]
+    print(f"The second estimate is {abs(gap):.1f} dB {'above' if gap > 0 else 'below'} the first "
+          "at this point.")
+    print(f"pn_isf_1mhz_dbc = {isf['pn_dbc']:.3f}")
+    print(f"pn_gap_db = {gap:.3f}")
+
+
 def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
@@ -431,6 +797,11 @@ def main():
 
     write_tables(folder, points)
     report(points, env["SIGNOFF_CORNER"])
+
+    worst_point = worst(points, "pn_dbc")
+    measure_isf(folder, header, netlist, netlist_text, flat, worst_point)
+    write_isf_table(folder, worst_point)
+    report_isf(worst_point, env["SIGNOFF_CORNER"])
 
 
 if __name__ == "__main__":

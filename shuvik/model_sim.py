@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -18,22 +19,32 @@ BANDS = tuple(range(8))
 VTUNE_POINTS = (0.2, 0.6, 1.0)
 
 # ---- transient schedule ---------------------------------------------------------
-# Times in ns. Each tuning point has six windows: the four corners of vtune and
-# varactor-gate steps, then the tap current either side. The gate node has a
-# time constant near 4 ns, so its windows are read as they stand, with vtune and
-# the gate voltage averaged over the same cycles as the frequency. The tap steps
-# move the amplitude, which settles in about a nanosecond, so they skip longer.
+# Times in ns. Each tuning point has six windows: vtune either side, the varactor
+# gates either side at the point's own vtune, then the tap current either side.
+# The gate steps must not sit on a vtune step: the tuning curve bends within
+# 50 mV, and gate steps taken at vtune +/- 50 mV gave about half the gate-bias
+# sensitivity of settled steps at the point. The gate node has a time constant
+# near 4 ns, so its windows are read as they stand, with vtune and the gate
+# voltage averaged over the same cycles as the frequency. The tap steps move the
+# amplitude, which settles in about a nanosecond, so they skip longer.
 # vtune is driven through 100 ohm here so that its steps settle within a window;
-# the 1 kohm source of the loop filter belongs to the noise deck.
-FIRST_POINT_NS = 7.5
+# the 1 kohm source of the loop filter belongs to the noise deck. The first point
+# starts 4.5 ns after the seed: by then every band at tt and ss_cold has its
+# amplitude within 0.2% and its frequency within 1e-4 of where they rest.
+FIRST_POINT_NS = 4.5
 MOVE_NS = 0.5
 #               vtune  tap  gate  skip  length
-STEPS = ((1,     0,    1,   0.3,  1.6),
-         (1,     0,   -1,   0.3,  1.6),
-         (-1,    0,    1,   0.3,  1.6),
-         (-1,    0,   -1,   0.3,  1.6),
+STEPS = ((1,     0,    0,   0.3,  1.6),
+         (-1,    0,    0,   0.3,  1.6),
+         (0,     0,    1,   0.3,  1.6),
+         (0,     0,   -1,   0.3,  1.6),
          (0,     1,    0,   1.2,  2.5),
          (0,    -1,    0,   1.2,  2.5))
+# Leaner than the sign-off's gear at reltol 1e-4, for the transients of the whole VCO. Trap
+# needs the shorter maximum step: at 10 ps it read the transistor frequency 0.3% low. A
+# netlist line, because reset drops options set in the control section.
+MODEL_OPTIONS = "method=trap reltol=1e-3"
+MODEL_MAX_STEP = "5p"
 VTUNE_STEP_V = 0.05
 TAP_STEP_A = 0.2e-3
 GATE_STEP_A = 40e-6
@@ -41,8 +52,9 @@ VTUNE_SOURCE_OHM = 100
 SEED_V = 10
 
 # ---- driven core ------------------------------------------------------------------
-# Each point is driven at its own transistor frequency.
-DRIVE_CYCLES = 8
+# Each point is driven at its own transistor frequency. The fundamental of three
+# cycles after the skip is within 2e-4 of that of six.
+DRIVE_CYCLES = 5
 DRIVE_SKIP_CYCLES = 2
 
 # ---- noise ------------------------------------------------------------------------
@@ -52,12 +64,12 @@ TIMEOUT_S = 1800
 
 # ---- netlist names -----------------------------------------------------------------
 
-def core_subcircuit(netlist_text):
-    """Lines of the shuvik_core subcircuit, continuation lines joined."""
+def core_subcircuit(netlist_text, name="shuvik_core"):
+    """Lines of the shuvik_core subcircuit, or another, continuation lines joined."""
     lines, inside = [], False
     for raw in netlist_text.splitlines():
         line = raw.strip()
-        if re.match(r"\.subckt\s+shuvik_core\b", line, re.I):
+        if re.match(rf"\.subckt\s+{name}\b", line, re.I):
             inside = True
             continue
         if inside and re.match(r"\.ends\b", line, re.I):
@@ -68,7 +80,7 @@ def core_subcircuit(netlist_text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    raise MeasurementError("no complete shuvik_core subcircuit in the netlist")
+    raise MeasurementError(f"no complete {name} subcircuit in the netlist")
 
 
 def flat_core(netlist_text):
@@ -198,6 +210,7 @@ def run_deck(folder, name, text):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
                                 text=True, timeout=TIMEOUT_S)
@@ -205,6 +218,9 @@ def run_deck(folder, name, text):
         raise MeasurementError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise MeasurementError(f"{name}: ngspice ran out of time") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"{name}: {seconds:.1f} CPU s", flush=True)
     output = result.stdout + result.stderr
     with open(log, "w") as handle:
         handle.write(output)
@@ -341,7 +357,8 @@ def transient_sources():
 def transient_deck(header, netlist, flat):
     vtune, tap, gate = transient_sources()
     gate_p, gate_n = gate_nodes("xvco.xcore", flat)
-    return (deck_head("Shuvik model: transistor transients with small steps", header, netlist)
+    return (deck_head("Shuvik model: transistor transients with small steps", header, netlist,
+                      f".option {MODEL_OPTIONS}\n")
             + ".param band = 0\n"
             + vco_sources(vtune, VTUNE_SOURCE_OHM)
             + f"itap   0      xvco.tap  {tap}\n"
@@ -362,7 +379,7 @@ def transient_deck(header, netlist, flat):
             + "foreach code " + " ".join(str(band) for band in BANDS) + "\n"
             + "  alterparam band = $code\n"
             + "  reset\n"
-            + f"  tran 2p {transient_stop_ns():.3f}n 0 10p\n"
+            + f"  tran 2p {transient_stop_ns():.3f}n 0 {MODEL_MAX_STEP}\n"
             + "  let tank = v(xvco.dp) - v(xvco.dn)\n"
             + "  let gate = v(xvco.gn) - v(xvco.gp)\n"
             + "  let tap = v(xvco.tap)\n"
@@ -587,20 +604,7 @@ def noise_deck(header, netlist, flat, points, vdd):
 
 def tail_deck(header, netlist, points):
     """Output noise current of the tail into the tap, held at its oscillating level."""
-    # rshunt gives the extraction's floating nets a DC path: with gmin stepping alone the
-    # operating point fell back to a transient one at ss_cold.
-    lines = [deck_head("Shuvik model: tail output noise current", header, netlist,
-                       ".option sparse rshunt=1e12\n"),
-             core_sources(" ac 1u"),
-             "vtap   tap_s  0      0.6\n",
-             "vsense tap    tap_s  0\n",
-             "hsense isense 0      vsense 1\n",
-             "vdp    dp     0      0.6\n",
-             "vdn    dn     0      0.6\n",
-             "vgn    gn     0      0.6\n",
-             "vgp    gp     0      0.6\n",
-             CORE + BUFFER,
-             ".control\nset wr_singlescale\nset wr_vecnames\n"]
+    lines = tail_fixture(header, netlist, "Shuvik model: tail output noise current")
     for number, point in enumerate(points):
         for source in ("vtap", "vdp", "vdn", "vgn", "vgp"):
             lines.append(f"alter {source} dc = {point['vtap']:.6f}\n")
@@ -639,3 +643,210 @@ def spectrum(path):
     if not names:
         raise MeasurementError(f"{path}: no noise column")
     return waves[list(waves)[0]], waves[names[0]]
+
+
+# ---- impulse sensitivity ------------------------------------------------------------------
+# Each site has its own run, and all runs carry the same pulse sources, scaled to zero but in the
+# site's own run, so that they share every breakpoint with the reference and differ from it by
+# their own impulses alone. A charge at dp or dn moves tap, which relaxes over a few cycles, and
+# what an impulse leaves unsettled is then counted at the next phase of the same site. The first
+# impulse comes once the amplitude has settled; the gate node's slower drift is in the reference
+# as well, and drops out of the difference.
+ISF_SITES = ("dp", "dn", "tap")
+ISF_PHASES = 16
+ISF_SETTLE_NS = 4.5
+ISF_SPACING_CYCLES = 5
+ISF_SITE_GAP_CYCLES = 10
+ISF_SKIP_CYCLES = 2
+ISF_CHARGE_FRACTION = 0.01
+ISF_LINEARITY_SITE = "dp"
+ISF_LINEARITY_SCALE = 2.0
+ISF_LINEARITY_SLOTS = (2, 6, 10, 14)
+ISF_PULSE_S = 5e-12
+GATE_CHECK_A = 20e-6
+GATE_CHECK_NS = 10.0
+GATE_CHECK_WINDOW_NS = 3.0
+
+
+def isf_schedule(period_s, charge_c):
+    """Each site's run: its impulses as (site, slot, time s, charge C, repeat) and its end in s.
+
+    The impulses start ISF_SETTLE_NS after the seed and fall ISF_SPACING_CYCLES and a fraction
+    apart: slot j of ISF_PHASES is aimed at phase 2 pi j / ISF_PHASES from the run's first
+    impulse. The run at ISF_LINEARITY_SITE then repeats some slots with a larger charge. A run
+    ends ISF_SITE_GAP_CYCLES after the cycle of its last impulse began, so that the last impulse
+    keeps as many crossings to measure as the others.
+    """
+    runs = {}
+    for site in ISF_SITES:
+        groups = [[(slot, 1.0, False) for slot in range(ISF_PHASES)]]
+        if site == ISF_LINEARITY_SITE:
+            groups.append([(slot, ISF_LINEARITY_SCALE, True) for slot in ISF_LINEARITY_SLOTS])
+        cycles = 0
+        impulses = []
+        for group in groups:
+            for slot, scale, repeat in group:
+                time = ISF_SETTLE_NS * 1e-9 + (cycles + slot / ISF_PHASES) * period_s
+                impulses.append((site, slot, time, scale * charge_c, repeat))
+                cycles += ISF_SPACING_CYCLES
+            cycles += ISF_SITE_GAP_CYCLES - ISF_SPACING_CYCLES
+        runs[site] = (impulses, ISF_SETTLE_NS * 1e-9 + cycles * period_s)
+    return runs
+
+
+def isf_gate_step_s(runs):
+    """Start of the reference's gate-bias steps: the end of the longest run."""
+    return max(end for _, end in runs.values())
+
+
+def isf_pulses(impulses, site):
+    """PWL text of the triangular current pulses at one site, in amperes."""
+    points = [(0.0, 0.0)]
+    for name, _, time, charge, _ in impulses:
+        if name != site:
+            continue
+        peak = charge / ISF_PULSE_S
+        points += [((time - ISF_PULSE_S) * 1e9, 0.0), (time * 1e9, peak),
+                   ((time + ISF_PULSE_S) * 1e9, 0.0)]
+    if len(points) == 1:
+        raise MeasurementError(f"no impulse at {site}")
+    return pwl(points)
+
+
+def isf_deck(header, netlist, flat, point, runs):
+    """The reference run with gate-bias steps after it, then each site's run with impulses.
+
+    point: dict with band and vtune; runs: from isf_schedule. The reference continues past the
+    longest run with a current into both varactor gate nodes, GATE_CHECK_A up and then down,
+    for the gate-bias sensitivity with the gate nodes settled.
+    """
+    gate_p, gate_n = gate_nodes("xvco.xcore", flat)
+    step_ns = isf_gate_step_s(runs) * 1e9
+    gate = pwl([(0.0, 0.0), (step_ns, 0.0), (step_ns + 0.05, GATE_CHECK_A),
+                (step_ns + GATE_CHECK_NS, GATE_CHECK_A),
+                (step_ns + GATE_CHECK_NS + 0.05, -GATE_CHECK_A)])
+    lines = [deck_head("Shuvik model: impulse sensitivity of the tank", header, netlist,
+                       f".option {MODEL_OPTIONS}\n"),
+             f".param band = {point['band']}\n",
+             "".join(f".param isf_{site} = 0\n" for site in runs),
+             vco_sources(f"dc {point['vtune']}"),
+             f"igp    0      {gate_p}  {gate}\n",
+             f"ign    0      {gate_n}  {gate}\n",
+             f"vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {SEED_V})\n",
+             f"vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-SEED_V})\n",
+             "cseedp seedp  xvco.dp  1f\n",
+             "cseedn seedn  xvco.dn  1f\n"]
+    for site, (impulses, _) in runs.items():
+        lines += [f"vpulse_{site} pulse_{site} 0 {isf_pulses(impulses, site)}\n",
+                  f"gimp_{site} 0 xvco.{site} pulse_{site} 0 {{isf_{site}}}\n"]
+    lines += [f".save v(xvco.dp) v(xvco.dn) v(xvco.gp) v(xvco.gn) v(xvco.tap) "
+              f"v({gate_p}) v({gate_n})\n",
+              ".control\n",
+              "set wr_singlescale\n",
+              "set wr_vecnames\n",
+              f"tran 2p {step_ns + 2 * GATE_CHECK_NS:.4f}n 0 {MODEL_MAX_STEP}\n",
+              "let tank = v(xvco.dp) - v(xvco.dn)\n",
+              "let dp = v(xvco.dp)\n",
+              "let dn = v(xvco.dn)\n",
+              "let gp = v(xvco.gp)\n",
+              "let gn = v(xvco.gn)\n",
+              "let tap = v(xvco.tap)\n",
+              f"let vgate = (v({gate_p}) + v({gate_n}))/2\n",
+              "wrdata model_isf_reference.dat tank dp dn gp gn tap vgate\n",
+              "destroy all\n"]
+    for site, (_, end) in runs.items():
+        lines += [f"alterparam isf_{other} = {int(other == site)}\n" for other in runs]
+        lines += ["reset\n",
+                  f"tran 2p {end * 1e9:.4f}n 0 {MODEL_MAX_STEP}\n",
+                  "let tank = v(xvco.dp) - v(xvco.dn)\n",
+                  f"wrdata model_isf_{site}.dat tank\n",
+                  "destroy all\n"]
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def pair_sides(netlist_text, flat):
+    """Instance lines of each pair device, side p (d=dp g=gp) and side n, nets renamed d g s b."""
+    lines = core_subcircuit(netlist_text, "shuvik_core" if flat else "shuvik_pair")
+    sides = {"p": [], "n": []}
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or "nmos" not in line.lower():
+            continue
+        nets = [word.lower() for word in words[1:5]]
+        for side in sides:
+            if nets[0] == f"d{side}" and nets[1] == f"g{side}":
+                sides[side].append(" ".join([words[0], "d", "g", "s", "b"] + words[5:]))
+    if not sides["p"] or not sides["n"]:
+        raise MeasurementError("no pair devices on dp and dn in the netlist")
+    return sides
+
+
+def pair_noise_deck(header, sides, biases, frequencies):
+    """Short-circuit drain noise current of each pair side at each bias along the waveform.
+
+    biases: side to a list of (vgs, vds); frequencies: the two offsets. Prints n{side}{k}_{j}
+    for the density at frequency j of bias k, in A/sqrt(Hz).
+    """
+    lines = ["Shuvik model: pair drain noise along the waveform\n", f".include {header}\n",
+             ".option sparse\n"]
+    for side, instances in sides.items():
+        lines += [f".subckt isf_pair_{side} d g s b\n"] + [f"{line}\n" for line in instances]
+        lines += [".ends\n",
+                  f"vds_{side}  nd_{side}_s 0 0.6\n",
+                  f"vsns_{side} nd_{side} nd_{side}_s 0\n",
+                  f"hsns_{side} isense_{side} 0 vsns_{side} 1\n",
+                  f"vgs_{side}  ng_{side} 0 dc 0.6 ac 1\n",
+                  f"xpair_{side} nd_{side} ng_{side} 0 0 isf_pair_{side}\n"]
+    lines.append(".control\n")
+    for side, points in biases.items():
+        for index, (vgs, vds) in enumerate(points):
+            lines += [f"alter vgs_{side} dc = {vgs:.6f}\n",
+                      f"alter vds_{side} dc = {vds:.6f}\n"]
+            lines += noise_pair(f"isense_{side}", f"vgs_{side}", frequencies,
+                                (f"n{side}{index}_0", f"n{side}{index}_1"))
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def noise_pair(output, source, frequencies, names):
+    """Control lines of a two-point noise sweep that print its densities under two names.
+
+    A sweep of a single point leaves no spectrum behind, so even one frequency takes two.
+    """
+    low, high = frequencies
+    return [f"noise v({output}) {source} lin 2 {low:.6e} {high:.6e}\n",
+            "setplot previous\n",
+            f"let {names[0]} = onoise_spectrum[0]\n",
+            f"let {names[1]} = onoise_spectrum[1]\n",
+            f"print {names[0]} {names[1]}\n",
+            "destroy all\n"]
+
+
+def tail_fixture(header, netlist, title):
+    # rshunt gives the extraction's floating nets a DC path: with gmin stepping alone the
+    # operating point fell back to a transient one at ss_cold.
+    return [deck_head(title, header, netlist, ".option sparse rshunt=1e12\n"),
+            core_sources(" ac 1u"),
+            "vtap   tap_s  0      0.6\n",
+            "vsense tap    tap_s  0\n",
+            "hsense isense 0      vsense 1\n",
+            "vdp    dp     0      0.6\n",
+            "vdn    dn     0      0.6\n",
+            "vgn    gn     0      0.6\n",
+            "vgp    gp     0      0.6\n",
+            CORE + BUFFER,
+            ".control\nset wr_singlescale\nset wr_vecnames\n"]
+
+
+def tail_carrier_deck(header, netlist, vtap, frequencies):
+    """Tail output noise current at the carrier and its second harmonic, tap held at its level.
+
+    Prints tail_h0 and tail_h1 in A/sqrt(Hz).
+    """
+    lines = tail_fixture(header, netlist, "Shuvik model: tail noise at the carrier's harmonics")
+    for source in ("vtap", "vdp", "vdn", "vgn", "vgp"):
+        lines.append(f"alter {source} dc = {vtap:.6f}\n")
+    lines += noise_pair("isense", "iref", frequencies, ("tail_h0", "tail_h1"))
+    lines.append(".endc\n.end\n")
+    return "".join(lines)

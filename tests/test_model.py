@@ -307,3 +307,356 @@ def test_ngspice_error_fails(tmp_path):
     deck = "bad deck\nr1 a 0 1k\nvx a 0 dc 1\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
     with pytest.raises(MeasurementError):
         model_sim.run_deck(str(tmp_path), "bad", deck)
+
+
+# ---- impulse sensitivity ---------------------------------------------------------------------
+
+BOLTZMANN_300K = 1.380649e-23 * 300
+
+
+def ideal_tank_runs(freq, impulses, q_max, stop, amplitude=1.0, step=0.5e-12):
+    """A cos(w t) to stop and the same tank kicked by each impulse, dphi = -sin(x) dq / q_max.
+
+    x is the kicked tank's own phase, which the earlier kicks have moved.
+    """
+    time = np.arange(0.0, stop, step)
+    phase = np.zeros_like(time)
+    excess = 0.0
+    for _, _, at, charge, _ in impulses:
+        x = (2 * math.pi * freq * at + excess) % (2 * math.pi)
+        kick = -math.sin(x) * charge / q_max
+        phase[time >= at] += kick
+        excess += kick
+    omega = 2 * math.pi * freq
+    reference = {"time": time, "tank": amplitude * np.cos(omega * time)}
+    perturbed = {"time": time, "tank": amplitude * np.cos(omega * time + phase)}
+    return reference, perturbed
+
+
+def test_isf_of_an_ideal_tank_hand_value():
+    # Gamma = -sin(x): Gamma_dc 0, Gamma_rms 1/sqrt(2). 1 pF at 1 V, 1 kohm at 300 K:
+    # L = 0.5 x 4kT/R / (2 x 1e-24 x (2 pi 1e6)^2) = 1.0492e-13, so -129.79 dBc/Hz
+    x = 2 * math.pi * np.arange(16) / 16
+    coefficients = model.fourier_fit(x, -np.sin(x), 5)
+    dc, rms = model.gamma_dc_rms(coefficients)
+    assert dc == pytest.approx(0.0, abs=1e-12)
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    q_max = 1e-12 * 1.0
+    density = 4 * BOLTZMANN_300K / 1000
+    value = model.isf_dbc(rms ** 2 * density / q_max ** 2, 1e6)
+    assert value == pytest.approx(-129.79, abs=0.01)
+    # Leeson's expression with F = 1 gives the same far inside the tank's bandwidth
+    f0 = 1 / (2 * math.pi * math.sqrt(2e-9 * 1e-12))
+    q = 2 * math.pi * f0 * 1000 * 1e-12
+    assert model.leeson_dbc(1, 300, 1.0, 1000, f0, q, 1e6) == pytest.approx(value, abs=0.01)
+    # half the charge swing gives four times the phase noise
+    assert model.isf_dbc(rms ** 2 * density / (q_max / 2) ** 2, 1e6) == pytest.approx(value + 6.02, abs=0.01)
+    assert model.isf_dbc(0.0, 1e6) == -math.inf
+    with pytest.raises(MeasurementError):
+        model.isf_dbc(-1.0, 1e6)
+
+
+def test_isf_weights_of_cyclostationary_noise():
+    x = 2 * math.pi * (np.arange(64) + 0.5) / 64
+    gamma = -np.sin(x)
+    constant = np.full_like(x, 2e-22)
+    assert model.white_weight(gamma, constant) == pytest.approx(1e-22, rel=1e-9)
+    assert model.flicker_weight(gamma, constant) == pytest.approx(0.0, abs=1e-30)
+    # noise only while sin(x) > 0: white S0 / 4, flicker (sqrt(S0) / pi)^2
+    half = np.where(np.sin(x) > 0, 2e-22, 0.0)
+    assert model.white_weight(gamma, half) == pytest.approx(0.5e-22, rel=1e-9)
+    assert model.flicker_weight(gamma, half) == pytest.approx(2e-22 / math.pi ** 2, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        model.white_weight(gamma, -constant)
+
+
+def test_isf_contributions_hand_values():
+    # dp: Gamma = -sin(x) / q, dn: +sin(x) / q + 0.2 / q; tap: 0.3 / q + 0.4 cos(x) / q + 0.1 sin(2x) / q
+    q = 1e-12
+    dp = np.zeros(11)
+    dp[2] = -1 / q
+    dn = np.zeros(11)
+    dn[0], dn[2] = 0.2 / q, 1 / q
+    tap = np.zeros(11)
+    tap[0], tap[1], tap[4] = 0.3 / q, 0.4 / q, 0.1 / q
+    sites = {"dp": {"coefficients": dp}, "dn": {"coefficients": dn}, "tap": {"coefficients": tap}}
+    x = 2 * math.pi * (np.arange(64) + 0.5) / 64
+    devices = {"p": (x, np.full(64, 1e-22), np.full(64, 4e-22)),
+               "n": (x, np.full(64, 2e-22), np.full(64, 9e-22))}
+    tail = {"offset": 5e-23, "h1": 7e-23, "h2": 11e-23}
+    terms = model.isf_contributions(sites, devices, tail, 3e-23)
+    assert terms["pair_p_white"] == pytest.approx(0.5 * 1e-22 / q ** 2, rel=1e-9)
+    assert terms["pair_p_flicker"] == pytest.approx(0.0, abs=1e-9 / q ** 2 * 1e-22)
+    assert terms["pair_n_white"] == pytest.approx((0.04 + 0.5) * 2e-22 / q ** 2, rel=1e-9)
+    assert terms["pair_n_flicker"] == pytest.approx(0.04 * 9e-22 / q ** 2, rel=1e-9)
+    # dp - dn = -0.2 / q - 2 sin(x) / q: rms^2 = 0.04 + 2
+    assert terms["tank"] == pytest.approx(2.04 * 3e-23 / q ** 2, rel=1e-9)
+    assert terms["tail_low"] == pytest.approx(0.09 * 5e-23 / q ** 2, rel=1e-9)
+    assert terms["tail_carrier"] == pytest.approx((0.08 * 7e-23 + 0.005 * 11e-23) / q ** 2, rel=1e-9)
+
+
+def test_white_and_flicker_from_two_offsets():
+    white, flicker = model.white_and_flicker(1e-22 + 4e-21, 1e-22 + 4e-23, 1e6, 1e8)
+    assert white == pytest.approx(1e-22, rel=1e-9)
+    assert flicker == pytest.approx(4e-21, rel=1e-9)
+    # an off device: slightly more noise at the higher offset, no flicker
+    white, flicker = model.white_and_flicker(1.0e-28, 1.1e-28, 1e6, 1e8)
+    assert white == pytest.approx(1.101e-28, rel=1e-9)
+    assert flicker == 0.0
+    with pytest.raises(MeasurementError):
+        model.white_and_flicker(1e-21, 1e-22, 1e8, 1e6)
+    for low, high in ((0.0, 1e-22), (1e-21, -1e-22), (math.nan, 1e-22), (1e-20, 1e-24)):
+        with pytest.raises(MeasurementError):
+            model.white_and_flicker(low, high, 1e6, 1e8)
+
+
+def test_carrier_phase_of_a_cosine():
+    freq = 4e9
+    time = np.arange(0, 4e-9, 0.5e-12)
+    waves = np.cos(2 * math.pi * freq * time + 1.0)
+    for at in (1.0e-9, 1.1e-9, 2.3456e-9):
+        expected = (2 * math.pi * freq * at + 1.0) % (2 * math.pi)
+        got = model.carrier_phase(time, waves, at, freq)
+        assert math.remainder(got - expected, 2 * math.pi) == pytest.approx(0.0, abs=1e-3)
+    # a sine lags the cosine by a quarter period
+    got = model.carrier_phase(time, np.sin(2 * math.pi * freq * time), 2e-9, freq)
+    expected = 2 * math.pi * freq * 2e-9 - math.pi / 2
+    assert math.remainder(got - expected, 2 * math.pi) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        model.carrier_phase(time, waves, 0.5e-9, freq)
+    with pytest.raises(MeasurementError):
+        model.carrier_phase(time, waves, 5e-9, freq)
+
+
+def test_waveform_biases_follow_the_tank_phase():
+    freq = 4e9
+    time = np.arange(0, 5e-9, 0.5e-12)
+    omega = 2 * math.pi * freq
+    waves = {"time": time, "tank": 1.1 * np.cos(omega * time + 0.4),
+             "dp": 0.5 + 0.55 * np.cos(omega * time + 0.4), "dn": 0.5 - 0.55 * np.cos(omega * time + 0.4),
+             "gp": 0.5 - 0.7 * np.cos(omega * time + 0.4), "gn": 0.5 + 0.7 * np.cos(omega * time + 0.4),
+             "tap": 0.5 + 0.05 * np.cos(2 * (omega * time + 0.4))}
+    x, nodes = model.waveform_biases(waves, freq, 4e-9, 64)
+    assert len(x) == 64
+    assert np.max(np.abs(nodes["dp"] - (0.5 + 0.55 * np.cos(x)))) < 2e-3
+    assert np.max(np.abs(nodes["gn"] - (0.5 + 0.7 * np.cos(x)))) < 2e-3
+    assert np.max(np.abs(nodes["tap"] - (0.5 + 0.05 * np.cos(2 * x)))) < 2e-3
+
+
+def test_local_frequency_and_settled_gate_sensitivity():
+    # vgate 0 until 10 ns, +40 mV to 20 ns, -40 mV to 30 ns; f = 4 GHz + 165 MHz/V vgate
+    step = 0.5e-12
+    time = np.arange(0, 30e-9 + step / 2, step)
+    vgate = np.where(time < 10e-9, 0.0, np.where(time < 20e-9, 0.04, -0.04))
+    for k_gate in (165e6, -165e6):
+        freq = 4e9 + k_gate * vgate
+        waves = {"time": time, "tank": np.sin(2 * math.pi * np.cumsum(freq) * step), "vgate": vgate}
+        assert model.local_frequency(waves, 1e-9, 9e-9) == pytest.approx(4e9, rel=1e-6)
+        k, moved = model.settled_gate_sensitivity(waves, 10e-9, 10e-9, 3e-9)
+        assert k == pytest.approx(k_gate, rel=1e-3)
+        assert moved == pytest.approx(0.08, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        model.settled_gate_sensitivity(waves, 12e-9, 10e-9, 3e-9)
+    still = dict(waves, vgate=np.zeros_like(time))
+    with pytest.raises(MeasurementError):
+        model.settled_gate_sensitivity(still, 10e-9, 10e-9, 3e-9)
+    with pytest.raises(MeasurementError):
+        model.local_frequency(waves, 1e-9, 1.5e-9)
+
+
+def test_isf_schedule_by_hand():
+    # 0.25 ns period: dp at 4.5 + 1.25 j + 0.25 j / 16 ns, repeats after a 10-cycle gap, each run
+    # ending 10 cycles after its last impulse's cycle began
+    runs = model_sim.isf_schedule(0.25e-9, 1e-15)
+    assert list(runs) == list(model_sim.ISF_SITES)
+    dp, dp_end = runs["dp"]
+    assert [impulse[2] for impulse in dp[:3]] == pytest.approx([4.5e-9, 5.765625e-9, 7.03125e-9])
+    assert all(impulse[0] == "dp" and not impulse[4] and impulse[3] == 1e-15 for impulse in dp[:16])
+    repeats = dp[16:]
+    assert [impulse[1] for impulse in repeats] == list(model_sim.ISF_LINEARITY_SLOTS)
+    assert all(impulse[4] and impulse[3] == 2e-15 for impulse in repeats)
+    assert repeats[0][2] == pytest.approx((4.5 + 85 * 0.25 + 2 / 16 * 0.25) * 1e-9)
+    assert dp_end == pytest.approx((4.5 + 110 * 0.25) * 1e-9)
+    for site in ("dn", "tap"):
+        impulses, end = runs[site]
+        assert len(impulses) == 16 and all(impulse[0] == site for impulse in impulses)
+        assert impulses[-1][2] == pytest.approx((4.5 + 75.9375 * 0.25) * 1e-9)
+        assert end == pytest.approx((4.5 + 85 * 0.25) * 1e-9)
+    assert model_sim.isf_gate_step_s(runs) == dp_end
+
+
+def test_isf_pulses_carry_the_charge():
+    runs = model_sim.isf_schedule(0.25e-9, 3e-15)
+    text = model_sim.isf_pulses(runs["dn"][0], "dn")
+    values = [float(word.rstrip("n")) for word in text[4:-1].split()]
+    time, current = np.array(values[0::2]) * 1e-9, np.array(values[1::2])
+    assert np.trapezoid(current, time) == pytest.approx(16 * 3e-15, rel=1e-3)
+    assert time[np.argmax(current)] == pytest.approx(4.5e-9, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        model_sim.isf_pulses(runs["dn"][0], "dp")
+
+
+def test_isf_deck_runs_each_site_alone():
+    runs = model_sim.isf_schedule(0.25e-9, 1e-15)
+    deck = model_sim.isf_deck("header.spice", "cells.spice", True, {"band": 5, "vtune": 0.6}, runs)
+    control = deck[deck.index(".control"):]
+    for site in model_sim.ISF_SITES:
+        block = control[control.index(f"alterparam isf_{site} = 1"):]
+        block = block[:block.index("wrdata")]
+        assert all(f"alterparam isf_{other} = 1" not in block for other in model_sim.ISF_SITES
+                   if other != site)
+        assert f"tran 2p {runs[site][1] * 1e9:.4f}n" in block
+    step_ns = model_sim.isf_gate_step_s(runs) * 1e9
+    assert f"tran 2p {step_ns + 2 * model_sim.GATE_CHECK_NS:.4f}n" in control
+    assert f"{step_ns + 0.05:.4f}n 2e-05" in deck
+
+
+def site_responses(freq, q_max, site, noise=None):
+    impulses, end = model_sim.isf_schedule(1 / freq, 0.01 * q_max)[site]
+    reference, perturbed = ideal_tank_runs(freq, impulses, q_max, end)
+    return model.impulse_responses(reference, perturbed, impulses, freq,
+                                   model_sim.ISF_SKIP_CYCLES / freq, end)
+
+
+def test_isf_from_synthetic_crossings():
+    # each run ends where its schedule does, so the last impulse has no spare cycles
+    freq, q_max = 4.2e9, 0.8e-12
+    responses = []
+    for site in model_sim.ISF_SITES:
+        responses += site_responses(freq, q_max, site)
+    assert len(responses) == 3 * model_sim.ISF_PHASES + len(model_sim.ISF_LINEARITY_SLOTS)
+    for response in responses:
+        expected = -math.sin(response["x"])
+        assert response["dphi"] / response["charge"] * q_max == pytest.approx(expected, abs=2e-3)
+    # the slots spread over the whole cycle
+    x = sorted(r["x"] for r in responses if r["site"] == "dp" and not r["repeat"])
+    assert max(np.diff(x)) < 2 * (2 * math.pi / model_sim.ISF_PHASES)
+    sites, linearity = model.isf_sites(responses, q_max)
+    dc, rms = model.gamma_dc_rms(sites["dp"]["coefficients"] * q_max)
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=5e-3)
+    assert abs(dc) < 5e-3
+    assert sites["dp"]["coefficients"][2] * q_max == pytest.approx(-1.0, abs=5e-3)
+    assert linearity == pytest.approx(1.0, abs=5e-3)
+
+
+def test_isf_linearity_of_a_compressed_response():
+    # the repeats at twice the charge move the phase 1.8 times as far: linearity 0.9
+    x = 2 * math.pi * np.arange(16) / 16
+    q_max = 1e-12
+    responses = [{"site": site, "x": value, "charge": 1e-14, "repeat": False,
+                  "dphi": -math.sin(value) * 1e-14 / q_max}
+                 for site in model_sim.ISF_SITES for value in x]
+    repeats = [{"site": "dp", "x": x[slot], "charge": 2e-14, "repeat": True,
+                "dphi": -0.9 * math.sin(x[slot]) * 2e-14 / q_max} for slot in (2, 6, 10, 14)]
+    sites, linearity = model.isf_sites(responses + repeats, q_max)
+    assert linearity == pytest.approx(0.9, rel=1e-6)
+    weak = [dict(r, x=0.0) for r in repeats]
+    with pytest.raises(MeasurementError):
+        model.isf_sites(responses + weak, q_max)
+
+
+def test_isf_runs_that_differ_early_end_early_or_lose_a_crossing_fail():
+    freq, q_max = 4.2e9, 0.8e-12
+    impulses, end = model_sim.isf_schedule(1 / freq, 0.01 * q_max)["dn"]
+    reference, perturbed = ideal_tank_runs(freq, impulses, q_max, end)
+    skip = model_sim.ISF_SKIP_CYCLES / freq
+    early = dict(perturbed, tank=np.cos(2 * math.pi * freq * perturbed["time"] + 0.05))
+    with pytest.raises(MeasurementError):
+        model.impulse_responses(reference, early, impulses, freq, skip, end)
+    flat = dict(perturbed, tank=np.where(perturbed["time"] > 15e-9, 0.0, perturbed["tank"]) - 1e-3)
+    with pytest.raises(MeasurementError):
+        model.impulse_responses(reference, flat, impulses, freq, skip, end)
+    with pytest.raises(MeasurementError):
+        model.impulse_responses(reference, reference, impulses, freq, skip, end)
+    short = {name: values[perturbed["time"] < end - 2 / freq] for name, values in perturbed.items()}
+    with pytest.raises(MeasurementError):
+        model.impulse_responses(reference, short, impulses, freq, skip, end)
+
+
+def test_isf_of_an_ideal_differential_tank_in_ngspice(tmp_path):
+    # 2 nH across the drains, 2 pF from each to ground (1 pF across), 1 V peak across, no loss.
+    # A charge dq at one drain moves the voltage across by dq / 2 pF, so Gamma_dp = -sin(x) / 2
+    # and Gamma_dn = +sin(x) / 2 in units of q_max = 1 pC. A 1 kohm loss across the tank at
+    # 300 K then gives L = kT / (R q_max^2 dw^2) = -129.79 dBc/Hz at 1 MHz, as does Leeson's
+    # expression with F = 1. The charge is small because nothing restores the amplitude.
+    inductance, capacitance = 2e-9, 2e-12
+    freq = 1 / (2 * math.pi * math.sqrt(inductance * capacitance / 2))
+    q_max = capacitance / 2 * 1.0
+    runs = {site: model_sim.isf_schedule(1 / freq, 0.001 * q_max)[site] for site in ("dp", "dn")}
+    sources = "".join(f"vpulse_{site} pulse_{site} 0 {model_sim.isf_pulses(impulses, site)}\n"
+                      f"gimp_{site} 0 {site} pulse_{site} 0 {{isf_{site}}}\n"
+                      for site, (impulses, _) in runs.items())
+    stop = max(end for _, end in runs.values()) * 1e9
+    lines = ["ideal differential LC tank with charge impulses\n",
+             ".param isf_dp = 0\n.param isf_dn = 0\n",
+             f"l1 dp dn {inductance}\n", f"c1 dp 0 {capacitance}\n", f"c2 dn 0 {capacitance}\n",
+             "rdp dp 0 1e15\nrdn dn 0 1e15\n", sources, ".ic v(dp)=0.5 v(dn)=-0.5\n",
+             ".control\nset wr_singlescale\nset wr_vecnames\noption method=trap reltol=1e-6\n",
+             f"tran 0.5p {stop:.4f}n 0 0.5p uic\nlet tank = v(dp) - v(dn)\n",
+             "wrdata reference.dat tank\ndestroy all\n"]
+    for site, (_, end) in runs.items():
+        lines += [f"alterparam isf_{other} = {int(other == site)}\n" for other in runs]
+        lines += [f"reset\ntran 0.5p {end * 1e9:.4f}n 0 0.5p uic\nlet tank = v(dp) - v(dn)\n",
+                  f"wrdata {site}.dat tank\ndestroy all\n"]
+    model_sim.run_deck(str(tmp_path), "tank", "".join(lines) + ".endc\n.end\n")
+    reference = model_sim.read_wrdata(str(tmp_path / "reference.dat"))
+    measured = model.local_frequency(reference, 1e-9, stop * 1e-9 - 1e-9)
+    assert measured == pytest.approx(freq, rel=2e-3)
+
+    sites = {}
+    for site, (impulses, end) in runs.items():
+        perturbed = model_sim.read_wrdata(str(tmp_path / f"{site}.dat"))
+        responses = [r for r in model.impulse_responses(reference, perturbed, impulses, measured,
+                                                        model_sim.ISF_SKIP_CYCLES / measured, end)
+                     if not r["repeat"]]
+        gamma = np.array([r["dphi"] / r["charge"] * q_max for r in responses])
+        x = np.array([r["x"] for r in responses])
+        sign = -1 if site == "dp" else 1
+        assert np.max(np.abs(gamma - sign * 0.5 * np.sin(x))) < 0.01
+        sites[site] = {"coefficients": model.fourier_fit(x, gamma / q_max, model.ISF_HARMONICS)}
+    sites["tap"] = {"coefficients": np.zeros_like(sites["dp"]["coefficients"])}
+
+    quiet = (np.zeros(4), np.zeros(4), np.zeros(4))
+    density = 4 * BOLTZMANN_300K / 1000
+    terms = model.isf_contributions(sites, {"p": quiet, "n": quiet},
+                                    {"offset": 0.0, "h1": 0.0, "h2": 0.0}, density)
+    value = model.isf_dbc(terms["tank"], 1e6)
+    assert value == pytest.approx(-129.79, abs=0.05)
+    q = 2 * math.pi * freq * 1000 * capacitance / 2
+    assert model.leeson_dbc(1, 300, 1.0, 1000, freq, q, 1e6) == pytest.approx(value, abs=0.2)
+
+
+def test_two_point_noise_sweep_in_ngspice(tmp_path):
+    # 1 kohm || 1 kohm with 318.31 pF at 27 C: sqrt(4kT 500 ohm) = 2.8787 nV/rtHz, one pole at
+    # 1 MHz, so 1/sqrt(2) of it at 1 MHz and 1/sqrt(1 + 1e4) at 100 MHz
+    deck = ("resistor noise through two points\n"
+            "vin in 0 dc 0 ac 1\nr1 in out 1k\nr2 out 0 1k\nc1 out 0 318.31p\n.control\n"
+            + "".join(model_sim.noise_pair("out", "vin", (1e6, 1e8), ("low", "high")))
+            + ".endc\n.end\n")
+    values = model_sim.printed_values(model_sim.run_deck(str(tmp_path), "noise", deck))
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 500)
+    assert model_sim.need(values, "low") == pytest.approx(density / math.sqrt(2), rel=1e-3)
+    assert model_sim.need(values, "high") == pytest.approx(density / math.sqrt(1 + 1e4), rel=1e-3)
+
+
+def isf_point(pn_first, pn_second):
+    coefficients = np.zeros(2 * model.ISF_HARMONICS + 1)
+    coefficients[2] = -1e12
+    sites = {site: {"coefficients": coefficients, "fit_residual": 0.01}
+             for site in model_sim.ISF_SITES}
+    terms = {name: -130.0 for name, _ in model.ISF_TERMS}
+    isf = {"terms": terms, "pn_dbc": pn_second, "sites": sites, "linearity": 1.0, "freq": 4e9,
+           "q_max": 1e-12, "k_gate_settled": 2e8, "gate_step_v": 0.08, "k_tail_isf": -4e10,
+           "drift": 1e-3}
+    return {"band": 5, "vtune": 0.6, "pn_dbc": pn_first, "k_tail": -4.5e10, "k_gate": 2.3e8,
+            "isf": isf}
+
+
+def test_isf_report_figures(capsys):
+    for first, second, gap, word in ((-114.0, -112.0, 2.0, "above"), (-112.0, -114.5, -2.5, "below")):
+        model.report_isf(isf_point(first, second), "tt")
+        values = model_sim.printed_values(capsys.readouterr().out)
+        assert values["pn_isf_1mhz_dbc"] == pytest.approx(second, abs=1e-3)
+        assert values["pn_gap_db"] == pytest.approx(gap, abs=1e-3)
+        model.report_isf(isf_point(first, second), "tt")
+        assert f"{abs(gap):.1f} dB {word} the first" in capsys.readouterr().out
