@@ -88,10 +88,12 @@ pytest:
 rules: build/gds/shuvik_core.gds
 	$(PYTHON) -m layout.rules $<
 
+# bash's time counts the CPU of every simulation that signoff waits for
+signoff: SHELL := /bin/bash
 signoff: netlists layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	  TIMEFORMAT="signoff run $$config: %R s wall, %U s user, %S s system"; \
+	  time signoff run $$config || exit 1; done
 
 test: netlists layout pytest rules signoff
 

@@ -391,6 +391,29 @@ copies of the extracted netlist. With the tail mirror and reference at 0.13 um t
 values) with the estimate at -111.5 dBc/Hz. The last is the planted fault tap_cap_missing: the
 model holds tap at its DC level, which the capacitor guarantees.
 
+2.9 Second phase-noise estimate
+-------------------------------
+
+The first impulse run stopped five periods after its last impulse, which left three zero crossings
+after it where the phase fit needs four, and the model failed. Each site (dp, dn and tap) now has
+its own impulse run against one shared reference, and each run ends ten cycles after its last
+impulse. The tail's noise at the carrier's harmonics came from a .noise sweep of a single
+frequency, which writes no spectrum, so both noise decks now sweep two points.
+
+On the extracted core before the re-centring of section 1.15 (model bench, one run each), the
+second estimate read -112.04 dBc/Hz at tt (band 5, vtune 0.6 V) against -114.09 for the first, and
+-112.49 against -114.87 at ss_cold (band 4). The first estimate is the optimistic one, by about
+2 dB, for three reasons. The pair's white drain noise averaged over the cycle is 5.9 times its
+value at the DC point, and about twice that value once weighted by the impulse sensitivity,
+because the noisiest part of the cycle falls where the sensitivity is small. The tank's own term is
+2.3 dB above Leeson's: charge injected at the drains moves the phase as a tank of 0.602 pF would,
+while Leeson's Q and tank resistance imply 0.805 pF, and the difference is not explained yet. The
+tail's noise at the carrier's harmonics, which the first estimate leaves out, adds 7% of the total.
+
+The model's gate-bias sensitivity is not half the true one at the worst point: 229.6 MHz/V fitted
+against 210.5 MHz/V from settled steps of both varactor gates at tt, and 227.1 against 198.3 at
+ss_cold. With the tap capacitor left out, the fit reads about half (96.8 against 205.9 MHz/V).
+
 3. Crossings
 ============
 

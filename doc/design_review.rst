@@ -302,7 +302,9 @@ built yet, so their tests stand in signoff/pending with those blocks.
      - serious
      - A second estimate from the impulse sensitivity function, measured with charge impulses at
        16 phases on the extracted core, with each device's noise from .noise along the waveform.
-     - ISF_COVER
+     - Rows phase_noise_isf (at most -102 dBc/Hz) and phase_noise_agreement (the two estimates
+       within 3 dB) at every corner. An ideal LC tank in tests/test_model.py, whose sensitivity is
+       sinusoidal and whose phase noise is known on paper, checks the method within 0.05 dB.
    * - SR-3
      - Extracted wiring of 81.9 fF on dp against 102.2 fF on dn, and 19.6 fF on gp against 16.6 fF
        on gn.

@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -262,9 +263,12 @@ def test_window_without_oscillation_fails():
 # ---- simulation output ----------------------------------------------------------------------
 
 def test_transformer_netlist(tmp_path):
-    elements = model_sim.read_transformer(os.path.join(model_sim.ROOT, "spice", "shuvik_xfmr.spice"))
+    path = os.path.join(model_sim.ROOT, "spice", "shuvik_xfmr.spice")
+    elements = model_sim.read_transformer(path)
     winding = model.winding_model(elements)
-    assert winding["l1"] == pytest.approx(2.0e-9, rel=0.05)
+    with open(path) as handle:
+        written = re.search(r"Whole windings: Lp ([\d.]+) nH", handle.read())
+    assert winding["l1"] == pytest.approx(float(written.group(1)) * 1e-9, rel=0.002)
     caps = model_sim.capacitor_subcircuit(elements)
     assert caps.startswith(".subckt shuvik_xfmr_caps") and " l" not in caps
 
