@@ -64,15 +64,16 @@ point with en high).
    * - vdd, vss
      - Supply, 1.08 to 1.32 V.
    * - iref
-     - Reference current, 100 uA sunk out of the pin by an external source. Inside is a
-       diode-connected PMOS with a cascode. The pin sits at 0.64 V at tt, 0.47 V at ss_cold and
-       0.84 V at ff_hot, so the external sink must keep its current down to 0.45 V.
+     - Reference current, 100 uA sunk out of the pin by an external source. Inside is a bare
+       diode-connected PMOS. The pin sits at 0.64 V at tt, 0.47 V at ss_cold and 0.84 V at ff_hot,
+       so the external sink must keep its current down to 0.45 V. With iref at 0 the macro is
+       powered down (section 9).
    * - en
      - Enable, 1.2 V CMOS. Low: the core tail is steered into its dummy load and the buffer tail is
        off. The reference, filter and cascode bias stay biased (section 9).
    * - vtune
      - Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance
-       2.3 to 2.9 pF at vtune 0.2 to 0.6 V and 3.1 to 3.7 pF at 1.0 V over the corners, most of it
+       2.4 to 3.0 pF at vtune 0.2 to 0.6 V and 3.5 to 4.0 pF at 1.0 V over the corners, most of it
        the 2 pF decoupling capacitor inside. A loop filter with 1 kohm of source resistance is
        assumed in the phase-noise estimate.
    * - b0, b1, b2

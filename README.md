@@ -1,7 +1,7 @@
 # Shuvik
 
 Shuvik is a 4 GHz transformer-feedback LC VCO hard macro on IHP SG13G2 at 1.2 V, for the clock
-PLL of an accelerator die. A centre-tapped 3.5 nH transformer secondary drives the gates of the
+PLL of an accelerator die. A centre-tapped 3.7 nH transformer secondary drives the gates of the
 cross-coupled sg13_lv NMOS pair with about 1.3 times the drain swing, so the gate swing exceeds the
 supply while every pair voltage stays within the 1.6 V bounds of the thin-oxide devices. Eight
 binary-weighted bands and an AC-coupled inversion-mode varactor cover the tuning range, and a CML
@@ -15,13 +15,13 @@ frequency at every corner. The datasheet is doc/datasheet.rst.
 ```
    vdd ---------+----------------------------------------------+------------- vdd
                 |                                              |
-   iref --> [shuvik_tail]  mirror 100 uA : 3.4 mA        [shuvik_buf]  CML, 375 ohm
+   iref --> [shuvik_tail]  mirror 100 uA : 3.3 mA        [shuvik_buf]  CML, 375 ohm
    en   --> |  410 kohm / 10 pF filter, steered enable     |  1.8 mA     --> outp, outn
                 |  tap (both centre taps)      vbn ------------>|             15 fF each
                 |                                              ^ inp, inn
           +-----+------ shuvik_xfmr -----------+               | (dp, dn)
-          |  primary  dp --- 2.0 nH --- dn     |
-          |  secondary 3.5 nH, s1 -> gn, s2 -> gp (crossed)
+          |  primary  dp --- 2.1 nH --- dn     |
+          |  secondary 3.7 nH, s1 -> gn, s2 -> gp (crossed)
           +------------------------------------+
              dp, dn, gp, gn
                 |
@@ -44,9 +44,9 @@ The macro's pins are listed below in the port order of shuvik_vco.
 | Pin | Function |
 |---|---|
 | vdd, vss | Supply, 1.08 to 1.32 V |
-| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners |
+| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners. 0 A powers the macro down |
 | en | Enable, CMOS level. Low: the core tail is steered into its dummy load (the core's standby current is in the datasheet, section 9) and the buffer tail is off. The reference, filter and cascode bias stay biased |
-| vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance 2.3 to 3.7 pF |
+| vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance 2.4 to 4.0 pF |
 | b0, b1, b2 | Band code, binary. Code 0 is the highest band and code 7 the lowest |
 | outp, outn | CML output, 15 fF per side |
 
