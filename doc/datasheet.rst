@@ -427,15 +427,15 @@ sign-off holds it at most 3% for dp against dn and for gp against gn. The figure
 =================================  ==========================
 Figure                             Value
 =================================  ==========================
-Area                               62,647 um2 (132.6 x 472.5 um)
-Wiring capacitance, all nets       3,968 fF
-dp, dn                             84.1, 82.8 fF
-dp against dn                      1.58%
+Area                               60,519 um2 (132.6 x 456.4 um)
+Wiring capacitance, all nets       3,847 fF
+dp, dn                             85.2, 83.8 fF
+dp against dn                      1.64%
 gp, gn                             21.7, 21.7 fF
-gp against gn                      0.32%
-tap                                85.3 fF
-vtune                              88.9 fF
-Varactor gate nodes, vband         63.7, 63.8, 57.3 fF
+gp against gn                      0.33%
+tap                                84.2 fF
+vtune                              102.3 fF
+Varactor gate nodes, vband         74.0, 74.1, 56.4 fF
 =================================  ==========================
 
 13. Transformer
@@ -452,11 +452,11 @@ Figure                         Value
 =============================  ==============================================
 Style                          stacked, primary on TopMetal2 over the secondary on TopMetal1
 Turns                          2 (primary), 3 (secondary)
-Outer size, width, spacing     266 um, 14 um, 3 um
-Lp, Ls, M, k                   2.006 nH, 3.493 nH, 2.229 nH, 0.842
-Half-winding couplings         0.588 (primary), 0.601 (secondary), 0.745 same side, 0.597 opposite
-Series resistance              2.52 ohm a primary half, 4.39 ohm a secondary half (Q 10 at 4 GHz)
-Winding capacitance            75.5 fF across the primary with the secondary at 1.3 times its
+Outer size, width, spacing     277 um, 14 um, 3 um
+Lp, Ls, M, k                   2.135 nH, 3.746 nH, 2.388 nH, 0.844
+Half-winding couplings         0.593 (primary), 0.605 (secondary), 0.747 same side, 0.603 opposite
+Series resistance              2.68 ohm a primary half, 4.71 ohm a secondary half (Q 10 at 4 GHz)
+Winding capacitance            79.4 fF across the primary with the secondary at 1.3 times its
                                voltage, lumped by energy into 21 branches
 =============================  ==============================================
 
@@ -472,11 +472,11 @@ the secondary's own resonance.
 Varactor type and bias. Thin-oxide varactors would see more than 1.5 V from gate to well. The
 varactor is sg13_hv_pmos in inversion mode with its channel on vtune and its well on vdd, AC
 coupled by 30 um cap_cmim with its gates biased at vss through 2.27 kohm rppd. The bias node's time
-constant is near 4 ns, and its noise term stays at least 7 dB below the total at tt. A segment of
-four devices a side on vband follows vtune through a pass gate when b2 is high, so the low bands
+constant is near 4 ns, and its noise term stays at least 7 dB below the total at tt. The core holds
+20 devices a side on vtune, and a segment of four devices a side on vband follows vtune through a pass gate when b2 is high, so the low bands
 keep their Kvco.
 
-Band array. Three binary bits switch 1:2:4 cap_cmim units of 9.4 um with 60 um NMOS switches in
+Band array. Three binary bits switch 1:2:4 cap_cmim units of 9.0 um with 60 um NMOS switches in
 25 fingers. An off switch's ends are held at two thirds of vdd through rppd from a divider on the
 bit's inverse, so its drain-to-gate peak stays at 1.36 V or less under the coupled swing. The
 bands overlap by at least 14.5 MHz over the corners.

@@ -288,6 +288,15 @@ ff_hot    3.589 GHz  4.504 GHz  117.4 MHz   1.332       1.292 V
 
 The varactor's bias was not moved, so the curve is still centred near 0.8 V.
 
+1.16 Supply pushing with more varactor
+--------------------------------------
+
+The varactor's well sits at vdd, so its C-V curve moves with the supply. With 20 devices a side
+rather than 16 the pushing in band 4 at vtune 0.6 V rose to 84 to 128 MHz/V over the corners
+(113.7 at tt, 128.4 at ff_hot, push bench on the extracted core), over the 100 MHz/V of the
+stretch row, which gates nothing. A well tied to a regulated node or to vtune's own reference is the
+lever, and it moves the varactor's bias (the curve's centre near 0.8 V) as well.
+
 2. Benches
 ==========
 
@@ -391,6 +400,52 @@ copies of the extracted netlist. With the tail mirror and reference at 0.13 um t
 values) with the estimate at -111.5 dBc/Hz. The last is the planted fault tap_cap_missing: the
 model holds tap at its DC level, which the capacitor guarantees.
 
+2.8 Run time of the benches
+---------------------------
+
+A whole CI run took 217 CPU-minutes, about two hours on a 2-core machine. Every bench was run once
+at tt with ngspice's rusage after each analysis (accepted and rejected time points) and with
+/usr/bin/time around the sign-off command (user plus system CPU), before and after the changes
+below. Before is commit d105f6d (gear at reltol 1e-4, each band one 102 ns run with its vtune
+steps, start-up runs of 50 ns, pushing runs of 40 ns). The CPU seconds depend on how many runs
+share the machine, so the load is given.
+
+=============  ====================  =====================  ====================  ====================
+Bench at tt    CPU before (s)        Points before          CPU after (s)         Points after
+               (accepted/rejected)                          (accepted/rejected)
+=============  ====================  =====================  ====================  ====================
+tune           1,328 (load 3)        8 x 24,703/7,153       359 (load 3)          90,278/11
+startup, 16    1,772 (load 8 to 12)  211,892/65,178         555 (load 3 to 8)     112,480/0
+push           128 (load 8 to 12)    10,672/3,796           36 (load 3 to 8)      6,442/0
+tail_enable    56 (load 8 to 12)     9,016/2                53 (load 3 to 8)      9,014/0
+osc_ends       none                  none                   52 (load 3 to 8)      11,284/1
+powerdown      none                  none                   14 (load 3 to 8)      3,232/3
+model          about 433 (scaled)    69,452 in the band     about 375 (scaled)    64,652 in the band
+                                     transients                                   transients
+=============  ====================  =====================  ====================  ====================
+
+The changes:
+
+* Trapezoidal integration at reltol 1e-3 with KLU for every bench (the [spice] options of
+  signoff/shuvik.toml). On one band of the old tune deck it took 32 CPU-seconds against 82 for gear
+  at reltol 1e-4, for a frequency error of -0.10% against -0.08% from a 1 ps reference, and it
+  rejects almost no points. A 10 ps maximum step was tried on bands 0 and 7 at both vtune ends: it
+  read the frequency 0.11 to 0.52% low and saved only 10% of the time, because the step control
+  then rejects points, so the 5 ps step stays.
+* Every tuning point is its own 14 ns run from the operating point, with a 0.64 pC kick between
+  dn and dp that starts the tank near its final amplitude. The window of 8 to 14 ns follows two
+  time constants of the varactor gate node, and the frequency there is within 0.05% of its value
+  30 ns on. The operating point takes 0.14 s.
+* Start-up runs stop at 30 ns and pushing runs at 16 ns with the same kick; only the measured
+  nodes are saved.
+* The model's band transients start their window 4.5 ns after the seed rather than 7.5 ns, its
+  driven-core runs hold 5 cycles rather than 8, and its impulse runs start at 4.5 ns. Its runs
+  shared the machine at loads of 5 to 16, so its CPU seconds above are scaled by time points to one
+  load. Its band transients alone take about 230 s at the 5 ps step.
+* The three circuit faults fail the short row osc_ends at tt (bands 0 and 7 at both vtune ends,
+  4 runs of 14 ns) rather than osc_tt, and the model's fault fails model_freq_tt, which runs the
+  model at tt alone.
+
 2.9 Second phase-noise estimate
 -------------------------------
 
@@ -414,6 +469,14 @@ The model's gate-bias sensitivity is not half the true one at the worst point: 2
 against 210.5 MHz/V from settled steps of both varactor gates at tt, and 227.1 against 198.3 at
 ss_cold. With the tap capacitor left out, the fit reads about half (96.8 against 205.9 MHz/V).
 
+2.10 Repeated time stamp
+------------------------
+
+The first whole run on the re-centred core failed the model at tt: the impulse run of dn ended
+with a step far below the printed digits, so its last two time stamps in the wrdata file were
+equal and the reader refused the file. The reader now keeps the later of two equal time stamps and
+still fails a file whose time goes back.
+
 3. Crossings
 ============
 
@@ -423,40 +486,39 @@ equal to ss_cold), ff_hot_low (ff, 1.08 V, 100 C, bcs), ss_bcs (ss, 1.08 V, 0 C,
 ff_wcs (ff, 1.32 V, 100 C, wcs passives). The transformer and pair benches use neither the supply
 nor the kit's passives, so at a crossing they repeat a locked corner and were not run again.
 
-Every block kept working at every crossing. The table gives the figures that move most.
+Every block kept working at every crossing. The table gives the figures that move most, from the
+run on the re-centred core (block benches on the schematic leaves, one run each).
 
 ===============================  ==========  ==========  ==========  ==========
 Block bench figure               ss_cold_x   ff_hot_low  ss_bcs      ff_wcs
 ===============================  ==========  ==========  ==========  ==========
-Band step, least (fF)            59.1        46.6        46.4        59.6
-Band Q at 4.5 GHz, code 7        39.7        45.7        48.5        46.2
+Band step, least (fF)            53.0        41.9        41.5        53.7
+Band Q at 4.5 GHz, code 7        39.2        45.1        47.8        45.6
 Varactor C-V midpoint (V)        0.79        0.63        0.79        0.69
-Varactor range (fF)              100         99          91          109
-Varactor gate to well peak (V)   1.41        1.38        1.39        1.64
-Tail current (mA)                3.92        3.80        3.93        3.78
-Tail filter pole (kHz)           8.4         10.4        10.8        8.5
-Tail FM term (dBc/Hz)            -114.6      -117.1      -112.5      -117.8
-Buffer output (mV pk diff)       673         548         583         682
-tail_step_pct (%)                0.081       0.063       0.159       0.009
-Core standby current (mA)        4.14        4.02        4.15        4.01
+Varactor range (fF)              111         107         100         120
+Varactor gate to well peak (V)   1.39        1.36        1.37        1.62
+Tail current (mA)                3.23        3.22        3.24        3.23
+Tail filter pole (kHz)           9.6         11.8        12.4        9.5
+Tail FM term (dBc/Hz)            -118.1      -119.1      -115.0      -119.8
+Buffer output (mV pk diff)       661         547         571         680
+tail_step_pct (%)                0.062       0.058       0.121       0.008
+Core standby current (mA)        3.44        3.44        3.45        3.45
 ===============================  ==========  ==========  ==========  ==========
 
-The tail's FM term misses its -115 dBc/Hz budget at ss with either passive corner (-114.6 dBc/Hz at
-ss_cold, -112.5 dBc/Hz at ss_bcs), because the frequency's sensitivity to tail current rises there
-(-5.4e10 and -6.6e10 Hz/A in band 0, against -4.6e10 at tt). The budget is met at tt and at the ff
-crossings. It stays open in signoff/pending until the phase-noise model weighs the term at every
-corner.
+The tail's FM term is -115.0 dBc/Hz at ss_bcs, at its budget of -115 dBc/Hz. The model weighs the
+tail at every locked corner (datasheet section 7).
 
 The whole-VCO tune ran on the extracted core at the two passive crossings (make crossings, one run
-each). Every band oscillated and every locked tune row held. At ss_bcs the range is 3.671 to
-4.510 GHz with a least overlap of 36.5 MHz, a Kvco ratio of 1.56 and a pair peak of 1.482 V. At
-ff_wcs it is 3.433 to 4.434 GHz, 43.0 MHz, 1.30 and 1.259 V. The low end at ss_bcs keeps 29 MHz to
-the 3.7 GHz limit, the least margin met in any run.
+each, gear at reltol 1e-4). Every band oscillated and every locked tune row held:
 
-The least overlap on the extracted core is 14.4 MHz at ss_cold (bands 0 to 3), below the 25 MHz
-design target though above the limit of 0. The varactor's C-V midpoint sits near 0.79 V at ss, so
-the tuning range covers less of its slope there. More varactor in the high bands is the lever.
+========  =========  =========  ==========  ==========  ==========
+Crossing  f_low      f_high     Overlap     Kvco ratio  Pair peak
+========  =========  =========  ==========  ==========  ==========
+ss_bcs    3.637 GHz  4.536 GHz  83.1 MHz    1.19        1.508 V
+ff_wcs    3.429 GHz  4.461 GHz  92.8 MHz    1.45        1.295 V
+========  =========  =========  ==========  ==========  ==========
 
-The crossings above ran on the core before the drawn transformer, the removal of the fixed tank
-pair and the 3.4 mA tail (sections 1.11 and 1.12). They were not run again on the present core.
-The tail's FM term at ss is now weighed by the model at every locked corner (datasheet section 7).
+At ss_bcs the low end keeps 63 MHz (1.7%) to the 3.7 GHz limit, less than the 2% that the
+locked corners keep, and the pair's peak is 8 mV over the 1.5 V design margin, though 92 mV under
+the device bound. Both follow from the best-case capacitors at the slow corner, which lower the
+tank capacitance and raise its impedance. The gate swing over vdd is 0.85 at ff_wcs.

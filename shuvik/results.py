@@ -96,26 +96,23 @@ def number(value):
 
 
 def table(rows, values):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 10 8 8 8 8 8 8 10", "",
-             "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + \
-            ["     - Margin", "     - Netlist"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 8 8 8 8 8 10", "",
+             "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Margin"]
     for row in rows:
-        if row.get("stretch"):
-            continue
+        about = row["about"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
         entries = values.get(row["name"])
         unit = f" {row['unit']}" if row.get("unit") else ""
         limit = " and ".join(([f"at least {number(row['min'])}"] if "min" in row else []) +
                              ([f"at most {number(row['max'])}"] if "max" in row else []))
         if not entries:
-            lines += [f"   * - {row['about']}", f"     - {limit}{unit}"] + ["     -"] * len(CORNERS) + \
-                     ["     - not run", "     -"]
+            lines += [f"   * - {about}", f"     - {limit}{unit}"] + ["     -"] * len(CORNERS) + \
+                     ["     - not run"]
             continue
         at_corner = corner_values(row, entries)
         worst_value = worst(row, list(at_corner.values()))
-        netlists = sorted({netlist for _, _, netlist in entries})
-        lines += [f"   * - {row['about']}", f"     - {limit}{unit}"]
+        lines += [f"   * - {about}", f"     - {limit}{unit}"]
         lines += [f"     - {number(at_corner[c])}" if c in at_corner else "     -" for c in CORNERS]
-        lines += [f"     - {number(margin(row, worst_value))}{unit}", f"     - {', '.join(netlists)}"]
+        lines += [f"     - {number(margin(row, worst_value))}{unit}"]
     return "\n".join(lines) + "\n"
 
 

@@ -29,8 +29,14 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time goes back")
+    # A last step far below the printed digits repeats a time stamp; the later sample stands.
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"{path}: no data")
+    data = data[keep]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -80,8 +80,8 @@ def test_worst_under_a_max_is_the_largest(tmp_path, config, order):
 
 def test_row_without_values_says_not_run(tmp_path, config):
     text = results.table(results.read_rows(config), results.read_values(write_values(tmp_path, [])))
-    assert text.count("not run") == 3
-    assert "Stretch" not in text
+    assert text.count("not run") == 4
+    assert "Stretch (stretch, gates nothing)" in text
 
 
 def test_garbled_value_fails(tmp_path):

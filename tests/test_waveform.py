@@ -86,6 +86,13 @@ def test_read_good_file(cases):
     assert waves["vout"][1] == pytest.approx(0.25)
 
 
+def test_repeated_time_keeps_the_later_sample(cases):
+    waves = read_wrdata(f"{cases}/wrdata_repeated_time.dat")
+    assert list(waves["time"]) == pytest.approx([0.0, 1e-12, 2e-12])
+    assert waves["vout"][-1] == pytest.approx(0.125)
+    assert waves["tank"][-1] == pytest.approx(0.2)
+
+
 def test_missing_file_fails(cases):
     with pytest.raises(MeasurementError):
         read_wrdata(f"{cases}/no_such_file.dat")

@@ -58,14 +58,14 @@ command that `make sim` runs), written by `python3 -m shuvik.summary` from that 
 
 | Band | Frequency (GHz) | Kvco at 0.6 V (MHz/V) | Tank, least (mV pk diff) | Output, least (mV pk diff) | Supply (mA) |
 |---|---|---|---|---|---|
-| 0 | 4.273 to 4.467 | 322 | 1124 | 697 | 5.38 |
-| 1 | 4.145 to 4.321 | 299 | 1113 | 697 | 5.36 |
-| 2 | 4.028 to 4.189 | 277 | 1100 | 697 | 5.36 |
-| 3 | 3.921 to 4.070 | 257 | 1084 | 697 | 5.35 |
-| 4 | 3.791 to 3.960 | 294 | 1064 | 697 | 5.36 |
-| 5 | 3.700 to 3.859 | 279 | 1047 | 697 | 5.35 |
-| 6 | 3.613 to 3.764 | 268 | 1030 | 696 | 5.35 |
-| 7 | 3.531 to 3.675 | 262 | 1014 | 696 | 5.34 |
+| 0 | 4.253 to 4.497 | 398 | 1119 | 688 | 5.30 |
+| 1 | 4.131 to 4.356 | 368 | 1106 | 688 | 5.28 |
+| 2 | 4.013 to 4.227 | 347 | 1091 | 687 | 5.28 |
+| 3 | 3.897 to 4.108 | 339 | 1074 | 687 | 5.27 |
+| 4 | 3.757 to 3.991 | 399 | 1059 | 687 | 5.28 |
+| 5 | 3.671 to 3.876 | 372 | 1048 | 687 | 5.27 |
+| 6 | 3.596 to 3.771 | 321 | 1042 | 687 | 5.27 |
+| 7 | 3.529 to 3.686 | 290 | 1033 | 688 | 5.25 |
 
 The sign-off rows on the extracted core follow, from the whole `.ci/run` on a clean clone described
 in section 6, each with its worst value over its corners (the mismatch row over 8 fixed-seed
@@ -118,21 +118,21 @@ dp trunk, and the bit drivers sit beside the tail's tap capacitor.
 
 | Figure | Value |
 |---|---|
-| Area | 62,647 um2 (132.6 by 472.5 um) |
-| Extracted wiring capacitance, all nets | 3,968 fF |
-| dp, dn | 84.1, 82.8 fF (mismatch 1.58%) |
-| gp, gn | 21.7, 21.7 fF (mismatch 0.32%) |
-| tap | 85.3 fF |
-| vtune | 88.9 fF |
-| Varactor gate nodes, vband | 63.7, 63.8, 57.3 fF |
+| Area | 60,519 um2 (132.6 by 456.4 um) |
+| Extracted wiring capacitance, all nets | 3,847 fF |
+| dp, dn | 85.2, 83.8 fF (mismatch 1.64%) |
+| gp, gn | 21.7, 21.7 fF (mismatch 0.33%) |
+| tap | 84.2 fF |
+| vtune | 102.3 fF |
+| Varactor gate nodes, vband | 74.0, 74.1, 56.4 fF |
 
 The mismatch of a pair of nets is |a - b| over their mean. The rows tank_drain_balance and
 tank_gate_balance of signoff/core.toml hold each at most 3%, from `python3 -m layout.symmetry`
 run on the extracted netlist.
 
 The per-net figures are summed from the extracted netlist (build/extracted/shuvik_core.spice) of
-the same build, each capacitor counted on both its nets. Magic writes one device a finger (1,182 MOS
-fingers), and the benches simulate the netlist with identical fingers folded into 97 instances with
+the same build, each capacitor counted on both its nets. Magic writes one device a finger (1,213 MOS
+fingers), and the benches simulate the netlist with identical fingers folded into 96 instances with
 m (layout/merge_fingers.py, design notes section 2.5).
 
 ## 5. Commands
