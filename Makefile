@@ -23,7 +23,7 @@ CROSSINGS_CORE := bench/crossings/crossings_core.toml
 CROSS_BLOCKS := band varactor tail buf tail_enable
 JOBS      ?= 4
 
-.PHONY: all netlists sim test pytest rules signoff blocks crossings transformer pins plots clean
+.PHONY: all netlists sim test pytest rules signoff blocks crossings transformer pins plots results clean
 .DEFAULT_GOAL := all
 
 include layout/layout.mk
@@ -79,6 +79,10 @@ RUNS ?= build/signoff/shuvik/spec
 plots: layout-png
 	$(PYTHON) -m shuvik.plots --tune $(RUNS)/tune/tt --model $(RUNS)/model/tt \
 	  --startup $(RUNS)/startup/ss_hot_band_7_vtune_1.0 --transformer spice/shuvik_xfmr.spice --out doc
+
+# ---- datasheet table of every row, from the same run ------------------------
+results:
+	$(PYTHON) -m shuvik.results signoff/shuvik.toml $(RUNS)/values.csv doc/results.rst
 
 # ---- tests ------------------------------------------------------------------
 pytest:

@@ -19,7 +19,7 @@ lumped subcircuit of four coupled half-windings, written from a drawn geometry b
 tool, with Q of 10 at 4 GHz on both windings.
 
 Every simulated figure below comes from the whole sign-off run of `.ci/run` on a clean clone of
-commit 7337ae3 (`signoff run signoff/shuvik.toml`, extracted core with the schematic buffer), unless
+commit 6893703 (`signoff run signoff/shuvik.toml`, extracted core with the schematic buffer), unless
 a table names another run. The plots are drawn from that run's folders by `make plots`. The phase-noise figures are estimates of the model (section 7).
 
 2. Block diagram
@@ -31,13 +31,13 @@ The diagram shows the blocks, their connections and their nominal currents at tt
 
    vdd ---------+----------------------------------------------+------------- vdd
                 |                                              |
-   iref --> [shuvik_tail]  mirror 100 uA : 3.4 mA        [shuvik_buf]  CML, 375 ohm
+   iref --> [shuvik_tail]  mirror 100 uA : 3.3 mA        [shuvik_buf]  CML, 375 ohm
    en   --> |  410 kohm / 10 pF filter, steered enable     |  1.8 mA     --> outp, outn
                 |  tap (both centre taps)      vbn ------------>|             15 fF each
                 |                                              ^ inp, inn
           +-----+------ shuvik_xfmr -----------+               | (dp, dn)
-          |  primary   dp --- 2.0 nH --- dn    |
-          |  secondary 3.5 nH, s1 -> gn, s2 -> gp (crossed)
+          |  primary   dp --- 2.1 nH --- dn    |
+          |  secondary 3.7 nH, s1 -> gn, s2 -> gp (crossed)
           +------------------------------------+
              dp, dn, gp, gn
                 |
@@ -103,169 +103,18 @@ and ff_cold and ff_hot (1.32 V, 0 and 100 C).
 5. Results against the specification
 ====================================
 
-The table gives every row of the specification at every corner, with the margin of the worst
-corner to its limit. Rows marked tt are judged at tt only. The mismatch row takes the worst of 8
-fixed-seed samples at tt and start-up the worst of the 16 band and vtune cases at ss_cold and
-ss_hot.
+The table gives every row of the sign-off at every corner where it is judged, the specification's
+rows first and then the project's, with the margin of the worst corner to its limit. A row judged
+at tt alone has its other corners empty. A row with samples takes the worst of its 8 fixed-seed
+samples at tt, and start-up the worst of its 16 band and vtune cases at each of ss_cold and ss_hot.
+The rows of the band-select search are not built yet and read not run (signoff/pending). The table
+is written from the run's values.csv by `python3 -m shuvik.results`.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 12 10 10 10 10 10 10
+.. include:: results.rst
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - Margin
-   * - Bands oscillating
-     - at least 8
-     - 8
-     - 8
-     - 8
-     - 8
-     - 8
-     - 0
-   * - Lowest frequency (GHz)
-     - at most 3.7
-     - 3.531
-     - 3.475
-     - 3.468
-     - 3.593
-     - 3.595
-     - 105 MHz
-   * - Highest frequency (GHz)
-     - at least 4.3
-     - 4.467
-     - 4.461
-     - 4.462
-     - 4.470
-     - 4.474
-     - 161 MHz
-   * - Least band overlap (MHz)
-     - at least 0
-     - 39.7
-     - 14.5
-     - 23.2
-     - 62.0
-     - 64.9
-     - 14.5 MHz
-   * - Kvco ratio over bands
-     - at most 2
-     - 1.25
-     - 1.27
-     - 1.35
-     - 1.23
-     - 1.26
-     - 0.65
-   * - Output, least (mV pk diff)
-     - at least 400
-     - 696
-     - 723
-     - 690
-     - 657
-     - 639
-     - 239 mV
-   * - Supply current (mA)
-     - at most 8 (tt)
-     - 5.38
-     - 5.30
-     - 5.21
-     - 5.42
-     - 5.36
-     - 2.62 mA
-   * - Phase noise at 1 MHz (dBc/Hz, model)
-     - at most -102
-     - -115.5
-     - -116.9
-     - -115.4
-     - -115.0
-     - -113.6
-     - 11.6 dB
-   * - Model frequency error (%)
-     - at most 2
-     - 0.75
-     - 0.70
-     - 0.59
-     - 0.94
-     - 0.88
-     - 1.06
-   * - Start-up time (ns)
-     - at most 20
-     -
-     - 6.30
-     - 6.52
-     -
-     -
-     - 13.5 ns
-   * - Overlap with mismatch (MHz)
-     - at least 0
-     - 38.7
-     -
-     -
-     -
-     -
-     - 38.7 MHz
-   * - Pushing (MHz/V), stretch
-     - at most 100
-     - 85.1
-     - 63.6
-     - 76.5
-     - 85.3
-     - 93.9
-     - 6.1 MHz/V
-   * - Phase noise, stretch (dBc/Hz)
-     - at most -107
-     - -115.5
-     - -116.9
-     - -115.4
-     - -115.0
-     - -113.6
-     - 6.6 dB
-
-The project's own rows hold the pair's voltages, the gate swing and the tail's enable step.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 12 10 10 10 10 10 10
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - Margin
-   * - Pair peak Vgs, Vgd, Vgb or Vds (V)
-     - at most 1.6
-     - 1.427
-     - 1.521
-     - 1.478
-     - 1.354
-     - 1.294
-     - 79 mV
-   * - Gate swing over vdd
-     - at least 1.0 (tt)
-     - 1.060
-     - 1.221
-     - 1.144
-     - 0.952
-     - 0.893
-     - 0.060
-   * - Tail 20 ns after enable (%)
-     - at most 2
-     - 0.055
-     - 0.082
-     - 0.062
-     - 0.052
-     - 0.041
-     - 1.92%
-
-The gate swing is held at tt. At ff the least gate swing, in band 7, is 0.95 (ff_cold) and 0.89
-(ff_hot) of the 1.32 V supply, so the gates there swing just below the supply.
+The gate swing over vdd is held at tt. At ff the least gate swing, in band 7, is 0.98 (ff_cold)
+and 0.92 (ff_hot) of the 1.32 V supply, so the gates there swing just below the supply. Supply
+pushing at ff_cold, ff_hot and tt misses its stretch row of 100 MHz/V (section 9).
 
 6. Tuning
 =========
@@ -278,14 +127,14 @@ The frequency of each band at the four tuning points of the tune bench is given 
 =====  ==========  ==========  ==========  ==========  =================
 Band   0.2 V       0.55 V      0.65 V      1.0 V       Kvco at 0.6 V
 =====  ==========  ==========  ==========  ==========  =================
-0      4.467       4.435       4.402       4.273       322 MHz/V
-1      4.321       4.292       4.262       4.145       299 MHz/V
-2      4.189       4.162       4.134       4.028       277 MHz/V
-3      4.070       4.046       4.020       3.921       257 MHz/V
-4      3.960       3.934       3.905       3.791       294 MHz/V
-5      3.859       3.835       3.807       3.700       279 MHz/V
-6      3.764       3.742       3.715       3.613       268 MHz/V
-7      3.675       3.655       3.628       3.531       262 MHz/V
+0      4.497       4.458       4.418       4.253       398 MHz/V
+1      4.356       4.320       4.284       4.131       368 MHz/V
+2      4.227       4.195       4.160       4.013       347 MHz/V
+3      4.108       4.077       4.043       3.897       339 MHz/V
+4      3.991       3.955       3.915       3.757       399 MHz/V
+5      3.876       3.841       3.804       3.671       372 MHz/V
+6      3.771       3.743       3.711       3.596       321 MHz/V
+7      3.686       3.662       3.633       3.529       290 MHz/V
 =====  ==========  ==========  ==========  ==========  =================
 
 Frequencies are in GHz. Kvco is taken between 0.55 and 0.65 V. It is given per band at every
@@ -295,15 +144,21 @@ switches onto vband.
 =====  =====  =======  ======  =======  ======
 Band   tt     ss_cold  ss_hot  ff_cold  ff_hot
 =====  =====  =======  ======  =======  ======
-0      322    279      320     349      386
-1      299    261      286     327      355
-2      277    240      262     304      327
-3      257    221      238     284      306
-4      294    259      280     327      350
-5      279    242      265     308      331
-6      268    239      252     297      317
-7      262    226      238     290      305
+0      398    358      397     428      477
+1      368    332      362     398      439
+2      347    315      340     376      411
+3      339    313      331     364      394
+4      399    360      371     427      453
+5      372    310      324     427      440
+6      321    276      294     390      402
+7      290    259      278     339      358
 =====  =====  =======  ======  =======  ======
+
+Adjacent bands overlap by at least 64.6 MHz (ss_cold) and by 89.5 MHz at tt, so a band-select
+search can hold a window at both ends of a band. The curve of each band is centred near vtune
+0.8 V rather than 0.6 V, because the varactor's C-V midpoint sits there (0.63 to 0.79 V in the
+varactor block bench over the crossings), so each band reaches less far above its 0.6 V frequency
+than below it.
 
 7. Phase noise
 ==============
@@ -329,59 +184,88 @@ The table gives the estimate at 1 MHz per band at tt, at the tuning point where 
 =====  ======  =====  =====  =====  =====  ========  =======  ==========  ========  ========
 Band   f0      Q      R_p    A      F      Leeson    vtune    gate bias   tail      total
 =====  ======  =====  =====  =====  =====  ========  =======  ==========  ========  ========
-0      4.450   10.29  550    1.195  3.63   -119.7    -121.0   -125.9      -121.8    -115.5
-1      4.306   10.02  523    1.167  3.57   -119.8    -121.6   -126.5      -122.0    -115.9
-2      4.174   9.76   498    1.143  3.51   -119.9    -122.3   -127.2      -122.5    -116.3
-3      4.053   9.53   474    1.120  3.45   -120.1    -123.0   -127.7      -123.1    -116.7
-4      3.935   9.29   452    1.097  3.38   -120.3    -123.0   -123.7      -123.6    -116.4
-5      3.832   9.08   432    1.076  3.32   -120.4    -123.3   -124.2      -123.6    -116.6
-6      3.737   8.88   414    1.056  3.27   -120.5    -123.7   -123.9      -123.2    -116.6
-7      3.648   8.69   397    1.036  3.21   -120.6    -123.9   -125.0      -123.4    -116.9
+0      4.468   9.87   570    1.180  3.61   -119.0    -118.8   -123.8      -121.3    -114.3
+1      4.330   9.64   543    1.153  3.56   -119.1    -119.6   -124.5      -121.5    -114.7
+2      4.204   9.41   518    1.129  3.51   -119.3    -120.0   -124.7      -121.5    -114.9
+3      4.087   9.21   496    1.106  3.45   -119.4    -120.3   -125.2      -121.1    -115.0
+4      3.973   9.01   473    1.083  3.39   -119.6    -121.0   -121.5      -119.0    -114.1
+5      3.873   8.84   454    1.067  3.34   -119.7    -121.7   -121.6      -117.5    -113.8
+6      3.779   8.67   436    1.056  3.28   -119.9    -123.0   -123.3      -117.5    -114.2
+7      3.692   8.50   420    1.047  3.23   -120.1    -123.6   -124.6      -118.3    -114.9
 =====  ======  =====  =====  =====  =====  ========  =======  ==========  ========  ========
 
 f0 is the model's frequency in GHz, R_p the differential tank resistance in ohm, A the
 differential peak of the drain voltage's fundamental in V, and the terms are in dBc/Hz. At the
-worst point of tt (band 0, vtune 0.6 V) the Leeson term holds 39% of the total, vtune 28%, the
-tail 24% and the gate bias 9%. The worst point of every corner is band 0 at vtune 0.6 V.
+worst point of tt (band 5, vtune 0.6 V) the tail holds 42% of the total, the Leeson term 25%, the
+gate bias 17% and vtune 16%. The worst point of each corner is given below with its terms, and
+with the second estimate described after the table.
 
-=========  ========  ========  ==========  ========  ========
-Corner     Leeson    vtune     gate bias   tail      total
-=========  ========  ========  ==========  ========  ========
-tt         -119.7    -121.0    -125.9      -121.8    -115.5
-ss_cold    -120.9    -122.6    -128.8      -122.8    -116.9
-ss_hot     -119.0    -120.1    -124.9      -124.7    -115.4
-ff_cold    -119.6    -120.8    -125.9      -119.9    -115.0
-ff_hot     -117.8    -118.5    -122.7      -121.6    -113.6
-=========  ========  ========  ==========  ========  ========
+=========  ===========  ========  ========  ==========  ========  ========  ==========  ========
+Corner     Worst point  Leeson    vtune     gate bias   tail      total     second      second
+                                                                            estimate    less first
+=========  ===========  ========  ========  ==========  ========  ========  ==========  ========
+tt         band 5       -119.7    -121.7    -121.6      -117.5    -113.8    -111.7      2.0 dB
+ss_cold    band 4       -120.7    -121.7    -122.1      -119.1    -114.7    -112.4      2.3 dB
+ss_hot     band 4       -118.8    -120.8    -118.6      -120.6    -113.6    -112.2      1.3 dB
+ff_cold    band 6       -119.9    -120.8    -123.7      -115.6    -113.0    -110.7      2.3 dB
+ff_hot     band 0       -117.2    -116.3    -120.5      -120.4    -112.2    -110.2      2.0 dB
+=========  ===========  ========  ========  ==========  ========  ========  ==========  ========
 
-The curve from 10 kHz to 10 MHz at tt for bands 0 and 7 is plotted in phase_noise.png. Below about
-300 kHz the tail's 1/f noise dominates through its FM term.
+Every worst point is at vtune 0.6 V. The curve from 10 kHz to 10 MHz at tt for bands 0 and 7 is
+plotted in phase_noise.png. Below about 300 kHz the tail's 1/f noise dominates through its FM term.
 
 .. image:: phase_noise.png
 
-The model's frequency agrees with the transistor transients within 0.94% in every band and tuning
-point at every corner (0.75% at tt). It reads high, by 0.7 to 0.94% in band 0 and 0.1 to 0.5% in
-band 7, which follows the harmonic content of the voltage-limited waveform that the linear tank
-leaves out.
+The second estimate (model.pn_isf_1mhz_dbc) is taken at the worst point of the first. The
+impulse sensitivity function of the tank (Hajimiri and Lee) is measured with charge impulses of 1%
+of the tank's charge swing at 16 phases on each of dp, dn and tap in a transistor transient on the
+extracted core. The pair's white and 1/f noise is taken from .noise at 64 biases along the
+steady-state waveform and weighted by the function, and the tank's losses, the tail and the FM
+terms are added. The first estimate is the optimistic one, by 1.3 to 2.3 dB over the corners,
+because its noise factor comes from the pair's saturated DC point while each drain spends part of
+the cycle in deep triode, where the pair's noise is several times higher, and because it leaves out
+the tail's noise at the carrier's harmonics. Both estimates meet the -102 dBc/Hz limit with at
+least 8.2 dB to spare, and a project row holds them within 3 dB of each other (design notes,
+section 2.9).
+
+The model's frequency agrees with the transistor transients within 1.77% in every band and tuning
+point at every corner (1.36% at tt, largest at ff_cold). It reads high, by 0.6 to 1.4% at tt,
+which follows the harmonic content of the voltage-limited waveform that the linear tank leaves out.
 
 8. Start-up
 ===========
 
 Each band starts from a 1 mV differential imbalance with en raised at t = 0. The tank reaches 90% of its
-final amplitude within 4.4 to 6.3 ns at ss_cold and 4.6 to 6.5 ns at ss_hot, slowest in band 7.
-The slowest case, ss_hot band 7 at vtune 1.0 V (6.52 ns), is plotted in startup.png.
+final amplitude within 4.1 to 5.4 ns at ss_cold and 4.4 to 5.9 ns at ss_hot, slowest in band 7.
+The slowest case, ss_hot band 7 at vtune 1.0 V (5.94 ns), is plotted in startup.png.
 
 .. image:: startup.png
 
-9. Supply current, standby and pushing
-======================================
+9. Supply current, standby, power-down and pushing
+==================================================
 
-The VCO draws 5.2 to 5.4 mA over the corners (core tail 3.4 mA, buffer 1.8 mA, bias branches),
-averaged over the bands. With en low the core tail is steered into its dummy load rather than cut,
-because a cut tail's filtered gate recovers over microseconds. The core then draws 3.53 to 3.58 mA
-(3.57 mA at tt, tail_enable bench), and the tail is within 0.08% of its final current 20 ns after
-en rises. Pushing in band 4 at vtune 0.6 V, with the supply 25 mV either side, is 64 to 94 MHz/V,
-highest at ff_hot (push bench).
+The VCO draws 5.1 to 5.3 mA over the corners (core tail 3.3 mA, buffer 1.6 to 1.8 mA, bias
+branches), averaged over the bands. With en low the core tail is steered into its dummy load rather
+than cut, because a cut tail's filtered gate recovers over microseconds. The core then draws 3.44
+to 3.51 mA (3.51 mA at tt, tail_enable bench), and the tail is within 0.073% of its final current
+20 ns after en rises.
+
+Removing iref powers the macro down. The powerdown bench holds iref at 0 for 2 us with en high and
+every band bit low, then returns it. The table gives the supply current averaged over the last
+1.4 us before iref returns, and the time from its return until the tail stays within 2% of its
+final current (160 us runs).
+
+=====================================  ======  =======  ======  =======  ======
+Figure                                 tt      ss_cold  ss_hot  ff_cold  ff_hot
+=====================================  ======  =======  ======  =======  ======
+Supply current with iref at 0 (uA)     0.073   0.005    0.274   0.237    3.47
+Restart to 2% of the tail (us)         69.0    80.3     79.5    59.6     58.1
+=====================================  ======  =======  ======  =======  ======
+
+The restart is set by the mirror's gate charging through the 410 kohm filter resistor, with a time
+constant near 14 us. Pushing in band 4 at vtune 0.6 V, with the supply 25 mV either side, is 84 to
+128 MHz/V, highest at ff_hot (push bench), because the varactor's well sits at vdd. It misses the
+stretch row of 100 MHz/V at tt, ff_cold and ff_hot.
 
 10. Device voltages
 ===================
@@ -393,22 +277,22 @@ the sg13_hv varactor gate).
 =====================================  =====  ======  =======  ======  =======  ======
 Peak (V)                               Bound  tt      ss_cold  ss_hot  ff_cold  ff_hot
 =====================================  =====  ======  =======  ======  =======  ======
-Pair Vgs                               1.6    1.424   1.516    1.473   1.352    1.290
-Pair Vgd                               1.6    1.427   1.521    1.478   1.354    1.294
-Pair Vds                               1.6    1.140   1.224    1.184   1.077    1.023
-Gate peak to peak, one side            ...    1.752   1.860    1.803   1.672    1.591
-Varactor gate to well                  3.0    1.675   1.599    1.580   1.761    1.742
-Varactor gate to channel               3.0    1.419   1.461    1.448   1.382    1.366
-Band switch drain to gate              1.6    1.251   1.156    1.143   1.357    1.345
+Pair Vgs                               1.6    1.413   1.490    1.451   1.343    1.283
+Pair Vgd                               1.6    1.417   1.491    1.456   1.346    1.292
+Pair Vds                               1.6    1.139   1.213    1.179   1.076    1.026
+Gate peak to peak, one side            ...    1.735   1.819    1.769   1.658    1.582
+Varactor gate to well                  3.0    1.665   1.588    1.569   1.750    1.730
+Varactor gate to channel               3.0    1.399   1.445    1.428   1.359    1.343
+Band switch drain to gate              1.6    1.250   1.155    1.140   1.356    1.343
 =====================================  =====  ======  =======  ======  =======  ======
 
-The drains reach 0.01 V below vss at most, and tap sits at 0.44 to 0.58 V in oscillation.
+The drains reach 0.012 V below vss at most, and tap sits at 0.45 to 0.57 V in oscillation.
 
 11. Mismatch
 ============
 
 The tune bench ran on 8 fixed-seed mismatch samples at tt. The least band overlap over the samples
-is 38.7 MHz (sample 3), against 39.7 MHz without mismatch, and every sample kept all eight bands.
+is 88.5 MHz (sample 1), against 89.5 MHz without mismatch, and every sample kept all eight bands.
 
 12. Drawn core
 ==============
@@ -463,7 +347,7 @@ Winding capacitance            79.4 fF across the primary with the secondary at 
 14. Design choices
 ==================
 
-Transformer gain. The secondary drives the gates with about 1.28 times the drain swing in band 0
+Transformer gain. The secondary drives the gates with about 1.27 times the drain swing in band 0
 and 1.21 in band 7 (model, tt), so the gates swing above the supply and the pair switches hard at
 a low tap level, which keeps the drains inside the 1.6 V bound. A larger secondary raised the pair
 peaks above 1.8 V. The heavy secondary capacitance of the stacked winding raises the gain through
@@ -473,22 +357,24 @@ Varactor type and bias. Thin-oxide varactors would see more than 1.5 V from gate
 varactor is sg13_hv_pmos in inversion mode with its channel on vtune and its well on vdd, AC
 coupled by 30 um cap_cmim with its gates biased at vss through 2.27 kohm rppd. The bias node's time
 constant is near 4 ns, and its noise term stays at least 7 dB below the total at tt. The core holds
-20 devices a side on vtune, and a segment of four devices a side on vband follows vtune through a pass gate when b2 is high, so the low bands
-keep their Kvco.
+20 devices a side on vtune, and a segment of four devices a side on vband follows vtune through a
+pass gate when b2 is high, so the low bands keep their Kvco.
 
 Band array. Three binary bits switch 1:2:4 cap_cmim units of 9.0 um with 60 um NMOS switches in
 25 fingers. An off switch's ends are held at two thirds of vdd through rppd from a divider on the
 bit's inverse, so its drain-to-gate peak stays at 1.36 V or less under the coupled swing. The
-bands overlap by at least 14.5 MHz over the corners.
+bands overlap by at least 64.6 MHz over the corners, with 20 varactors a side against a band
+step of 9.0 um units.
 
-Tail filter and enable. The mirror copies 100 uA to 3.4 mA with 1.3 um devices, because the first
+Tail filter and enable. The mirror copies 100 uA to 3.3 mA with 1.3 um devices, because the first
 cut's 0.13 um mirror put its 1/f noise on the tank. A 410 kohm rppd with 10 pF filters the mirror
 gate, and the 2380 um mirror's own gate capacitance adds to it. Enable steers the tail between the
 tank and a dummy cascode into a pair replica, so the filtered gate never moves and the tail is
-within 2% of its final current 20 ns after enable. The 3 pF capacitor on tap holds the centre taps
-at the second harmonic, and the model assumes it (the planted fault tap_cap_missing removes it and
-the model's frequency error rises above 2%).
+within 2% of its final current 20 ns after enable. The reference is a bare diode and the bias
+sink has no cascode, so every bias branch restarts from any state when iref returns. The 3 pF
+capacitor on tap holds the centre taps at the second harmonic, and the model assumes it (the
+planted fault tap_cap_missing removes it and the model's frequency error rises above 2%).
 
 Buffer. A CML pair with 375 ohm rppd loads and a tail biased from the core's vbn (1.8 mA at tt,
-1.5 to 1.6 mA at ss, where it runs near triode) drives 15 fF per side with at least 639 mV peak
+1.5 to 1.6 mA at ss, where it runs near triode) drives 15 fF per side with at least 635 mV peak
 differential.

@@ -412,9 +412,9 @@ share the machine, so the load is given.
 
 =============  ====================  =====================  ====================  ====================
 Bench at tt    CPU before (s)        Points before          CPU after (s)         Points after
-               (accepted/rejected)                          (accepted/rejected)
+                                     (accepted/rejected)                          (accepted/rejected)
 =============  ====================  =====================  ====================  ====================
-tune           1,328 (load 3)        8 x 24,703/7,153       359 (load 3)          90,278/11
+tune           1,328 (load 3)        band 7: 24,703/7,153   359 (load 3)          90,278/11
 startup, 16    1,772 (load 8 to 12)  211,892/65,178         555 (load 3 to 8)     112,480/0
 push           128 (load 8 to 12)    10,672/3,796           36 (load 3 to 8)      6,442/0
 tail_enable    56 (load 8 to 12)     9,016/2                53 (load 3 to 8)      9,014/0
@@ -468,6 +468,10 @@ tail's noise at the carrier's harmonics, which the first estimate leaves out, ad
 The model's gate-bias sensitivity is not half the true one at the worst point: 229.6 MHz/V fitted
 against 210.5 MHz/V from settled steps of both varactor gates at tt, and 227.1 against 198.3 at
 ss_cold. With the tap capacitor left out, the fit reads about half (96.8 against 205.9 MHz/V).
+On the re-centred core (whole CI run of commit 6893703, worst point of each corner) the fitted
+figure against the settled one is 273.1 against 239.0 MHz/V at tt, 257.8 against 217.6 at ss_cold,
+325.6 against 226.8 at ss_hot, 235.1 against 262.2 at ff_cold and 290.3 against 320.4 at ff_hot.
+The fit is between 10% low and 44% high, so the gate-bias term is not understated.
 
 2.10 Repeated time stamp
 ------------------------

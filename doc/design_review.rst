@@ -28,7 +28,7 @@ A finding whose test is not built yet says so.
      - tests/test_tune.py and tests/test_startup.py (decaying 0.9 V ring not counted, decaying
        1 mV ring prints the run length, logistic envelope gives its 90% point within a cycle).
        The fault pair_shrunk (4 um pair in schematic and layout) stops the low bands at tt and
-       must fail osc_tt.
+       must fail osc_ends (bands 0 and 7 at both vtune ends, tt).
    * - DR-2
      - Varactor gate-bias resistors of 100 kohm add FM noise of about -103 dBc/Hz at 1 MHz that the
        Leeson estimate leaves out, and their 130 ns node time constant drifts the frequency.
@@ -92,7 +92,7 @@ A finding whose test is not built yet says so.
      - minor
      - bands_ok counts a band only if its frequency falls at each vtune step.
      - tests/test_tune.py (a rising band is not counted), and the fault varactor_swapped (gate
-       and channel swapped in schematic and layout), which must fail osc_tt.
+       and channel swapped in schematic and layout), which must fail osc_ends.
    * - DR-11
      - Of the plan's filter ranges only 200 kohm with 10 pF meets the 100 kHz pole.
      - minor

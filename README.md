@@ -68,46 +68,61 @@ command that `make sim` runs), written by `python3 -m shuvik.summary` from that 
 | 7 | 3.529 to 3.686 | 290 | 1033 | 688 | 5.25 |
 
 The sign-off rows on the extracted core follow, from the whole `.ci/run` on a clean clone described
-in section 6, each with its worst value over its corners (the mismatch row over 8 fixed-seed
+in section 6, each with its worst value over its corners (the mismatch rows over 8 fixed-seed
 samples at tt, start-up over the 16 band and vtune cases at ss_cold and ss_hot). The datasheet
-gives every row at every corner.
+gives every row at every corner. The rows of the band-select search are not built yet and stand in
+signoff/pending.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
 | osc_tt, osc | tune.bands_ok | at least 8 | 8 | every corner |
-| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.595 | ff_hot |
-| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.461 | ss_cold |
-| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 14.5 | ss_cold |
-| tune_overlap_mismatch | tune.overlap_min_mhz | at least 0 MHz | 38.7 | tt, sample 3 of 8 |
-| startup | startup.t_start_ns | at most 20 ns | 6.52 | ss_hot, band 7, vtune 1.0 V |
-| output | tune.vout_min_mv | at least 400 mV | 639 | ff_hot |
-| idd | tune.idd_ma | at most 8 mA | 5.38 | tt |
-| kvco | tune.kvco_ratio | at most 2 | 1.35 | ss_hot |
-| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -113.6 | ff_hot, band 0, vtune 0.6 V |
-| model_freq | model.f_err_pct | at most 2% | 0.94 | ff_cold, band 0, vtune 1.0 V |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -113.6 | ff_hot |
-| pushing (stretch) | push.pushing_mhz_per_v | at most 100 MHz/V | 93.9 | ff_hot |
-| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.082 | ss_cold |
-| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.521 | ss_cold |
-| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.060 | tt |
-| tune_high_core | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.461 | ss_cold |
+| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.589 | ff_hot |
+| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.490 | ss_hot |
+| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 64.6 | ss_cold |
+| tune_overlap_mismatch | tune.overlap_min_mhz | at least 0 MHz | 88.5 | tt, sample 1 of 8 |
+| startup | startup.t_start_ns | at most 20 ns | 5.94 | ss_hot, band 7, vtune 1.0 V |
+| output | tune.vout_min_mv | at least 400 mV | 635 | ff_hot |
+| idd | tune.idd_ma | at most 8 mA | 5.30 | tt |
+| kvco | tune.kvco_ratio | at most 2 | 1.43 | ss_hot |
+| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -112.2 | ff_hot, band 0, vtune 0.6 V |
+| model_freq | model.f_err_pct | at most 2% | 1.77 | ff_cold, band 6, vtune 0.6 V |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -112.2 | ff_hot |
+| pushing (stretch, missed) | push.pushing_mhz_per_v | at most 100 MHz/V | 128.4 | ff_hot |
+| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.073 | ss_cold |
+| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.491 | ss_cold |
+| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.097 | tt |
+| osc_ends (project) | osc_ends.bands_ok | at least 2 | 2 | tt |
+| tune_low_margin (project) | tune.f_low_ghz | at most 3.626 GHz | 3.589 | ff_hot |
+| tune_high_margin (project) | tune.f_high_ghz | at least 4.386 GHz | 4.490 | ss_hot |
+| search_overlap (project) | tune.overlap_min_mhz | at least 45 MHz | 64.6 | ss_cold |
+| search_overlap_mismatch (project) | tune.overlap_min_mhz | at least 45 MHz | 88.5 | tt, sample 1 of 8 |
+| kvco_margin (project) | tune.kvco_ratio | at most 1.6 | 1.43 | ss_hot |
+| pair_vpeak_margin (project) | tune.pair_vpeak_v | at most 1.5 V | 1.491 | ss_cold |
+| standby (project) | powerdown.idd_off_ua | at most 10 uA | 3.47 | ff_hot |
+| restart (project) | powerdown.t_restart_us | at most 100 us | 80.3 | ss_cold |
+| model_freq_tt (project) | model.f_err_pct | at most 2% | 1.36 | tt |
+| phase_noise_isf (project) | model.pn_isf_1mhz_dbc | at most -102 dBc/Hz | -110.2 | ff_hot, band 0, vtune 0.6 V |
+| phase_noise_agreement (project) | model.pn_gap_db | -3 to 3 dB | 2.32 | ss_cold |
+| tune_high_core (core) | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.488 | ss_hot, band 0, vtune 0.2 V |
 
 The phase noise is an estimate of the model: Leeson's expression with the noise factor from .noise
 at the operating point, plus FM terms for vtune's 1 kohm source, the varactor bias resistors and
 the tail, each with a sensitivity measured in transistor transients (doc/datasheet.rst, section 7).
+A second estimate from the impulse sensitivity function of the tank, measured with charge impulses
+on the extracted core and weighted with the pair's noise along the waveform, reads 1.3 to 2.3 dB
+higher at every corner: the first estimate is the optimistic one.
 
 ## 4. Drawn core
 
 The core is drawn by layout/shuvik_core_layout.py with the kit's PCells (`make layout`), and its
 layout is shown in doc/shuvik_core_layout.png (`make layout-png`). The figures below come from
-`signoff run signoff/core.toml` on the present layout. The whole-VCO tables of sections 3 and 6 were
-taken on the layout before the tank was mirrored and the core compacted.
+`signoff run signoff/core.toml` on the present layout, in the whole `.ci/run` of section 6.
 
 The core configuration ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched
-(139 devices and 14 ports), the own LU.b and wide-metal checks at zero (`make rules`), the planted
-layout fault caught by LVS, the row tune_high_core met at every corner (TUNE_WORST GHz worst, at
-ss_cold, band 0 at vtune 0.2 V on the extracted core, and TUNE_TT GHz at tt), and the two balance
-rows met.
+(146 devices and 14 ports), the own LU.b and wide-metal checks at zero (`make rules`), the planted
+layout fault caught by LVS, the row tune_high_core met at every corner (4.488 GHz worst, at
+ss_hot, band 0 at vtune 0.2 V on the extracted core, and 4.495 GHz at tt), and the two
+balance rows met.
 
 The tank is drawn in mirror image about the core's axis. Both band capacitors of a unit carry the
 tank node on the top plate and the switch node on the bottom plate, the dp and dn trunks lie clear
@@ -149,6 +164,7 @@ m (layout/merge_fingers.py, design notes section 2.5).
 | `make transformer` | spice/shuvik_xfmr.spice from the transformer geometry, by the segment-method tool |
 | `make pins` | the iref pin voltage and vtune input capacitance at every corner (bench/pins.sp) |
 | `make plots` | the datasheet plots in doc/, from the run folders of a whole sign-off run (RUNS=build/signoff/shuvik/spec) |
+| `make results` | the datasheet's table of every row at every corner (doc/results.rst), from the same run's values.csv |
 
 CI runs `.ci/run`, which installs pytest, numpy, klayout and matplotlib from PyPI and calls
 `make test`. The kit is read from `PDK_ROOT` (default /opt/pdk).
@@ -161,30 +177,41 @@ Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every che
 listed in signoff/pending.
 
 The planted faults are patches applied to a copy of the project. Four sit in circuits. Three must
-fail osc_tt on the extracted core: the secondary reversed, the pair entered at 4 um (schematic and
-layout script) and the varactor's gate and channel swapped (schematic generator and layout
-script). The fourth moves a figure of the model: the 3 pF tap capacitor left out (schematic and
-layout script) must fail model_freq, because the model holds tap at its DC level. One sits in the
-layout script alone, a pair gate strap sent to the wrong net, and must fail the core's LVS.
+fail the short row osc_ends on the extracted core (bands 0 and 7 at both vtune ends, tt): the
+secondary reversed, the pair entered at 4 um (schematic and layout script) and the varactor's gate
+and channel swapped (schematic generator and layout script). The fourth moves a figure of the
+model: the 3 pF tap capacitor left out (schematic and layout script) must fail model_freq_tt, the
+model's frequency row at tt, because the model holds tap at its DC level. One sits in the layout
+script alone, a pair gate strap sent to the wrong net, and must fail the core's LVS.
 
-A whole `.ci/run` on a clean clone of commit 7337ae3 with an empty HOME, on 8 cores, exited 0 in
-2425 s. Both configurations ended SIGNOFF PASS, and every fault was caught: the three osc_tt faults
-left 0 bands at tt, tap_cap_missing raised the model's frequency error to 2.63 to 3.54% over the
-corners, and the layout fault failed LVS. The table gives the time of each step as `make test`
-prints it.
+A whole `.ci/run` on a clean clone of commit 6893703 with an empty HOME, held to 4 of the
+machine's 8 cores with taskset, exited 0 in 2503 s. The core configuration ended SIGNOFF PASS and
+the VCO configuration SIGNOFF OPEN, whose only failures are the seven rows of the band-select search
+listed in signoff/pending. Every fault was caught: the three osc_ends faults stopped bands 0 and 7
+at tt, tap_cap_missing raised the model's frequency error at tt to 4.14%, and the layout fault
+failed LVS.
 
-| Step | Verdict | Time |
-|---|---|---|
-| installs, netlists, layout, extraction, pytest (161 passed, 3 listed misses), own rule checks | pass | about 12 s |
-| `signoff run signoff/core.toml` | SIGNOFF PASS | 41 s |
-| `signoff run signoff/shuvik.toml` | SIGNOFF PASS (rows 1418 s, faults 952 s) | 2372 s |
+The run took 137.6 CPU-minutes (user plus system time of the whole `.ci/run`, /usr/bin/time),
+within the budget of 180 CPU-minutes. The table gives each step's share as `make test`
+prints it (bash's time of the sign-off command and the simulations that it waits for).
+
+| Step | Verdict | Wall | CPU |
+|---|---|---|---|
+| installs, netlists, layout, extraction, pytest (220 passed, 3 listed misses), own rule checks | pass | about 21 s | 0.4 CPU-min |
+| `signoff run signoff/core.toml` | SIGNOFF PASS | 65 s | 2.9 CPU-min |
+| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN (the search's rows) | 2417 s | 134.3 CPU-min |
+
+Within the VCO configuration, the 13 tune runs (five corners and eight mismatch samples at tt) take
+5.3 to 5.5 CPU-minutes each and the five model runs 6.0 to 6.4, summed from each run's ngspice
+analyses. The longest single run is the model at ss_cold, 6.4 CPU-minutes. CPU time grows when
+every core runs ngspice: an earlier whole run of commit 3b5fa43 on 6 cores, in which the model at
+tt and the model's fault did not run, took 177 CPU-minutes. The run was not repeated on a 2-core
+machine.
 
 The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
 "Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
 inductance reads 15 to 16% high and whose two-turn mutual inductance 13% high
-(tests/test_transformer.py). A tune run on the extracted core takes 9 to 19 minutes of one core,
-depending on how many runs share the machine, and the model 4.8 to 5.9 minutes at one corner. Both
-are over the 4.5 CPU-minute budget of the plan, and the whole run is over its 30-minute aim.
+(tests/test_transformer.py).
 
 ## 7. Layout of the repository
 
@@ -194,7 +221,7 @@ are over the 4.5 CPU-minute budget of the plan, and the whole run is over its 30
 | spice/ | shuvik_vco, shuvik_core and shuvik_xfmr |
 | layout/ | the core layout script, the finger-folding step for the extraction, and the own rule checks |
 | bench/ | whole-VCO decks, the core tune deck, block benches in bench/blocks/ and the crossings configuration |
-| shuvik/ | waveform measurements, the bench post scripts, the phase-noise and frequency model, the transformer tool and the datasheet plots |
+| shuvik/ | waveform measurements, the bench post scripts, the phase-noise and frequency model, the transformer tool, the datasheet plots and results table |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the datasheet with its plots, the design review table and the design notes |
+| doc/ | the datasheet with its plots and its results table (written by make results), the design review table and the design notes |
