@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import model_sim as sim
-from .waveform import MeasurementError, average, read_wrdata, rising_crossings
+from .waveform import MeasurementError, average, frequency, read_wrdata, rising_crossings, window
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1.0e6
@@ -489,11 +489,7 @@ def measure_noise(folder, header, netlist, flat, devices, points, vdd):
 
 def local_frequency(waves, start, stop):
     """Mean frequency of the tank over the whole cycles between two times."""
-    rising = rising_crossings(waves["time"], waves["tank"])
-    rising = rising[(rising >= start) & (rising <= stop)]
-    if len(rising) < 4:
-        raise MeasurementError(f"{len(rising) - 1} cycles from {start * 1e9:.2f} ns")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    return frequency(*window(waves["time"], waves["tank"], start, stop), min_cycles=3)
 
 
 def settled_gate_sensitivity(reference, step_s, hold_s, window_s):

@@ -41,19 +41,19 @@ def read_rows(config):
 
 
 def read_values(path):
-    """Values of a run as {row: [(where, value, netlist)]}."""
+    """Values of a run as {row: [(where, value)]}."""
     values = {}
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise ResultsError(f"{path} lacks the columns row, where, value and netlist")
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise ResultsError(f"{path} lacks the columns row, where and value")
             for line in reader:
                 try:
                     value = float(line["value"])
                 except (TypeError, ValueError) as error:
                     raise ResultsError(f"{path}: row {line['row']} has no number: {line['value']!r}") from error
-                values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+                values.setdefault(line["row"], []).append((line["where"], value))
     except OSError as error:
         raise ResultsError(f"cannot read {path}: {error}") from error
     return values
@@ -81,7 +81,7 @@ def worst(row, values):
 def corner_values(row, entries):
     """Worst value of the row at each corner, over samples and swept cases."""
     by_corner = {}
-    for where, value, _ in entries:
+    for where, value in entries:
         corner = where.split()[0]
         if corner not in CORNERS:
             raise ResultsError(f"row {row['name']}: unknown corner in {where!r}")
@@ -104,13 +104,12 @@ def table(rows, values):
         unit = f" {row['unit']}" if row.get("unit") else ""
         limit = " and ".join(([f"at least {number(row['min'])}"] if "min" in row else []) +
                              ([f"at most {number(row['max'])}"] if "max" in row else []))
+        lines += [f"   * - {about}", f"     - {limit}{unit}"]
         if not entries:
-            lines += [f"   * - {about}", f"     - {limit}{unit}"] + ["     -"] * len(CORNERS) + \
-                     ["     - not run"]
+            lines += ["     -"] * len(CORNERS) + ["     - not run"]
             continue
         at_corner = corner_values(row, entries)
         worst_value = worst(row, list(at_corner.values()))
-        lines += [f"   * - {about}", f"     - {limit}{unit}"]
         lines += [f"     - {number(at_corner[c])}" if c in at_corner else "     -" for c in CORNERS]
         lines += [f"     - {number(margin(row, worst_value))}{unit}"]
     return "\n".join(lines) + "\n"

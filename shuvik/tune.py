@@ -14,17 +14,16 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
 VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
 WINDOW = (8e-9, 14e-9)
 MIN_CYCLES = 16
-
-
-def point_file(code, index):
-    """Waveform file of band code at tuning point index."""
-    return f"band{code}_{index}.dat"
-
 F_MIN_HZ = 3.0e9
 F_MAX_HZ = 5.0e9
 TANK_FLOOR_V = 0.3
 VOUT_MIN_V = 0.4
 VTUNE_TOLERANCE_V = 0.005
+
+
+def point_file(code, index):
+    """Waveform file of band code at tuning point index."""
+    return f"band{code}_{index}.dat"
 
 
 # ---- one tuning point ---------------------------------------------------------
@@ -119,11 +118,15 @@ def falling(points):
     return all(lower < higher for higher, lower in zip(frequencies[:-1], frequencies[1:]))
 
 
+def good_and_falling(points, expected):
+    if len(points) != expected:
+        raise MeasurementError(f"{len(points)} tuning points, {expected} expected")
+    return all(point_ok(point) for point in points) and falling(points)
+
+
 def band_ok(points):
     """Every point grown and steady, in the frequency window, falling with vtune, output above 400 mV."""
-    if len(points) != len(VTUNE_POINTS):
-        raise MeasurementError(f"{len(points)} tuning points, {len(VTUNE_POINTS)} expected")
-    return all(point_ok(point) for point in points) and falling(points)
+    return good_and_falling(points, len(VTUNE_POINTS))
 
 
 # ---- end bands at the tuning ends ---------------------------------------------
@@ -133,9 +136,7 @@ END_POINTS = (0, len(VTUNE_POINTS) - 1)
 
 def ends_ok(points):
     """A band's two tuning ends, vtune 0.2 V first, both good and falling."""
-    if len(points) != len(END_POINTS):
-        raise MeasurementError(f"{len(points)} tuning points, {len(END_POINTS)} expected")
-    return all(point_ok(point) for point in points) and falling(points)
+    return good_and_falling(points, len(END_POINTS))
 
 
 # ---- figures over bands -------------------------------------------------------
