@@ -5,10 +5,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON   ?= python3
 
-CELLS    := shuvik_pair shuvik_varactor shuvik_band shuvik_tail shuvik_buf
+CELLS    := shuvik_pair shuvik_varactor shuvik_band shuvik_tail shuvik_buf shuvik_div
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS   := xfmr pair band varactor tail buf
+BLOCKS   := xfmr pair band varactor tail buf div
 BLOCKS_CONFIG := bench/blocks/blocks.toml
 
 # xschem needs a writable ~/.xschem, and a shared undo file breaks parallel runs
@@ -20,15 +20,24 @@ CROSSINGS := bench/crossings/crossings.toml
 CROSSINGS_CORE := bench/crossings/crossings_core.toml
 # The transformer and pair benches use neither the supply nor the kit's passives, so at a
 # crossing they repeat a locked corner.
-CROSS_BLOCKS := band varactor tail buf tail_enable
+CROSS_BLOCKS := band varactor tail buf tail_enable div
 JOBS      ?= 4
 
-.PHONY: all netlists sim test pytest rules signoff blocks crossings transformer pins plots results clean
+.PHONY: all netlists cosim afc-long tables sim test pytest rules signoff blocks crossings transformer pins plots results clean
 .DEFAULT_GOAL := all
 
 include layout/layout.mk
 
-all: netlists layout
+all: netlists layout cosim
+
+# ---- search logic for the afc bench -----------------------------------------
+COSIM := build/afc/shuvik_afc_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): afc/rtl/shuvik_afc.sv bench/afc_cosim.sv
+	@mkdir -p build/afc
+	iverilog -g2012 -o $@ $^
 
 # ---- netlists ---------------------------------------------------------------
 netlists: $(NETLISTS)
@@ -68,6 +77,14 @@ crossings: netlists layout build/bench/tail_enable.sp
 	    > build/crossings/tune_$$corner.log 2>&1; status=$$?; \
 	  cat build/crossings/tune_$$corner.log; [ $$status -eq 0 ] || exit 1; done
 
+# ---- search in the longest window, outside CI ---------------------------------
+# About 11 us of the whole VCO a corner: hours of CPU each
+afc-long: netlists layout cosim
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/shuvik.toml afc_long --corner $$corner --out build/afc_long/$$corner \
+	    > build/afc_long_$$corner.log 2>&1; status=$$?; \
+	  grep "^afc_long" build/afc_long_$$corner.log; [ $$status -eq 0 ] || exit 1; done
+
 # ---- pin figures at every corner, for the datasheet -------------------------
 pins: netlists layout
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
@@ -79,6 +96,11 @@ RUNS ?= build/signoff/shuvik/spec
 plots: layout-png
 	$(PYTHON) -m shuvik.plots --tune $(RUNS)/tune/tt --model $(RUNS)/model/tt \
 	  --startup $(RUNS)/startup/ss_hot_band_7_vtune_1.0 --transformer spice/shuvik_xfmr.spice --out doc
+
+# ---- band tables of the search's testbench, from the same run's tune folders ----
+SOURCE ?= the tune runs in $(RUNS)
+tables:
+	$(PYTHON) -m shuvik.band_table $(RUNS)/tune --vcal 0.72 --source "$(SOURCE)" --out afc/tables
 
 # ---- datasheet table of every row, from the same run ------------------------
 results:
@@ -94,12 +116,12 @@ rules: build/gds/shuvik_core.gds
 
 # bash's time counts the CPU of every simulation that signoff waits for
 signoff: SHELL := /bin/bash
-signoff: netlists layout
+signoff: netlists layout cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	  TIMEFORMAT="signoff run $$config: %R s wall, %U s user, %S s system"; \
 	  time signoff run $$config || exit 1; done
 
-test: netlists layout pytest rules signoff
+test: netlists layout cosim pytest rules signoff
 
 clean:
 	rm -rf build

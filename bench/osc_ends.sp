@@ -6,7 +6,6 @@ Shuvik osc_ends: bands 0 and 7 at both ends of vtune
 
 .param band = 0
 .param point = 0
-.param vtune_v = {point == 0 ? 0.2 : point == 1 ? 0.55 : point == 2 ? 0.65 : 1.0}
 .param kick = 8m
 
 * ---- whole VCO, sources, loads and kick -------------------------------------
@@ -19,7 +18,7 @@ Shuvik osc_ends: bands 0 and 7 at both ends of vtune
 set wr_singlescale
 set wr_vecnames
 foreach code 0 7
- foreach index 0 3
+ foreach index 0 4
   alterparam band = $code
   alterparam point = $index
   reset

@@ -1,4 +1,4 @@
-Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
+Shuvik tune: every band at vtune 0.2, 0.55, 0.65, 0.72 and 1.0 V
 * ============================================================================
 * tune.sp    band and tuning sweep of the whole VCO
 * ============================================================================
@@ -8,11 +8,16 @@ Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
 
 .param band = 0
 .param point = 0
-.param vtune_v = {point == 0 ? 0.2 : point == 1 ? 0.55 : point == 2 ? 0.65 : 1.0}
 .param kick = 8m
 
 * ---- whole VCO, sources, loads and kick -------------------------------------
 .include $ROOT/bench/vco_point.inc
+
+* ---- divider ----------------------------------------------------------------
+* The output and supply figures hold with the divider on outp and outn beside the
+* 15 fF loads, drawing from the same vdd.
+xdiv   vdd 0 outp outn en divout   shuvik_div
+cdiv   divout 0      20f
 
 * ---- analysis --------------------------------------------------------------
 * Inner nets carry the flat names of the extracted core (xvar_gp). make writes a
@@ -25,7 +30,7 @@ Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
- foreach index 0 1 2 3
+ foreach index 0 1 2 3 4
   alterparam band = $code
   alterparam point = $index
   reset

@@ -526,3 +526,90 @@ At ss_bcs the low end keeps 63 MHz (1.7%) to the 3.7 GHz limit, less than the 2%
 locked corners keep, and the pair's peak is 8 mV over the 1.5 V design margin, though 92 mV under
 the device bound. Both follow from the best-case capacitors at the slow corner, which lower the
 tank capacitance and raise its impedance. The gate swing over vdd is 0.85 at ff_wcs.
+
+The divider's bench (bench/div.sp, transistor buffer and divider behind it, schematic) ran at the
+four crossings (its part of make crossings, one run each). It divided by exactly 16 at 3.3 and 4.8 GHz at
+every one, and every divider figure held its row:
+
+==============  ===========  ===========  ==========  ========  ========  ==========
+Crossing        Rise (ps)    Fall (ps)    Supply      Off       Input     Peak node
+                                          (mA)        (uA)      (fF)      (V)
+==============  ===========  ===========  ==========  ========  ========  ==========
+ss_cold_x       126.7        115.4        0.412       1.17      8.16      1.366
+ff_hot_low      91.7         84.8         0.627       1.98      7.83      1.275
+ss_bcs          124.2        113.1        0.470       1.19      7.65      1.370
+ff_wcs          70.8         65.8         0.796       1.98      8.48      1.525
+==============  ===========  ===========  ==========  ========  ========  ==========
+
+The supply at ff_wcs, 0.796 mA, sits at the 0.8 mA budget, which is held at tt alone.
+
+4. Divider and band-select search
+=================================
+
+4.1 Calibration voltage
+-----------------------
+
+The search compares f(vcal) with the target, so vcal must sit where a band reaches about as far
+above f(vcal) as below it. The tune bench was run once at the five corners with vtune at 0.2,
+0.65, 0.70, 0.75, 0.80 and 1.0 V (extracted core, before the divider was attached). The largest
+ratio of the two reaches over every band was 1.63 at 0.70 V (ss_cold, band 2), 1.79 at 0.75 V
+(ff_hot, band 6) and about 1.4 at 0.72 V by interpolation, because the cold corners centre their
+curves higher than the hot ones. vcal is therefore 0.72 V, and the tune bench measures it as its
+fifth point. On the tune runs that wrote afc/tables the largest ratio is 1.39 (ss_cold), within
+the 1.5:1 that the search needs.
+
+4.2 Divider
+-----------
+
+The first cut converted the CML divide-by-2 to CMOS at 2.4 GHz and then divided by 8 in TSPC
+stages. It divided at four corners and failed at ss_hot, where the converter's output swung only
+0.28 to 0.77 V at a 35% duty cycle and the first TSPC stage stalled. A second CML divide-by-2 now
+brings the conversion down to 1.2 GHz, with the converter's current halved, and two TSPC stages
+follow. Supply at tt fell from 0.674 to 0.637 mA. Other failures on the way:
+
+* The 2u PMOS mirror of the converter was too weak at ss_cold (its diode node fell to 0.32 V and
+  the pair entered triode), so the mirror went to 8u (4u after the second CML stage).
+* The symmetric CML divider held its balanced state for about 8 ns at ff_hot before dividing. The
+  hold pairs grew to 3u and one load of the first stage is 7% longer, which breaks the symmetry.
+* The second CML stage first sat in its symmetric state at ss, because its outputs lay below its
+  clock's common mode. Its data and hold pairs are 3u and its clock devices 0.6u.
+* With en low, a converter output pulled low let the pair drag the mirror gate low and drew 80 to
+  370 uA. The output is now held high, ck1 rests low, and the second TSPC stage resets high, so
+  the off current is 1.0 to 2.0 uA.
+* Without the pre-inverter the output rose in 161 ps at ss_hot. The driver is 2.8u/1.2u, which
+  sets the fastest fall at 55.8 ps (ff_cold) against the 50 ps floor.
+* The first TSPC stage's internal node dips 0.26 V below vss, so the largest terminal voltage of
+  the divider is 1.578 V (drain to bulk, ff_cold) against the 1.6 V bound. The bench prints the
+  largest swing of any node from the opposite rail (div_vpeak_v), held by the row div_vpeak.
+
+4.3 Run time of the afc bench
+-----------------------------
+
+A search in window 0 from a 100 MHz reference, the shortest that the RTL allows, visits four bands
+for 48 reference cycles each (11 to settle, 32 to count, the rest for the gate's two crossings),
+so done rises 1.97 us after start, and the afc run simulates 2.05 us of the whole VCO with the
+divider. That costs more than its budget of 12 CPU-minutes:
+
+* The first run at tt (first-cut divider, 2.11 us, 8 runs on the machine's 8 cores) took 23.7
+  CPU-minutes, with 442,901 accepted and 44,737 rejected time points at the 5 ps maximum step.
+* With the repaired divider, three runs at 5 ps (tt, ss_cold and ff_hot, 6 to 8 runs on 8 cores)
+  passed signoff's 30-minute limit of wall time after 23.6 to 23.9 CPU-minutes, unfinished.
+* On bands 0 and 7 at both tuning ends of the tune deck with the divider attached (two to four
+  runs on the machine), a point took 7.4 to 8.2 CPU-seconds at a 5 ps maximum step, 5.2 to 6.2 at
+  8 ps, 4.3 to 5.0 at 10 ps and 3.7 to 5.9 at 12 ps, where the step control starts rejecting
+  points. Against 5 ps the frequency read 10.2 and 9.0 MHz low in band 0, 0.4 MHz high and 8.8 MHz
+  low in band 7 at 8 ps, and up to 17 MHz off at 10 ps. The same points without the divider take
+  4.9 to 6.4 CPU-seconds at 5 ps, so the divider's 63 transistors nearly double the cost of a step.
+
+The afc decks therefore take an 8 ps maximum step, which reads the chosen band's ends up to 0.25%
+low against the tune bench (datasheet, section 14.2, compares the two), and the bench is given 45
+minutes of wall time. Its CPU-minutes in the whole CI run are in the README. The 12-minute budget
+stays missed: the search's four windows need 1.97 us of the VCO at the fastest reference.
+
+4.4 Timing of the search logic's crossings
+------------------------------------------
+
+The first SDC declared clk_ref and clk_div asynchronous groups, which leaves the gate, echo and
+count crossings without any bound. Each crossing now carries a maximum delay of 3.0 ns (one
+clk_div period, clock latency ignored) with no hold check, and so does the asynchronous reset
+port.

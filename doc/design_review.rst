@@ -274,8 +274,8 @@ The plan revised after F1 to F5 was read again with the specification, by hand c
 
 The signed-off VCO was read with its netlists, extraction, waveforms, model and transformer tool, and
 the plan for the band-select search and the quadrature version was read against the specification.
-The findings and what the design took from them are below. PR-2 to PR-5 concern blocks that are not
-built yet, so their tests stand in signoff/pending with those blocks.
+The findings and what the design took from them are below. PR-3 and PR-4 concern the quadrature
+version, which is not built yet, so their tests stand in signoff/pending with it.
 
 .. list-table::
    :header-rows: 1
@@ -339,20 +339,24 @@ built yet, so their tests stand in signoff/pending with those blocks.
      - The tuning curve is centred near 0.8 V, so a band reaches 30 MHz above f(0.6 V) and
        140 MHz below.
      - serious
-     - Not settled by the re-centring, which left the varactor's bias alone. The band-select
-       search is to run at a balanced calibration voltage.
-     - Open with the search (signoff/pending).
+     - The search measures each band at vcal = 0.72 V, where the larger of a band's two reaches
+       to the tuning ends is at most 1.39 times the smaller in every band at every corner (tune
+       bench, extracted core). The tune bench holds 0.72 V as a fifth tuning point.
+     - The band tables in afc/tables (reach ratio in their headers) and the logic bench's margins
+       (row search_margin).
    * - PR-1
      - A 14.5 MHz overlap cannot give the search a 10 MHz margin at both band ends.
      - serious
      - An overlap of at least 45 MHz designed in (20 varactors a side and smaller band steps).
-     - Rows search_overlap at every corner and search_overlap_mismatch over 8 samples. The logic
-       bench is open with the search.
+     - Rows search_overlap at every corner and search_overlap_mismatch over 8 samples (overlap
+       bench). The logic bench puts a target in the middle of every overlap of every corner's band
+       table and holds the least margin over its targets at 10 MHz (row search_margin).
    * - PR-2
      - An 8-bit divide ratio holds no target below a 16.9 MHz reference.
      - serious
      - A 9-bit ratio and a 13-bit counter in the search.
-     - Open with the search (signoff/pending).
+     - Logic bench cases at 10 MHz with ndiv 370 and 430 and at 100 MHz with 37 and 43, in every
+       window and both count phases (row logic).
    * - PR-3
      - Coupling loads each quadrature tank by 50 to 80 fF and loses the 4.3 GHz end.
      - serious
@@ -366,5 +370,9 @@ built yet, so their tests stand in signoff/pending with those blocks.
    * - PR-5
      - The search and quadrature runs were budgeted several times short.
      - serious
-     - The search runs at every corner with a short window, and long searches become make targets.
-     - Open with the search. The README records the CPU-minutes of every run.
+     - The afc bench runs one search in window 0 from a 100 MHz reference, the shortest that the
+       RTL allows, at the three corners of the locked rows. The margin over every target, window
+       and corner is the logic bench's claim on the band tables. Window 3 is a make target
+       (make afc-long).
+     - The README records the CPU-minutes of every run. Each afc run costs more than its
+       12-minute budget (design notes, section 4.3).

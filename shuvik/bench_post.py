@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import startup, tune
+from . import afc, startup, tune
 from .waveform import MeasurementError, column, frequency, read_wrdata, window
 
 BANDS = range(8)
@@ -97,21 +97,49 @@ def post_tune():
             print(f"{name} not measured: a band has a point without oscillation", file=sys.stderr)
 
 
-# ---- end bands ----------------------------------------------------------------
+# ---- band ends ----------------------------------------------------------------
 
-def post_osc_ends():
-    folder = run_folder()
-    check_log(folder)
-    good = 0
-    for code in tune.END_BANDS:
-        points = []
+def measure_ends(folder, codes):
+    """Each band's points at vtune 0.2 and 1.0 V from the band files of a run."""
+    bands = {}
+    for code in codes:
+        bands[code] = []
         for index in tune.END_POINTS:
             waves = read_wrdata(os.path.join(folder, tune.point_file(code, index)))
-            points.append(tune.measure_point(waves, *tune.WINDOW, tune.VTUNE_POINTS[index]))
+            bands[code].append(tune.measure_point(waves, *tune.WINDOW, tune.VTUNE_POINTS[index]))
+    return bands
+
+
+def emit_ends(bands):
+    good = 0
+    for code, points in bands.items():
         ok = tune.ends_ok(points)
         emit(f"band{code}_ok", int(ok))
         good += int(ok)
     emit("bands_ok", good)
+
+
+def post_osc_ends():
+    folder = run_folder()
+    check_log(folder)
+    emit_ends(measure_ends(folder, tune.END_BANDS))
+
+
+def post_overlap():
+    folder = run_folder()
+    check_log(folder)
+    bands = measure_ends(folder, BANDS)
+    for code, points in bands.items():
+        for point, index in zip(points, tune.END_POINTS):
+            if point["f_hz"] is not None:
+                label = f"band{code}_vt{int(round(tune.VTUNE_POINTS[index] * 100)):03d}"
+                emit(f"{label}_f_ghz", point["f_hz"] / 1e9)
+    emit_ends(bands)
+    overlap = tune.overlap_min_mhz(bands)
+    if overlap is None:
+        print("overlap_min_mhz not measured: a band end without oscillation", file=sys.stderr)
+    else:
+        emit("overlap_min_mhz", overlap)
 
 
 # ---- startup ------------------------------------------------------------------
@@ -154,9 +182,27 @@ def post_push():
     emit("pushing_mhz_per_v", abs(result["high"] - result["low"]) / PUSH_STEP_V / 1e6)
 
 
+# ---- band-select search ---------------------------------------------------------
+
+def post_afc():
+    folder = run_folder()
+    text = check_log(folder)
+    settings = afc.deck_settings(text)
+    waves = read_wrdata(os.path.join(folder, "afc.dat"))
+    figures = afc.search_figures(waves, settings)
+    if not figures["afc_done"]:
+        print("done never rose before the tuning steps: margin printed as minus the target",
+              file=sys.stderr)
+    done_times = afc.eprint_times(text, "d_done")
+    if len(done_times):
+        emit("afc_t_done_ns", done_times[0] * 1e9)
+    for name, value in figures.items():
+        emit(name, value)
+
+
 def main(argv):
-    posts = {"tune": post_tune, "osc_ends": post_osc_ends, "startup": post_startup,
-             "push": post_push}
+    posts = {"tune": post_tune, "osc_ends": post_osc_ends, "overlap": post_overlap,
+             "startup": post_startup, "push": post_push, "afc": post_afc}
     if len(argv) != 2 or argv[1] not in posts:
         print(f"usage: python3 -m shuvik.bench_post {{{','.join(posts)}}}", file=sys.stderr)
         return 2

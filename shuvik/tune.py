@@ -11,7 +11,8 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
 # amplitude at 0.1 ns. The window starts after about two time constants of the
 # varactor gate node (near 4 ns on the extracted core), where f is within 0.05%
 # of its value 30 ns on, and holds 18 cycles at F_MIN_HZ.
-VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
+VTUNE_POINTS = (0.2, 0.55, 0.65, 0.72, 1.0)
+VCAL = 0.72
 WINDOW = (8e-9, 14e-9)
 MIN_CYCLES = 16
 F_MIN_HZ = 3.0e9
@@ -153,6 +154,16 @@ def overlap_hz(higher_band, lower_band):
     return max(p["f_hz"] for p in lower_band) - min(p["f_hz"] for p in higher_band)
 
 
+def overlap_min_mhz(bands):
+    """Least overlap of adjacent codes 0 to 7, None when a point has no oscillation."""
+    codes = sorted(bands)
+    if codes != list(range(8)):
+        raise MeasurementError(f"bands {codes}, codes 0 to 7 expected")
+    if not all(oscillating(p) for code in codes for p in bands[code]):
+        return None
+    return min(overlap_hz(bands[code], bands[code + 1]) for code in codes[:-1]) / 1e6
+
+
 def tune_figures(bands):
     """The locked tune figures from {code: [point at each vtune]} for codes 0 to 7.
 
@@ -170,8 +181,7 @@ def tune_figures(bands):
         figures["f_low_ghz"] = min(frequencies) / 1e9
         figures["f_high_ghz"] = max(frequencies) / 1e9
     if all(measured.values()):
-        figures["overlap_min_mhz"] = min(
-            overlap_hz(bands[code], bands[code + 1]) for code in codes[:-1]) / 1e6
+        figures["overlap_min_mhz"] = overlap_min_mhz(bands)
         slopes = [kvco_hz_per_v(bands[code]) for code in codes]
         if min(slopes) > 0:
             figures["kvco_ratio"] = max(slopes) / min(slopes)

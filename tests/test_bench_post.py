@@ -106,6 +106,71 @@ def test_osc_ends_rising_band_is_not_counted(tmp_path, monkeypatch, capsys):
 
 
 def test_osc_ends_missing_file_fails(tmp_path, monkeypatch):
-    ends_folder(tmp_path, skip=(7, 3))
+    ends_folder(tmp_path, skip=(7, 4))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench_post.main(["post", "osc_ends"]) == 1
+
+
+# ---- overlap ------------------------------------------------------------------
+
+def overlap_folder(folder, shift_hz=None, skip=None, flat_band=None):
+    """Every band at vtune 0.2 and 1.0 V; adjacent bands overlap by 60 MHz unless shifted."""
+    shift_hz = shift_hz or {}
+    time = uneven_time(bench_post.tune.WINDOW[1] + 1e-9, 4e-12, seed=7)
+    for code in range(8):
+        for index in bench_post.tune.END_POINTS:
+            if (code, index) == skip:
+                continue
+            vtune = bench_post.tune.VTUNE_POINTS[index]
+            f_hz = 4.4e9 - 0.1e9 * code - 0.2e9 * vtune + shift_hz.get(code, 0.0)
+            amplitude = 0.0 if code == flat_band else 1.0
+            phase = 2 * math.pi * f_hz * time
+            write_wave(folder / bench_post.tune.point_file(code, index),
+                       ["time", "tank", "vout", "idd", "vtune"],
+                       [time, amplitude * np.sin(phase), 0.6 * amplitude * np.sin(phase - 0.4),
+                        6e-3 + 0 * time, vtune + 0 * time])
+    (folder / "run.log").write_text("Initial Transient Solution\n")
+
+
+def overlap_figure(output):
+    line = [text for text in output.splitlines() if text.startswith("overlap_min_mhz = ")]
+    assert len(line) == 1
+    return float(line[0].split("=")[1])
+
+
+def test_overlap_known_answer(tmp_path, monkeypatch, capsys):
+    overlap_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "overlap"]) == 0
+    output = capsys.readouterr().out
+    assert "bands_ok = 8" in output
+    assert overlap_figure(output) == pytest.approx(60.0, abs=0.5)
+
+
+@pytest.mark.parametrize("shift, expected", [({5: -30e6}, 30.0), ({2: 25e6}, 35.0)])
+def test_overlap_takes_the_least_pair_either_side(tmp_path, monkeypatch, capsys, shift, expected):
+    overlap_folder(tmp_path, shift_hz=shift)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "overlap"]) == 0
+    assert overlap_figure(capsys.readouterr().out) == pytest.approx(expected, abs=0.5)
+
+
+def test_overlap_gap_is_negative(tmp_path, monkeypatch, capsys):
+    overlap_folder(tmp_path, shift_hz={3: -100e6})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "overlap"]) == 0
+    assert overlap_figure(capsys.readouterr().out) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_overlap_dead_band_leaves_the_figure_out(tmp_path, monkeypatch, capsys):
+    overlap_folder(tmp_path, flat_band=6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "overlap"]) == 0
+    output = capsys.readouterr().out
+    assert "overlap_min_mhz" not in output and "bands_ok = 7" in output
+
+
+def test_overlap_missing_file_fails(tmp_path, monkeypatch):
+    overlap_folder(tmp_path, skip=(4, 0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_post.main(["post", "overlap"]) == 1

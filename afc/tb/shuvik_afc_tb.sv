@@ -1,0 +1,442 @@
+// ============================================================================
+// shuvik_afc_tb.sv    self-checking testbench of the band-select search
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module shuvik_afc_tb;
+
+    // ---- corners and band tables ------------------------------------------
+    localparam int CORNERS = 5;
+    localparam int BANDS   = 8;
+
+    localparam real SPEC_LOW_MHZ  = 3700.0;
+    localparam real SPEC_HIGH_MHZ = 4300.0;
+    localparam real FINE_STEP_MHZ = 12.5;
+    localparam real MARGIN_NONE   = 1.0e9;
+
+    string corner_names [CORNERS] = '{"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"};
+    string table_dir;
+
+    // Band frequencies in MHz
+    real f_vt020 [CORNERS * BANDS];
+    real f_vcal  [CORNERS * BANDS];
+    real f_vt100 [CORNERS * BANDS];
+
+    int table_errors = 0;
+
+    // ---- device under test ------------------------------------------------
+    logic       clk_ref = 1'b0;
+    logic       rst_n   = 1'b0;
+    logic       start   = 1'b0;
+    logic [8:0] ndiv    = 9'd400;
+    logic [1:0] window  = 2'd0;
+    logic       clk_div = 1'b0;
+    logic [2:0] band;
+    logic       busy;
+    logic       done;
+    logic       range_error;
+
+    shuvik_afc dut (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .start       (start),
+        .ndiv        (ndiv),
+        .window      (window),
+        .clk_div     (clk_div),
+        .band        (band),
+        .busy        (busy),
+        .done        (done),
+        .range_error (range_error)
+    );
+
+    // ---- reference and behavioural VCO with divider -------------------------
+    // Both generators restart on align. Align is raised on a falling edge of
+    // clk_ref, where the reference restarts without a change of period, and
+    // clk_div alone is moved. The divider gives no edge for the settling time
+    // after a band change. A window opened too early then comes out short.
+    localparam real SETTLE_PS = 100000.0;
+
+    real  settled_ps    = 0.0;
+    int   corner        = 0;
+    real  ref_half_ps   = 5000.0;
+    real  div_offset_ps = 0.0;
+    event align;
+
+    function automatic real div_half_ps();
+        int index;
+        index = (^band === 1'bx) ? 4 : int'(band);
+        return 8.0e6 / f_vcal[corner * BANDS + index];
+    endfunction
+
+    always @(band)
+        settled_ps = $realtime + SETTLE_PS;
+
+    always begin : reference
+        clk_ref = 1'b0;
+        forever #(ref_half_ps) clk_ref = ~clk_ref;
+    end
+
+    always begin : vco
+        clk_div = 1'b0;
+        #(div_offset_ps);
+        forever begin
+            #(div_half_ps());
+            if ($realtime >= settled_ps)
+                clk_div = ~clk_div;
+        end
+    end
+
+    always @(align) begin
+        disable reference;
+        disable vco;
+    end
+
+    // ---- table reader -----------------------------------------------------
+    task automatic read_table(input int c);
+        string path;
+        string line;
+        string extra;
+        int    fd;
+        int    rows;
+        int    fields;
+        int    index;
+        int    high;
+        int    middle;
+        int    low;
+        int    k;
+        bit    blank;
+
+        path = {table_dir, "/", corner_names[c], ".tbl"};
+        fd   = $fopen(path, "r");
+        if (fd == 0) begin
+            $display("table error: %s cannot be opened", path);
+            table_errors++;
+            return;
+        end
+
+        rows = 0;
+        while ($fgets(line, fd) > 0) begin
+            blank = 1'b1;
+            for (k = 0; k < line.len(); k++)
+                if (line[k] != " " && line[k] != "\t" && line[k] != "\n" && line[k] != "\r")
+                    blank = 1'b0;
+            if (blank || line[0] == "#")
+                continue;
+
+            fields = $sscanf(line, "%d %d %d %d %s", index, high, middle, low, extra);
+            if (fields != 4 || index != rows || rows >= BANDS
+                || !(high > middle && middle > low && low > 0)) begin
+                $display("table error: %s, line of band %0d is garbled", path, rows);
+                table_errors++;
+                $fclose(fd);
+                return;
+            end
+            f_vt020[c * BANDS + rows] = high / 1000.0;
+            f_vcal [c * BANDS + rows] = middle / 1000.0;
+            f_vt100[c * BANDS + rows] = low / 1000.0;
+            rows++;
+        end
+        $fclose(fd);
+
+        if (rows != BANDS) begin
+            $display("table error: %s holds %0d bands, not %0d", path, rows, BANDS);
+            table_errors++;
+            return;
+        end
+        for (k = 1; k < BANDS; k++)
+            if (f_vcal[c * BANDS + k] >= f_vcal[c * BANDS + k - 1]) begin
+                $display("table error: %s, band %0d is not below band %0d", path, k, k - 1);
+                table_errors++;
+            end
+    endtask
+
+    // ---- band rules -------------------------------------------------------
+    function automatic int nearest_band(input int c, input real target);
+        int  best;
+        real distance;
+        best = 0;
+        for (int k = 1; k < BANDS; k++) begin
+            distance = f_vcal[c * BANDS + k] - target;
+            if ((distance < 0 ? -distance : distance)
+                < (f_vcal[c * BANDS + best] > target ? f_vcal[c * BANDS + best] - target
+                                                     : target - f_vcal[c * BANDS + best]))
+                best = k;
+        end
+        return best;
+    endfunction
+
+    function automatic real fast_limit(input int c);
+        return f_vcal[c * BANDS] + (f_vcal[c * BANDS] - f_vcal[c * BANDS + 1]) / 2.0;
+    endfunction
+
+    function automatic real slow_limit(input int c);
+        return f_vcal[c * BANDS + 7] - (f_vcal[c * BANDS + 6] - f_vcal[c * BANDS + 7]) / 2.0;
+    endfunction
+
+    // Distances beyond an end band, in steps to its neighbour
+    real beyond_steps [3] = '{0.25, 1.0, 2.5};
+
+    // ---- results ----------------------------------------------------------
+    int  failures = 0;
+    int  cases    = 0;
+    real margin_all = MARGIN_NONE;
+    real margin_corner [CORNERS];
+
+    // ---- one search -------------------------------------------------------
+    int    case_corner;
+    int    case_ndiv;
+    int    case_window;
+    int    case_phase;
+    real   case_ref_mhz;
+    string case_kind;
+
+    task automatic launch(input string kind, input int c, input int n, input real ref_mhz,
+                          input int w, input int phase);
+        case_kind    = kind;
+        case_corner  = c;
+        case_ndiv    = n;
+        case_window  = w;
+        case_phase   = phase;
+        case_ref_mhz = ref_mhz;
+
+        @(negedge clk_ref);
+        corner      = c;
+        ref_half_ps = 0.5e6 / ref_mhz;
+        ndiv        = n[8:0];
+        window      = w[1:0];
+        start       = 1'b1;
+
+        @(negedge clk_ref);
+        start         = 1'b0;
+        div_offset_ps = phase ? 8.0e6 / f_vcal[c * BANDS + 4] : 0.0;
+        -> align;
+    endtask
+
+    task automatic report_wrong(input int chosen, input bit error, input string reason);
+        failures++;
+        $display("wrong: %s %s target %.3f MHz (ndiv %0d, f_ref %.4f MHz, window %0d, phase %0d), band %0d range_error %0b, %s",
+                 case_kind, corner_names[case_corner], case_ndiv * case_ref_mhz, case_ndiv,
+                 case_ref_mhz, case_window, case_phase, chosen, error, reason);
+    endtask
+
+    // Waits for done, then judges the protocol, the band and range_error
+    task automatic finish();
+        int    limit;
+        int    cycles;
+        int    chosen;
+        int    base;
+        int    first;
+        int    last;
+        bit    busy_seen;
+        bit    error;
+        bit    error_needed;
+        bit    error_allowed;
+        real   target;
+        real   step;
+        real   margin;
+        string fault;
+
+        cases++;
+        limit     = 5 * ((32 << case_window) + 30) + 40;
+        cycles    = 0;
+        busy_seen = 1'b0;
+        fault     = "";
+
+        while (done !== 1'b1 && cycles < limit && fault == "") begin
+            @(posedge clk_ref);
+            #1;
+            cycles++;
+            if (busy === 1'b1)
+                busy_seen = 1'b1;
+            if (done === 1'b1 && !busy_seen)
+                fault = "done without busy";
+            else if (done === 1'b1 && busy === 1'b1)
+                fault = "busy and done together";
+        end
+        if (fault == "" && done !== 1'b1)
+            fault = $sformatf("no done within %0d cycles", limit);
+
+        chosen = int'(band);
+        error  = range_error;
+
+        // Hold after done
+        if (fault == "")
+            repeat (40) begin
+                @(posedge clk_ref);
+                #1;
+                if (band !== chosen[2:0] || done !== 1'b1 || busy !== 1'b0 || range_error !== error)
+                    fault = "band or flags changed after done";
+            end
+
+        if (fault != "") begin
+            report_wrong(chosen, error, fault);
+            return;
+        end
+
+        target = case_ndiv * case_ref_mhz;
+        step   = case_ref_mhz / (2 << case_window);
+        base   = case_corner * BANDS;
+
+        // Range error only beyond an end, with two count steps left open
+        error_needed  = target > fast_limit(case_corner) + 2.0 * step
+                     || target < slow_limit(case_corner) - 2.0 * step;
+        error_allowed = target > fast_limit(case_corner) - 2.0 * step
+                     || target < slow_limit(case_corner) + 2.0 * step;
+
+        if (error && !error_allowed) begin
+            report_wrong(chosen, error, "range_error raised inside the range");
+            return;
+        end
+        if (!error && error_needed) begin
+            report_wrong(chosen, error, "range_error missing beyond an end");
+            return;
+        end
+        if (error) begin
+            if (chosen != (target > f_vcal[base] ? 0 : 7))
+                report_wrong(chosen, error, "range_error without the end band");
+            return;
+        end
+
+        // Band held at both tuning ends, or nearest within one count step
+        if (target >= SPEC_LOW_MHZ && target <= SPEC_HIGH_MHZ && step <= FINE_STEP_MHZ) begin
+            margin = f_vt020[base + chosen] - target;
+            if (target - f_vt100[base + chosen] < margin)
+                margin = target - f_vt100[base + chosen];
+            if (margin < margin_all)
+                margin_all = margin;
+            if (margin < margin_corner[case_corner])
+                margin_corner[case_corner] = margin;
+            if (margin < 0.0)
+                report_wrong(chosen, error, $sformatf("band misses the target by %.3f MHz", -margin));
+        end else begin
+            first = nearest_band(case_corner, target + step);
+            last  = nearest_band(case_corner, target - step);
+            if (chosen < first || chosen > last)
+                report_wrong(chosen, error, $sformatf("nearest bands are %0d to %0d", first, last));
+        end
+    endtask
+
+    task automatic search(input string kind, input int c, input int n, input real ref_mhz,
+                          input int w, input int phase);
+        launch(kind, c, n, ref_mhz, w, phase);
+        finish();
+    endtask
+
+    // Smallest ratio that keeps the reference at or below ref_max_mhz
+    task automatic search_at(input string kind, input int c, input real target,
+                             input real ref_max_mhz, input int w, input int phase);
+        int n;
+        n = int'($ceil(target / ref_max_mhz - 1.0e-9));
+        search(kind, c, n, target / n, w, phase);
+    endtask
+
+    // ---- start during a search --------------------------------------------
+    task automatic restart(input int c, input int delay_cycles);
+        launch("restart", c, 41, 100.0, 2, 0);
+        repeat (delay_cycles) begin
+            @(posedge clk_ref);
+            #1;
+            if (done === 1'b1) begin
+                report_wrong(int'(band), range_error, "done before the restart");
+                return;
+            end
+        end
+        launch("restart", c, 389, 10.0, 1, 1);
+        finish();
+    endtask
+
+    // ---- reset in a search ------------------------------------------------
+    task automatic reset_midway(input int c, input int delay_cycles);
+        launch("reset", c, 43, 100.0, 3, 0);
+        repeat (delay_cycles) @(posedge clk_ref);
+        #(ref_half_ps / 2.0);
+        rst_n = 1'b0;
+        #1;
+        if (band !== 3'd4 || busy !== 1'b0 || done !== 1'b0 || range_error !== 1'b0) begin
+            cases++;
+            report_wrong(int'(band), range_error, "outputs not at rest in reset");
+        end
+        repeat (3) @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk_ref);
+        search("after reset", c, 397, 10.0, 0, 0);
+    endtask
+
+    // ---- cases ------------------------------------------------------------
+    initial begin
+        int  c;
+        int  i;
+        int  w;
+        int  phase;
+        real target;
+        real low;
+        real high;
+
+        // Tables from afc/tables unless +tables=DIR is given
+        if (!$value$plusargs("tables=%s", table_dir))
+            table_dir = "afc/tables";
+        for (c = 0; c < CORNERS; c++) begin
+            margin_corner[c] = MARGIN_NONE;
+            read_table(c);
+        end
+        if (table_errors != 0) begin
+            $display("logic bench stopped: %0d table errors", table_errors);
+            $finish;
+        end
+
+        repeat (4) @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk_ref);
+
+        for (c = 0; c < CORNERS; c++) begin
+            // Targets every 10 MHz, exact at 10 MHz and near 100 MHz
+            for (i = 0; i <= 60; i++) begin
+                target = SPEC_LOW_MHZ + 10.0 * i;
+                search("sweep", c, 370 + i, 10.0, i % 4, i % 2);
+                search_at("sweep", c, target, 100.0, 2 + i % 2, (i / 2) % 2);
+            end
+
+            // Middle of every overlap
+            for (i = 0; i < BANDS - 1; i++)
+                for (phase = 0; phase < 2; phase++) begin
+                    target = (f_vt100[c * BANDS + i] + f_vt020[c * BANDS + i + 1]) / 2.0;
+                    search_at("overlap", c, target, 100.0, 3, phase);
+                end
+
+            // Ends of the ratio range in every window
+            for (w = 0; w < 4; w++)
+                for (phase = 0; phase < 2; phase++) begin
+                    search("ratio end", c, 370, 10.0,  w, phase);
+                    search("ratio end", c, 430, 10.0,  w, phase);
+                    search("ratio end", c, 37,  100.0, w, phase);
+                    search("ratio end", c, 43,  100.0, w, phase);
+                end
+
+            // Beyond each end band
+            high = fast_limit(c);
+            low  = slow_limit(c);
+            for (i = 0; i < 3; i++)
+                for (phase = 0; phase < 2; phase++) begin
+                    target = f_vcal[c * BANDS] + beyond_steps[i] * (high - f_vcal[c * BANDS]) * 2.0;
+                    search_at("beyond band 0", c, target, 100.0, 3, phase);
+                    target = f_vcal[c * BANDS + 7] - beyond_steps[i] * (f_vcal[c * BANDS + 7] - low) * 2.0;
+                    search_at("beyond band 7", c, target, 100.0, 3, phase);
+                end
+
+            // Start and reset during a search
+            restart(c, 30);
+            restart(c, 200);
+            restart(c, 470);
+            reset_midway(c, 300);
+        end
+
+        $display("ran %0d cases", cases);
+        $display("logic_failures = %0d", failures);
+        $display("search_margin_mhz = %.3f", margin_all);
+        for (c = 0; c < CORNERS; c++)
+            $display("search_margin_%s_mhz = %.3f", corner_names[c], margin_corner[c]);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,54 @@
+Shuvik afc_long: band-select search in the longest window
+* ============================================================================
+* afc_long.sp    search in window 3, outside CI
+* ============================================================================
+* One search for 3.944 GHz, the middle of the overlap of bands 3 and 4 at tt,
+* from a 98.6 MHz reference (ndiv 40) in window 3, a count step of 6.16 MHz.
+* The search ends near 11.1 us; vtune then steps to the tuning ends.
+
+.param ndiv_value   = 40
+.param window_value = 3
+.param ref_period   = 10.142n
+.param vcal         = 0.72
+.param kick         = 8m
+.param t_low        = 11.14u
+.param t_high       = 11.17u
+
+* ---- whole VCO, divider and search logic ------------------------------------
+.include $ROOT/bench/afc_search.inc
+
+* ---- analysis --------------------------------------------------------------
+* Only the tail of the run is kept: the post needs done, the band and the three
+* frequency windows, and eprint gives the search's events.
+.save v(outp) v(outn) v(vt) v(vdd) v(b0) v(b1) v(b2) v(busy) v(done) v(range_error)
+
+.control
+* the times of the .param lines above
+let t_low = 11.14u
+let t_high = 11.17u
+let t_stop = 11.20u
+let t_save = 11.13u
+set wr_singlescale
+set wr_vecnames
+* An 8 ps step, not the other benches' 5 ps, takes a quarter off the run and reads
+* the frequency up to 0.25% low (design notes, section 4.3).
+tran 2p $&t_stop $&t_save 8p
+rusage time traniter tranpoints accept rejected
+let vout = v(outp) - v(outn)
+let vtune = v(vt)
+let b0 = v(b0)
+let b1 = v(b1)
+let b2 = v(b2)
+let busy = v(busy)
+let done = v(done)
+let error = v(range_error)
+let vdd = v(vdd)
+wrdata afc.dat vout vtune vdd b0 b1 b2 busy done error
+eprint d_done d_b2 d_b1 d_b0
+let afc_target_mhz = 3944
+let afc_t_low_ns = t_low*1e9
+let afc_t_high_ns = t_high*1e9
+let afc_t_stop_ns = t_stop*1e9
+print afc_target_mhz afc_t_low_ns afc_t_high_ns afc_t_stop_ns
+.endc
+.end

@@ -1,0 +1,114 @@
+# ============================================================================
+# afc.py    band-select search figures of the afc bench
+# ============================================================================
+import re
+
+import numpy as np
+
+from .waveform import MeasurementError, average, column, frequency, window
+
+WINDOW_S = 6e-9
+MIN_CYCLES = 16
+VTUNE_TOLERANCE_V = 0.005
+SETTINGS = ("afc_target_mhz", "afc_t_low_ns", "afc_t_high_ns", "afc_t_stop_ns")
+
+
+# ---- deck settings from the log -----------------------------------------------
+
+def logged_value(text, name):
+    """Last value that ngspice printed as 'name = number'."""
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if not matches:
+        raise MeasurementError(f"{name} not printed in the log")
+    try:
+        return float(matches[-1])
+    except ValueError as error:
+        raise MeasurementError(f"{name} is no number: {matches[-1]!r}") from error
+
+
+def deck_settings(text):
+    return {name: logged_value(text, name) for name in SETTINGS}
+
+
+# ---- logic levels --------------------------------------------------------------
+
+def logic_high(waves, name):
+    """Samples of a bridged logic output above half the supply."""
+    return column(waves, name) > 0.5 * column(waves, "vdd")
+
+
+def steady_level(waves, name):
+    """The one logic level a signal holds over the whole record."""
+    high = logic_high(waves, name)
+    if high.all():
+        return 1
+    if not high.any():
+        return 0
+    raise MeasurementError(f"{name} changes within the record")
+
+
+def chosen_band(waves):
+    return 4 * steady_level(waves, "b2") + 2 * steady_level(waves, "b1") + steady_level(waves, "b0")
+
+
+# ---- frequencies ---------------------------------------------------------------
+
+def end_frequency(waves, stop, vtune=None):
+    """Output frequency over the last WINDOW_S before stop, with vtune checked where given."""
+    time = column(waves, "time")
+    if vtune is not None:
+        t_level, level = window(time, column(waves, "vtune"), stop - WINDOW_S, stop)
+        if abs(average(t_level, level) - vtune) > VTUNE_TOLERANCE_V:
+            raise MeasurementError(f"vtune before {stop * 1e9:.1f} ns is not {vtune} V")
+    t_out, vout = window(time, column(waves, "vout"), stop - WINDOW_S, stop)
+    return frequency(t_out, vout, MIN_CYCLES)
+
+
+def search_figures(waves, settings):
+    """Chosen band, its frequencies and the margin; a failing margin when the search never ended."""
+    target_hz = settings["afc_target_mhz"] * 1e6
+    done = logic_high(waves, "done")
+    busy = logic_high(waves, "busy")
+    if not done.all() or busy.any():
+        return {"afc_done": 0, "afc_margin_mhz": -settings["afc_target_mhz"]}
+
+    figures = {"afc_done": 1, "afc_band": chosen_band(waves),
+               "afc_range_error": steady_level(waves, "error")}
+    f_cal = end_frequency(waves, settings["afc_t_low_ns"] * 1e-9)
+    f_top = end_frequency(waves, settings["afc_t_high_ns"] * 1e-9, vtune=0.2)
+    f_bottom = end_frequency(waves, settings["afc_t_stop_ns"] * 1e-9, vtune=1.0)
+    figures.update({"afc_f_vcal_ghz": f_cal / 1e9, "afc_f_vt020_ghz": f_top / 1e9,
+                    "afc_f_vt100_ghz": f_bottom / 1e9,
+                    "afc_margin_mhz": min(f_top - target_hz, target_hz - f_bottom) / 1e6})
+    return figures
+
+
+def eprint_times(text, node):
+    """Times at which an event node went to 1, from eprint's table of several nodes."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Time or Step")
+    except StopIteration:
+        return np.array([])
+    names = []
+    index = start + 1
+    while index < len(lines) and lines[index].strip():
+        names.append(lines[index].strip())
+        index += 1
+    if node not in names:
+        return np.array([])
+    column = names.index(node) + 1
+    times = []
+    for line in lines[index:]:
+        words = line.split()
+        if len(words) != len(names) + 1:
+            if words and times:
+                break
+            continue
+        try:
+            time = float(words[0])
+        except ValueError:
+            break
+        if words[column].startswith("1"):
+            times.append(time)
+    return np.array(times)

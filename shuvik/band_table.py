@@ -1,0 +1,90 @@
+# ============================================================================
+# band_table.py    band tables of each corner for the search logic
+# ============================================================================
+import argparse
+import os
+import sys
+
+from . import tune
+from .bench_post import measure_bands
+from .waveform import MeasurementError
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+REACH_RATIO_MAX = 1.5
+
+
+# ---- one corner -----------------------------------------------------------------
+
+def band_rows(bands, vcal):
+    """(code, f at 0.2 V, f at vcal, f at 1.0 V) in Hz for codes 0 to 7."""
+    if sorted(bands) != list(range(8)):
+        raise MeasurementError(f"bands {sorted(bands)}, codes 0 to 7 expected")
+    indices = [tune.VTUNE_POINTS.index(vtune) for vtune in (0.2, vcal, 1.0)]
+    rows = []
+    for code in range(8):
+        points = [bands[code][index] for index in indices]
+        if not all(tune.oscillating(point) for point in points):
+            raise MeasurementError(f"band {code} has a point without oscillation")
+        rows.append((code, *(point["f_hz"] for point in points)))
+    return rows
+
+
+def reach_ratio(row):
+    """Larger over smaller reach from f(vcal) to the two tuning ends."""
+    _, f_top, f_cal, f_bottom = row
+    up, down = f_top - f_cal, f_cal - f_bottom
+    if up <= 0 or down <= 0:
+        return float("inf")
+    return max(up, down) / min(up, down)
+
+
+def table_text(corner, rows, vcal, source):
+    lines = [f"# {corner}.tbl    band table of corner {corner}",
+             f"# Written by python3 -m shuvik.band_table from {source};",
+             "# do not edit by hand. Extracted core, transistors; kHz at vtune 0.2 V, vcal and 1.0 V.",
+             f"# vcal {vcal:.2f} V, largest reach ratio {max(reach_ratio(row) for row in rows):.3f}",
+             "# band f_vt020_khz f_vcal_khz f_vt100_khz"]
+    for code, *frequencies in rows:
+        lines.append(f"{code} " + " ".join(f"{round(f / 1e3):d}" for f in frequencies))
+    return "\n".join(lines) + "\n"
+
+
+# ---- command -------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m shuvik.band_table")
+    parser.add_argument("runs", help="folder holding one tune run folder a corner (spec/tune)")
+    parser.add_argument("--vcal", type=float, required=True)
+    parser.add_argument("--source", required=True, help="the run named in each table's header")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv[1:])
+
+    try:
+        if args.vcal not in tune.VTUNE_POINTS:
+            raise MeasurementError(f"vcal {args.vcal} V is no tuning point of the tune bench")
+        tables = {}
+        for corner in CORNERS:
+            rows = band_rows(measure_bands(os.path.join(args.runs, corner)), args.vcal)
+            tables[corner] = (rows, table_text(corner, rows, args.vcal, args.source))
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    os.makedirs(args.out, exist_ok=True)
+    worst = 0.0
+    for corner, (rows, text) in tables.items():
+        with open(os.path.join(args.out, f"{corner}.tbl"), "w") as handle:
+            handle.write(text)
+        ratio = max(reach_ratio(row) for row in rows)
+        worst = max(worst, ratio)
+        print(f"reach_ratio_{corner} = {ratio:.4g}")
+    print(f"reach_ratio = {worst:.4g}")
+    if worst > REACH_RATIO_MAX:
+        print(f"error: reach ratio {worst:.3f} over {REACH_RATIO_MAX} at vcal {args.vcal} V",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

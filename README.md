@@ -8,7 +8,9 @@ binary-weighted bands and an AC-coupled inversion-mode varactor cover the tuning
 buffer drives 15 fF per side. The core (pair, varactors, band array and tail) is drawn, and every
 sign-off bench simulates its extracted layout. The transformer subcircuit is written from a drawn
 geometry by a segment-method tool, and a model estimates the phase noise and predicts the
-frequency at every corner. The datasheet is doc/datasheet.rst.
+frequency at every corner. A divide-by-16 leaf (shuvik_div) on the outputs feeds the PLL's divider
+and a band-select search in SystemVerilog (shuvik_afc), which picks the band that holds the target
+while the PLL holds vtune at 0.72 V. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -31,11 +33,14 @@ frequency at every corner. The datasheet is doc/datasheet.rst.
    [shuvik_band]      b0 b1 b2 switch 1:2:4 cap_cmim units
                 |
    vss ---------+---------------------------------------------------------------- vss
+
+   outp, outn --> [shuvik_div]  CML /4, TSPC /4, en --> divout (f/16, CMOS)
+   clk_ref, start, ndiv, window --> [shuvik_afc] <-- divout;  band[2:0] --> b2 b1 b0
 ```
 
 The transformer (shuvik_xfmr, four coupled half-windings, written by `make transformer` from a
-stacked 2:3 geometry) and the buffer stay outside the drawn core. The levels above the five xschem
-leaves are hand-written SPICE in spice/.
+stacked 2:3 geometry), the buffer and the divider stay outside the drawn core. The levels above the
+six xschem leaves are hand-written SPICE in spice/. The search logic is afc/rtl/shuvik_afc.sv.
 
 ## 2. Pins
 
@@ -49,6 +54,21 @@ The macro's pins are listed below in the port order of shuvik_vco.
 | vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance 2.4 to 4.0 pF |
 | b0, b1, b2 | Band code, binary. Code 0 is the highest band and code 7 the lowest |
 | outp, outn | CML output, 15 fF per side |
+
+The divider and the search logic are cells of their own beside the macro. Their ports are listed
+below.
+
+| Cell | Port | Function |
+|---|---|---|
+| shuvik_div | vdd, vss, inp, inn | Supply, and the CML input from outp and outn |
+| shuvik_div | en | Enable, CMOS. Low: every current stops and divout rests low |
+| shuvik_div | divout | CMOS output at f/16, 20 fF load |
+| shuvik_afc | clk_ref, rst_n | Reference clock, 10 to 100 MHz, and asynchronous reset (active low) |
+| shuvik_afc | start | One clk_ref cycle high starts a search, also during one |
+| shuvik_afc | ndiv[8:0], window[1:0] | Target ratio f_target / f_ref (37 to 430) and count window of 32 x 2^window reference cycles |
+| shuvik_afc | clk_div | divout |
+| shuvik_afc | band[2:0] | Band code to b2, b1, b0. Code 4 after reset |
+| shuvik_afc | busy, done, range_error | Searching (vtune held at 0.72 V), band chosen, target beyond the end bands |
 
 ## 3. Results
 
@@ -163,7 +183,10 @@ m (layout/merge_fingers.py, design notes section 2.5).
 | `make layout-png` | the layout picture in doc/ |
 | `make transformer` | spice/shuvik_xfmr.spice from the transformer geometry, by the segment-method tool |
 | `make pins` | the iref pin voltage and vtune input capacitance at every corner (bench/pins.sp) |
+| `make cosim` | the search RTL compiled for ngspice's d_cosim (build/afc/shuvik_afc_cosim.vvp) |
+| `make afc-long` | the search in window 3 on the whole VCO at tt, ss_cold and ff_hot (bench/afc_long.sp), outside CI |
 | `make plots` | the datasheet plots in doc/, from the run folders of a whole sign-off run (RUNS=build/signoff/shuvik/spec) |
+| `make tables` | the band tables of the search's testbench (afc/tables), from the tune folders of the same run |
 | `make results` | the datasheet's table of every row at every corner (doc/results.rst), from the same run's values.csv |
 
 CI runs `.ci/run`, which installs pytest, numpy, klayout and matplotlib from PyPI and calls
@@ -217,11 +240,12 @@ inductance reads 15 to 16% high and whose two-turn mutual inductance 13% high
 
 | Path | Holds |
 |---|---|
-| xschem/ | the five leaf cells with symbols, an xschemrc, and the script that types out the varactor sheet |
+| xschem/ | the six leaf cells with symbols, an xschemrc, and the script that types out the varactor sheet |
+| afc/ | the search RTL, its testbench and reset test (run_logic.sh), the stock-flow script and settings, and the band tables with their generator's output |
 | spice/ | shuvik_vco, shuvik_core and shuvik_xfmr |
 | layout/ | the core layout script, the finger-folding step for the extraction, and the own rule checks |
-| bench/ | whole-VCO decks, the core tune deck, block benches in bench/blocks/ and the crossings configuration |
-| shuvik/ | waveform measurements, the bench post scripts, the phase-noise and frequency model, the transformer tool, the datasheet plots and results table |
+| bench/ | whole-VCO decks, the afc decks with the d_cosim wrapper, the core tune deck, block benches in bench/blocks/ and the crossings configuration |
+| shuvik/ | waveform measurements, the bench post scripts, the phase-noise and frequency model, the band-table generator, the transformer tool, the datasheet plots and results table |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet with its plots and its results table (written by make results), the design review table and the design notes |
