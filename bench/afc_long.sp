@@ -30,9 +30,9 @@ let t_stop = 11.20u
 let t_save = 11.13u
 set wr_singlescale
 set wr_vecnames
-* An 8 ps step, not the other benches' 5 ps, takes a quarter off the run and reads
-* the frequency up to 0.25% low (design notes, section 4.3).
-tran 2p $&t_stop $&t_save 8p
+* The 5 ps step of the other benches: a longer one costs more, through rejected
+* time points (design notes, section 4.3).
+tran 2p $&t_stop $&t_save 5p
 rusage time traniter tranpoints accept rejected
 let vout = v(outp) - v(outn)
 let vtune = v(vt)

@@ -53,6 +53,14 @@ def chosen_band(waves):
 
 # ---- frequencies ---------------------------------------------------------------
 
+def seconds(nanoseconds):
+    """A time printed in ns as the double that its printed value in s reads as.
+
+    Dividing by 1e9 rounds once, to the same double as ngspice's last time point; multiplying
+    by 1e-9 can land one unit above it (2050 ns), outside the run."""
+    return nanoseconds / 1e9
+
+
 def end_frequency(waves, stop, vtune=None):
     """Output frequency over the last WINDOW_S before stop, with vtune checked where given."""
     time = column(waves, "time")
@@ -74,9 +82,9 @@ def search_figures(waves, settings):
 
     figures = {"afc_done": 1, "afc_band": chosen_band(waves),
                "afc_range_error": steady_level(waves, "error")}
-    f_cal = end_frequency(waves, settings["afc_t_low_ns"] * 1e-9)
-    f_top = end_frequency(waves, settings["afc_t_high_ns"] * 1e-9, vtune=0.2)
-    f_bottom = end_frequency(waves, settings["afc_t_stop_ns"] * 1e-9, vtune=1.0)
+    f_cal = end_frequency(waves, seconds(settings["afc_t_low_ns"]))
+    f_top = end_frequency(waves, seconds(settings["afc_t_high_ns"]), vtune=0.2)
+    f_bottom = end_frequency(waves, seconds(settings["afc_t_stop_ns"]), vtune=1.0)
     figures.update({"afc_f_vcal_ghz": f_cal / 1e9, "afc_f_vt020_ghz": f_top / 1e9,
                     "afc_f_vt100_ghz": f_bottom / 1e9,
                     "afc_margin_mhz": min(f_top - target_hz, target_hz - f_bottom) / 1e6})

@@ -26,8 +26,9 @@ def write_wave(path, names, columns):
 
 
 def afc_folder(folder, f_cal=4.02e9, f_top=4.15e9, f_bottom=3.90e9, code=3, done=True,
-               band_step=None, log=LOG, vtune_top=0.2):
+               band_step=None, log=LOG, vtune_top=0.2, times=(T_SAVE, T_LOW, T_HIGH, T_STOP)):
     """A saved tail of the afc run: vcal, then 0.2 V, then 1.0 V, each with its own frequency."""
+    T_SAVE, T_LOW, T_HIGH, T_STOP = times
     time = T_SAVE + uneven_time(T_STOP - T_SAVE, 3e-12, seed=11)
     time = np.append(time[time < T_STOP - 1e-13], T_STOP)
     f_hz = np.where(time < T_LOW, f_cal, np.where(time < T_HIGH, f_top, f_bottom))
@@ -43,6 +44,16 @@ def afc_folder(folder, f_cal=4.02e9, f_top=4.15e9, f_bottom=3.90e9, code=3, done
                [time, 0.6 * np.sin(phase), vtune, vdd, *bits, 0 * time,
                 np.full_like(time, level), 0 * time])
     (folder / "run.log").write_text(log)
+
+
+def test_run_ending_at_the_decks_stop(tmp_path, monkeypatch, capsys):
+    # The deck's times: 2050 * 1e-9 lies one unit above the run's last point, 2.05e-06
+    log = LOG.replace("2.050000e+03", "1.990000e+03").replace("2.080000e+03", "2.020000e+03")
+    log = log.replace("2.110000e+03", "2.050000e+03")
+    afc_folder(tmp_path, log=log, times=(1980e-9, 1990e-9, 2020e-9, 2.05e-06))
+    status, values = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert values["afc_margin_mhz"] == pytest.approx(100, abs=1)
 
 
 def figures(output):
