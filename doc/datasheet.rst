@@ -19,8 +19,8 @@ lumped subcircuit of four coupled half-windings, written from a drawn geometry b
 tool, with Q of 10 at 4 GHz on both windings.
 
 Every simulated figure below comes from the whole sign-off run of `.ci/run` on a clean clone of
-commit 6893703 (`signoff run signoff/shuvik.toml`, extracted core with the schematic buffer), unless
-a table names another run. The plots are drawn from that run's folders by `make plots`. The phase-noise figures are estimates of the model (section 7).
+commit a2378d2 (`signoff run signoff/shuvik.toml`), unless a table names another run. In every
+bench the core is simulated extracted and the buffer and divider as schematics. The plots are drawn from that run's folders by `make plots`. The phase-noise figures are estimates of the model (section 7).
 
 2. Block diagram
 ================
@@ -107,7 +107,7 @@ The table gives every row of the sign-off at every corner where it is judged, th
 rows first and then the project's, with the margin of the worst corner to its limit. A row judged
 at tt alone has its other corners empty. A row with samples takes the worst of its 8 fixed-seed
 samples at tt, and start-up the worst of its 16 band and vtune cases at each of ss_cold and ss_hot.
-The rows of the band-select search are not built yet and read not run (signoff/pending). The table
+The rows of the quadrature version are not built yet and read not run (signoff/pending). The table
 is written from the run's values.csv by `python3 -m shuvik.results`.
 
 .. include:: results.rst
@@ -119,23 +119,24 @@ pushing at ff_cold, ff_hot and tt misses its stretch row of 100 MHz/V (section 9
 6. Tuning
 =========
 
-The frequency of each band at the four tuning points of the tune bench is given below for tt
-(extracted). The curves are plotted in tuning_curves.png.
+The frequency of each band at the five tuning points of the tune bench is given below for tt
+(extracted). The fifth point, 0.72 V, is vcal, where the band-select search measures each band
+(section 14.2). The curves are plotted in tuning_curves.png.
 
 .. image:: tuning_curves.png
 
-=====  ==========  ==========  ==========  ==========  =================
-Band   0.2 V       0.55 V      0.65 V      1.0 V       Kvco at 0.6 V
-=====  ==========  ==========  ==========  ==========  =================
-0      4.497       4.458       4.418       4.253       398 MHz/V
-1      4.356       4.320       4.284       4.131       368 MHz/V
-2      4.227       4.195       4.160       4.013       347 MHz/V
-3      4.108       4.077       4.043       3.897       339 MHz/V
-4      3.991       3.955       3.915       3.757       399 MHz/V
-5      3.876       3.841       3.804       3.671       372 MHz/V
-6      3.771       3.743       3.711       3.596       321 MHz/V
-7      3.686       3.662       3.633       3.529       290 MHz/V
-=====  ==========  ==========  ==========  ==========  =================
+=====  ==========  ==========  ==========  ==========  ==========  =================
+Band   0.2 V       0.55 V      0.65 V      0.72 V      1.0 V       Kvco at 0.6 V
+=====  ==========  ==========  ==========  ==========  ==========  =================
+0      4.497       4.458       4.419       4.385       4.253       399 MHz/V
+1      4.356       4.321       4.284       4.254       4.131       368 MHz/V
+2      4.228       4.195       4.160       4.132       4.013       348 MHz/V
+3      4.108       4.077       4.043       4.016       3.897       339 MHz/V
+4      3.992       3.955       3.915       3.883       3.757       399 MHz/V
+5      3.876       3.842       3.804       3.776       3.671       372 MHz/V
+6      3.772       3.743       3.711       3.687       3.596       322 MHz/V
+7      3.686       3.662       3.633       3.611       3.529       290 MHz/V
+=====  ==========  ==========  ==========  ==========  ==========  =================
 
 Frequencies are in GHz. Kvco is taken between 0.55 and 0.65 V. It is given per band at every
 corner in the next table, in MHz/V. Bands 4 to 7 gain slope from the varactor segment that b2
@@ -144,21 +145,22 @@ switches onto vband.
 =====  =====  =======  ======  =======  ======
 Band   tt     ss_cold  ss_hot  ff_cold  ff_hot
 =====  =====  =======  ======  =======  ======
-0      398    358      397     428      477
+0      399    358      397     428      477
 1      368    332      362     398      439
-2      347    315      340     376      411
+2      348    315      340     376      411
 3      339    313      331     364      394
 4      399    360      371     427      453
-5      372    310      324     427      440
-6      321    276      294     390      402
-7      290    259      278     339      358
+5      372    310      325     427      440
+6      322    275      294     390      402
+7      290    259      278     340      358
 =====  =====  =======  ======  =======  ======
 
 Adjacent bands overlap by at least 64.6 MHz (ss_cold) and by 89.5 MHz at tt, so a band-select
 search can hold a window at both ends of a band. The curve of each band is centred near vtune
 0.8 V rather than 0.6 V, because the varactor's C-V midpoint sits there (0.63 to 0.79 V in the
 varactor block bench over the crossings), so each band reaches less far above its 0.6 V frequency
-than below it.
+than below it. At vcal = 0.72 V the larger of a band's two reaches is at most 1.39 times the
+smaller in every band at every corner (ss_cold), which is why the search measures there.
 
 7. Phase noise
 ==============
@@ -244,8 +246,9 @@ The slowest case, ss_hot band 7 at vtune 1.0 V (5.94 ns), is plotted in startup.
 9. Supply current, standby, power-down and pushing
 ==================================================
 
-The VCO draws 5.1 to 5.3 mA over the corners (core tail 3.3 mA, buffer 1.6 to 1.8 mA, bias
-branches), averaged over the bands. With en low the core tail is steered into its dummy load rather
+With the divider on its outputs the VCO draws 5.5 to 6.3 mA over the corners (5.93 mA at tt: core
+tail 3.3 mA, buffer 1.6 to 1.8 mA, divider 0.41 to 0.92 mA, bias branches), averaged over the
+bands (tune bench). With en low the core tail is steered into its dummy load rather
 than cut, because a cut tail's filtered gate recovers over microseconds. The core then draws 3.44
 to 3.51 mA (3.51 mA at tt, tail_enable bench), and the tail is within 0.073% of its final current
 20 ns after en rises.
@@ -277,22 +280,25 @@ the sg13_hv varactor gate).
 =====================================  =====  ======  =======  ======  =======  ======
 Peak (V)                               Bound  tt      ss_cold  ss_hot  ff_cold  ff_hot
 =====================================  =====  ======  =======  ======  =======  ======
-Pair Vgs                               1.6    1.413   1.490    1.451   1.343    1.283
-Pair Vgd                               1.6    1.417   1.491    1.456   1.346    1.292
-Pair Vds                               1.6    1.139   1.213    1.179   1.076    1.026
-Gate peak to peak, one side            ...    1.735   1.819    1.769   1.658    1.582
-Varactor gate to well                  3.0    1.665   1.588    1.569   1.750    1.730
+Pair Vgs                               1.6    1.412   1.489    1.450   1.342    1.282
+Pair Vgd                               1.6    1.416   1.490    1.455   1.345    1.291
+Pair Vds                               1.6    1.139   1.212    1.178   1.075    1.026
+Gate peak to peak, one side            ...    1.734   1.817    1.768   1.656    1.581
+Varactor gate to well                  3.0    1.664   1.588    1.569   1.749    1.729
 Varactor gate to channel               3.0    1.399   1.445    1.428   1.359    1.343
 Band switch drain to gate              1.6    1.250   1.155    1.140   1.356    1.343
 =====================================  =====  ======  =======  ======  =======  ======
 
-The drains reach 0.012 V below vss at most, and tap sits at 0.45 to 0.57 V in oscillation.
+The drains reach 0.014 V below vss at most, and tap sits at 0.45 to 0.57 V in oscillation.
 
 11. Mismatch
 ============
 
-The tune bench ran on 8 fixed-seed mismatch samples at tt. The least band overlap over the samples
-is 88.5 MHz (sample 1), against 89.5 MHz without mismatch, and every sample kept all eight bands.
+The overlap bench runs every band at vtune 0.2 and 1.0 V, the points that the band overlap needs,
+on 8 fixed-seed mismatch samples at tt. The least band overlap over the samples is 88.5 MHz
+(sample 1, between bands 6 and 7), against 89.5 MHz without mismatch in the tune bench, and every
+sample kept all eight bands. The widest spread of a band end over the samples is 9.9 MHz (band 0
+at 1.0 V, 4.2458 to 4.2557 GHz).
 
 12. Drawn core
 ==============
@@ -344,7 +350,151 @@ Winding capacitance            79.4 fF across the primary with the secondary at 
                                voltage, lumped by energy into 21 branches
 =============================  ==============================================
 
-14. Design choices
+14. Divider and band-select search
+==================================
+
+The divider and the search logic are cells of their own beside the macro. Their pins are listed
+below.
+
+==========  =======================  ===================================================================
+Cell        Pin                      Function
+==========  =======================  ===================================================================
+shuvik_div  vdd, vss                 Supply, 1.08 to 1.32 V
+shuvik_div  inp, inn                 CML input from outp and outn, 8.1 fF each at 4.5 GHz
+shuvik_div  en                       Enable, CMOS. Low: every current stops and divout rests low
+shuvik_div  divout                   CMOS output at f/16, 20 fF load
+shuvik_afc  clk_ref                  Reference clock, 10 to 100 MHz
+shuvik_afc  rst_n                    Asynchronous reset, active low. band rests at code 4
+shuvik_afc  start                    One clk_ref cycle high starts a search, also during one
+shuvik_afc  ndiv[8:0]                Target ratio f_target / f_ref, 37 to 430
+shuvik_afc  window[1:0]              Count window of 32 x 2^window reference cycles
+shuvik_afc  clk_div                  divout
+shuvik_afc  band[2:0]                Band code to b2, b1, b0
+shuvik_afc  busy, done, range_error  Searching (vtune held at vcal), band chosen, target beyond the end bands
+==========  =======================  ===================================================================
+
+14.1 Divider
+------------
+
+shuvik_div sits on outp and outn beside the 15 fF loads and gives the PLL its feedback clock at
+f/16. Two static CML divide-by-2 stages, DC-coupled to the buffer, bring the clock down to 1.2 GHz,
+where a CML-to-CMOS converter and an inverter drive two TSPC divide-by-2 stages and an output
+inverter. An rppd and diode inside set every tail current, and en low stops them, holds the
+converter's output high and resets both TSPC stages, so divout rests low. The table gives the
+divider's bench (bench/div.sp: transistor buffer driven at less than the tank's least amplitude,
+divider behind it, 15 fF beside it and 20 fF on divout, schematic) from the whole sign-off run.
+
+======================================  ======  =======  ======  =======  ======
+Figure                                  tt      ss_cold  ss_hot  ff_cold  ff_hot
+======================================  ======  =======  ======  =======  ======
+Ratio at 3.3 and 4.8 GHz                16      16       16      16       16
+Rising edge into 20 fF (ps)             87.7    126.7    135.6   62.0     69.5
+Falling edge into 20 fF (ps)            77.9    115.3    123.6   55.8     64.4
+Supply current at 4.8 GHz (mA)          0.637   0.412    0.427   0.906    0.919
+Supply current at 3.3 GHz (mA)          0.627   0.404    0.419   0.888    0.898
+Supply current with en low (uA)         1.19    1.17     1.58    1.02     2.00
+Input capacitance, inp and inn (fF)     8.1     8.1      8.1     8.0      7.9
+Largest node voltage from a rail (V)    1.462   1.366    1.323   1.579    1.531
+======================================  ======  =======  ======  =======  ======
+
+The ratio is the output period over the input period, read over four output periods at 3.3 and
+at 4.8 GHz. Every reading lies between 15.9966 and 16.0003, so no input cycle is lost or gained.
+The input capacitance is read at 4.5 GHz, and edges are 10 to 90% of divout into 20 fF. The peak
+is the largest swing of any divider node from the opposite rail, which bounds every sg13_lv
+terminal voltage. The tune bench carries the divider on the VCO's outputs, so every output and
+supply figure of sections 5 and 9 includes it.
+
+14.2 Band-select search
+-----------------------
+
+shuvik_afc (afc/rtl/shuvik_afc.sv) picks the band while the PLL holds vtune at vcal = 0.72 V. A
+pulse on start sets band to code 4, asserts busy, and for each band waits 11 clk_ref cycles, counts
+clk_div over 32 x 2^window cycles of clk_ref and compares the count with ndiv x 2^(window+1). The
+code moves by 2 and then by 1 towards the target, and the fourth window measures the band on the
+other side of it. The band whose count lies nearer is kept, busy falls and done rises. range_error
+rises, with band held at the end band, when the target lies more than half a band step beyond band
+0 or band 7. The count runs in a 13-bit counter on clk_div, whose gate crosses from clk_ref's
+domain through two flip-flops. The count is read only after the gate's echo has crossed back,
+when it has been still for two clk_div cycles. A start during a search restarts it.
+
+A search takes four windows of about 16 + 32 x 2^window reference cycles each. The table gives
+the time from start to done.
+
+======  ==========  ==========  ==========  ==========  ==========================
+Window  Cycles      100 MHz     50 MHz      10 MHz      Count step at 100 MHz
+======  ==========  ==========  ==========  ==========  ==========================
+0       about 193   1.93 us     3.9 us      19 us       50 MHz
+1       about 321   3.21 us     6.4 us      32 us       25 MHz
+2       about 577   5.77 us     11.5 us     58 us       12.5 MHz
+3       about 1089  10.9 us     21.8 us     109 us      6.25 MHz
+======  ==========  ==========  ==========  ==========  ==========================
+
+The count step is f_ref / 2^(window+1). A step of 12.5 MHz or less (window 2 or 3 at 100 MHz, any
+window at 25 MHz or below) keeps the chosen band at least 10 MHz beyond the target at both tuning
+ends for every target from 3.7 to 4.3 GHz on every corner's band table. vcal balances each band's
+reach to the two tuning ends within 1.39:1 at every corner.
+
+The self-checking testbench (afc/tb, Icarus) runs the RTL against a behavioural VCO and divider
+that take each band's f(vcal) from the band tables in afc/tables. The tables are written by
+`make tables` from the tune runs on the extracted core. Its 920 cases cover targets every 10 MHz
+from 3.7 to 4.3 GHz at 10 MHz and near 100 MHz of reference in every window, the middle of every
+overlap, ndiv 370 and 430 at 10 MHz and 37 and 43 at 100 MHz in every window, both phases of
+clk_div against clk_ref, targets beyond either end, a start during a search and a reset in one.
+On the band tables of the extracted core the testbench found no wrong choice in its 920 cases
+(logic_failures 0). The least reach of the chosen band beyond the target at both tuning ends, over
+the targets from 3.7 to 4.3 GHz searched with a count step of 12.5 MHz or less, is given below
+for each corner's table. The reset test found no unknown output during or after reset
+(reset_unknowns 0).
+
+========  ======  =======  ======  =======  ======
+Figure    tt      ss_cold  ss_hot  ff_cold  ff_hot
+========  ======  =======  ======  =======  ======
+MHz       28.27   17.85    36.31   46.35    39.42
+========  ======  =======  ======  =======  ======
+
+The afc bench runs the search on transistors: the whole VCO on the extracted core, the divider,
+and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, vtune held at vcal
+through 1 kohm and the band bits driven from the RTL's bridge through 1 kohm. After done, vtune
+steps to 0.2 and then 1.0 V, and the chosen band's frequency is measured at each end.
+
+All three searches for 4.0 GHz ended at 1967 ns with band 3 and no range error. The table
+gives the chosen band's frequencies in the same run beside the tune bench's band 3 (extracted
+core, 5 ps step in both). In each search the fourth window measured a neighbour of band 3, so the
+band returns to 3 as done rises, and the figure at vcal is read 17 to 23 ns later. The ends are
+read 24 ns after each vtune step.
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+f at vcal, afc bench (GHz)             4.0278    3.9906    4.0374
+f at vcal, tune bench (GHz)            4.0155    3.9759    4.0410
+f at vtune 0.2 V, afc bench (GHz)      4.1064    4.0606    4.1567
+f at vtune 0.2 V, tune bench (GHz)     4.1083    4.0579    4.1596
+f at vtune 1.0 V, afc bench (GHz)      3.8969    3.8667    3.9394
+f at vtune 1.0 V, tune bench (GHz)     3.8970    3.8622    3.9406
+afc_margin_mhz                         103.1     60.6      60.6
+CPU-minutes of the run (2 cores)       25.8      26.6      23.1
+=====================================  ========  ========  ========
+
+At the tuning ends the two benches agree within 4.5 MHz, while the reading at vcal lies up to
+14.7 MHz above the tune bench at tt and ss_cold. Each run costs about twice its budget
+of 12 CPU-minutes and more than the 20 that a single CI run may take, because the four windows
+need 1.97 us of the whole VCO at the fastest reference (design notes, section 4.3).
+
+The kit's stock OpenROAD flow places and routes shuvik_afc (1,643 instances, 20,840 um2 of cells
+in a 42,816 um2 core) with clk_div at 300 MHz and clk_ref at 100 MHz, and times it at the slow
+and fast Liberty corners with a 5% derate. Each path between the two clocks is held within 3.0 ns,
+one clk_div period, with clock latency ignored and no hold check, because every crossing passes
+a two-stage synchronizer. The routed design has no DRC or antenna violation.
+
+=============================  ========  ========
+Figure                         slow      fast
+=============================  ========  ========
+Setup slack (ns)               0.741     2.269
+Hold slack (ns)                0.272     0.115
+=============================  ========  ========
+
+15. Design choices
 ==================
 
 Transformer gain. The secondary drives the gates with about 1.27 times the drain swing in band 0
@@ -376,5 +526,5 @@ capacitor on tap holds the centre taps at the second harmonic, and the model ass
 planted fault tap_cap_missing removes it and the model's frequency error rises above 2%).
 
 Buffer. A CML pair with 375 ohm rppd loads and a tail biased from the core's vbn (1.8 mA at tt,
-1.5 to 1.6 mA at ss, where it runs near triode) drives 15 fF per side with at least 635 mV peak
-differential.
+1.5 to 1.6 mA at ss, where it runs near triode) drives 15 fF per side and the divider's 8 fF
+inputs with at least 630 mV peak differential.

@@ -601,10 +601,35 @@ divider. That costs more than its budget of 12 CPU-minutes:
   low in band 7 at 8 ps, and up to 17 MHz off at 10 ps. The same points without the divider take
   4.9 to 6.4 CPU-seconds at 5 ps, so the divider's 63 transistors nearly double the cost of a step.
 
-The afc decks therefore take an 8 ps maximum step, which reads the chosen band's ends up to 0.25%
-low against the tune bench (datasheet, section 14.2, compares the two), and the bench is given 45
-minutes of wall time. Its CPU-minutes in the whole CI run are in the README. The 12-minute budget
-stays missed: the search's four windows need 1.97 us of the VCO at the fastest reference.
+A longer step did not carry over to the afc deck. Its first 200 ns at ff_hot (reset, start and
+band 4 settling, run with ngspice from a copy of the bench's own deck, one run a core and four to
+six runs on the machine's 8 cores) took the analysis times below, as ngspice reports them:
+
+=========================================  ==========  ===========  ==========  ================
+Setting                                    Seconds     Time points  Rejected    f at 200 ns
+=========================================  ==========  ===========  ==========  ================
+trap, 2 ps                                 348.9       100,271      0           3.91509 GHz
+trap, 5 ps                                 161.1       40,614       88          3.92152 GHz
+trap, 5 ps, reltol 3e-3                    149.7       40,303       1           3.92139 GHz
+trap, 6 ps                                 155.5       39,159       3,679
+trap, 8 ps                                 195.9       49,308       14,694      3.92588 GHz
+trap, 10 ps, trtol 30                      202.9       51,169       16,096
+gear, 5 ps                                 205.2       54,812       9,205       3.92393 GHz
+=========================================  ==========  ===========  ==========  ================
+
+Above 5 ps the step control rejects a quarter of its points, and neither a larger trtol nor itl4
+(25 and 40) changed the count, so the cause is not the truncation error alone. The same points with
+divout's bridge input tied low, so that no divider edge reaches the RTL, gave the same counts; with
+the divider left out as well, 144.2 CPU-seconds and 15,031 rejected points at 8 ps. A copy with the
+bridges and the RTL removed and the band bits on ideal sources stopped at 65 ns on a singular
+matrix, so the rejections were not traced further. At 5 ps the frequency reads 0.16% above the
+2 ps run, as in every bench at that step. The afc decks therefore take the 5 ps step of the other
+benches and the signoff header's reltol, and the bench is given 45 minutes of wall time. In the
+whole CI run of commit a2378d2 on 2 cores the three runs took 25.8 (tt), 26.6 (ss_cold) and 23.1
+(ff_hot) CPU-minutes of analysis, with 43,235, 56,139 and 13,713 rejected time points over the
+whole search. The 12-minute budget and the 20-minute limit of a single run stay missed: the
+search's four windows need 1.97 us of the VCO at the fastest reference, and a time point of the
+whole VCO with the divider costs about 4 CPU-milliseconds at 5 ps.
 
 4.4 Timing of the search logic's crossings
 ------------------------------------------

@@ -35,25 +35,25 @@
      - 3.482
      - 3.478
      - 3.578
-     - 3.589
-     - 0.1107 GHz
+     - 3.59
+     - 0.1105 GHz
    * - Highest frequency reached, any band and tuning voltage (transistors)
      - at least 4.3 GHz
      - 4.497
-     - 4.49
+     - 4.491
      - 4.49
      - 4.501
      - 4.504
-     - 0.1899 GHz
+     - 0.1903 GHz
    * - Least overlap of adjacent bands' tuning ranges (transistors)
      - at least 0 MHz
-     - 89.48
-     - 64.61
-     - 72.54
-     - 116
+     - 89.53
+     - 64.65
+     - 72.62
+     - 116.1
      - 117.4
-     - 64.61 MHz
-   * - Least overlap of adjacent bands, 8 mismatch samples at typical (transistors)
+     - 64.65 MHz
+   * - Least overlap of adjacent bands, every band at vtune 0.2 and 1.0 V, 8 mismatch samples at typical (transistors)
      - at least 0 MHz
      - 88.48
      -
@@ -71,28 +71,28 @@
      - 14.06 ns
    * - Least peak differential output into 15 fF per side (transistors)
      - at least 400 mV
-     - 687.1
-     - 708.8
-     - 682.8
-     - 650.1
-     - 635.4
-     - 235.4 mV
+     - 682
+     - 702.1
+     - 677.7
+     - 645.7
+     - 630.6
+     - 230.6 mV
    * - Supply current, largest over bands (transistors)
      - at most 8 mA
-     - 5.296
+     - 5.931
      -
      -
      -
      -
-     - 2.704 mA
-   * - Largest over least |Kvco| at 0.6 V across bands (transistors)
+     - 2.069 mA
+   * - Largest over least \|Kvco\| at 0.6 V across bands (transistors)
      - at most 2
-     - 1.378
-     - 1.389
-     - 1.427
-     - 1.26
+     - 1.376
+     - 1.39
+     - 1.428
+     - 1.261
      - 1.332
-     - 0.5728
+     - 0.5725
    * - Phase noise at 1 MHz offset, worst band (model estimate)
      - at most -102 dBc/Hz
      - -113.8
@@ -127,13 +127,93 @@
      - -28.42 MHz/V
    * - Band-select search, least reach of the chosen band beyond the target, typical (transistors and RTL)
      - at least 0 MHz
+     - 103.1
+     -
+     -
+     -
+     -
+     - 103.1 MHz
+   * - Band-select search, least reach of the chosen band beyond the target (transistors and RTL)
+     - at least 0 MHz
+     - 103.1
+     - 60.63
+     -
+     -
+     - 60.64
+     - 60.63 MHz
+   * - Self-checking bench of the band-select logic around the model, cases failed
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - 0
+   * - Output bits unknown during or after reset, Icarus
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - 0
+   * - Routing, antenna and unrouted-net violations after the stock OpenROAD flow
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - 0
+   * - Least setup and hold slack at the slow corner, 5% derate
+     - at least 0 ns
+     - 0.272
+     -
+     -
+     -
+     -
+     - 0.272 ns
+   * - Least setup and hold slack at the fast corner, 5% derate
+     - at least 0 ns
+     - 0.1149
+     -
+     -
+     -
+     -
+     - 0.1149 ns
+   * - Quadrature version: bands in which both tanks run at one frequency with I leading Q by 90 +/- 10 degrees and at least 400 mV peak differential at each output pair, at vtune 0.2 and 1.0 V, typical (transistors)
+     - at least 8 bands
      -
      -
      -
      -
      -
      - not run
-   * - Band-select search, least reach of the chosen band beyond the target (transistors and RTL)
+   * - Quadrature version: bands in which both tanks run at one frequency with I leading Q by 90 +/- 10 degrees and at least 400 mV peak differential at each output pair, at vtune 0.2 and 1.0 V (transistors)
+     - at least 8 bands
+     -
+     -
+     -
+     -
+     -
+     - not run
+   * - Quadrature version: lowest frequency reached, band 7 at vtune 1.0 V (transistors)
+     - at most 3.7 GHz
+     -
+     -
+     -
+     -
+     -
+     - not run
+   * - Quadrature version: highest frequency reached, band 0 at vtune 0.2 V (transistors)
+     - at least 4.3 GHz
+     -
+     -
+     -
+     -
+     -
+     - not run
+   * - Quadrature version: least overlap of adjacent bands (transistors)
      - at least 0 MHz
      -
      -
@@ -141,40 +221,24 @@
      -
      -
      - not run
-   * - Self-checking bench of the band-select logic around the model, cases failed
-     - at most 0
+   * - Quadrature version: largest departure from 90 degrees of the phase by which I leads Q at the output pins, over bands and both vtune ends (transistors)
+     - at most 2 deg
      -
      -
      -
      -
      -
      - not run
-   * - Output bits unknown during or after reset, Icarus
-     - at most 0
+   * - Quadrature version: largest departure from 90 degrees at the output pins, 8 mismatch samples (transistors)
+     - at most 3 deg
      -
      -
      -
      -
      -
      - not run
-   * - Routing, antenna and unrouted-net violations after the stock OpenROAD flow
-     - at most 0
-     -
-     -
-     -
-     -
-     -
-     - not run
-   * - Least setup and hold slack at the slow corner, 5% derate
-     - at least 0 ns
-     -
-     -
-     -
-     -
-     -
-     - not run
-   * - Least setup and hold slack at the fast corner, 5% derate
-     - at least 0 ns
+   * - Quadrature version: from enable until both output pairs reach 90% of final amplitude with I leading Q, from a seed on one core alone and from the wrong rotation (transistors)
+     - at most 20 ns
      -
      -
      -
@@ -191,12 +255,12 @@
      - 1.927 %
    * - Largest peak Vgs, Vgd, Vgb or Vds of the pair over bands and tuning points (transistors)
      - at most 1.6 V
-     - 1.417
-     - 1.491
-     - 1.456
-     - 1.346
-     - 1.292
-     - 0.1086 V
+     - 1.416
+     - 1.49
+     - 1.455
+     - 1.345
+     - 1.291
+     - 0.1099 V
    * - Least gate peak-to-peak swing over vdd, any band and tuning point (transistors)
      - at least 1
      - 1.097
@@ -204,7 +268,7 @@
      -
      -
      -
-     - 0.09676
+     - 0.09662
    * - Bands 0 and 7 oscillating at vtune 0.2 and 1.0 V, typical (transistors)
      - at least 2 bands
      - 2
@@ -219,25 +283,25 @@
      - 3.482
      - 3.478
      - 3.578
-     - 3.589
-     - 0.0367 GHz
+     - 3.59
+     - 0.0365 GHz
    * - Highest frequency reached, 2% above the 4.3 GHz end of the range (transistors)
      - at least 4.386 GHz
      - 4.497
-     - 4.49
+     - 4.491
      - 4.49
      - 4.501
      - 4.504
-     - 0.1039 GHz
+     - 0.1043 GHz
    * - Least overlap of adjacent bands, the search's window at both band ends (transistors)
      - at least 45 MHz
-     - 89.48
-     - 64.61
-     - 72.54
-     - 116
+     - 89.53
+     - 64.65
+     - 72.62
+     - 116.1
      - 117.4
-     - 19.61 MHz
-   * - Least overlap of adjacent bands, 8 mismatch samples at typical (transistors)
+     - 19.65 MHz
+   * - Least overlap of adjacent bands, every band at vtune 0.2 and 1.0 V, 8 mismatch samples at typical (transistors)
      - at least 45 MHz
      - 88.48
      -
@@ -245,22 +309,22 @@
      -
      -
      - 43.48 MHz
-   * - Largest over least |Kvco| at 0.6 V across bands, with room under the 2:1 limit (transistors)
+   * - Largest over least \|Kvco\| at 0.6 V across bands, with room under the 2:1 limit (transistors)
      - at most 1.6
-     - 1.378
-     - 1.389
-     - 1.427
-     - 1.26
+     - 1.376
+     - 1.39
+     - 1.428
+     - 1.261
      - 1.332
-     - 0.1728
+     - 0.1725
    * - Largest pair peak voltage over bands and tuning points, 0.1 V under the device bound (transistors)
      - at most 1.5 V
-     - 1.417
-     - 1.491
-     - 1.456
-     - 1.346
-     - 1.292
-     - 0.00862 V
+     - 1.416
+     - 1.49
+     - 1.455
+     - 1.345
+     - 1.291
+     - 0.00992 V
    * - Macro supply current with iref at 0 and en high, averaged over a transient (transistors)
      - at most 10 uA
      - 0.07256
@@ -301,3 +365,115 @@
      - 2.265
      - 1.959
      - 0.683 dB
+   * - Divide ratio at 4.8 GHz, least over the output periods (schematic)
+     - at least 15.9
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 0.09655
+   * - Divide ratio at 4.8 GHz, largest over the output periods (schematic)
+     - at most 16.1
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 0.09975
+   * - Divide ratio at 3.3 GHz, least over the output periods (schematic)
+     - at least 15.9
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 0.09691
+   * - Divide ratio at 3.3 GHz, largest over the output periods (schematic)
+     - at most 16.1
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 0.09972
+   * - Fastest 10-90% rise of divout into 20 fF (schematic)
+     - at least 50 ps
+     - 87.65
+     - 126.3
+     - 135.2
+     - 61.98
+     - 69.44
+     - 11.98 ps
+   * - Slowest 10-90% rise of divout into 20 fF (schematic)
+     - at most 150 ps
+     - 87.69
+     - 126.7
+     - 135.6
+     - 62.03
+     - 69.48
+     - 14.36 ps
+   * - Fastest 90-10% fall of divout into 20 fF (schematic)
+     - at least 50 ps
+     - 77.83
+     - 115.2
+     - 123.4
+     - 55.77
+     - 64.4
+     - 5.77 ps
+   * - Slowest 90-10% fall of divout into 20 fF (schematic)
+     - at most 150 ps
+     - 77.86
+     - 115.3
+     - 123.6
+     - 55.8
+     - 64.42
+     - 26.44 ps
+   * - Divider supply current at 4.8 GHz, enabled (schematic)
+     - at most 0.8 mA
+     - 0.6371
+     -
+     -
+     -
+     -
+     - 0.1629 mA
+   * - Divider supply current with en low, leakage only (schematic)
+     - at most 5 uA
+     - 1.188
+     - 1.174
+     - 1.583
+     - 1.02
+     - 2.003
+     - 2.997 uA
+   * - Largest swing of a divider node from the opposite rail, the bound of its sg13_lv terminals (schematic)
+     - at most 1.6 V
+     - 1.462
+     - 1.366
+     - 1.323
+     - 1.579
+     - 1.531
+     - 0.02081 V
+   * - Divider input capacitance on outp at 4.5 GHz (schematic)
+     - at most 10 fF
+     - 8.12
+     - 8.143
+     - 8.036
+     - 8.03
+     - 7.871
+     - 1.857 fF
+   * - Divider input capacitance on outn at 4.5 GHz (schematic)
+     - at most 10 fF
+     - 8.142
+     - 8.161
+     - 8.051
+     - 8.044
+     - 7.879
+     - 1.839 fF
+   * - Least reach of the chosen band beyond the target at both tuning ends, targets 3.7 to 4.3 GHz at a count step of 12.5 MHz or less, every corner's band table (RTL on the tables of the extracted core)
+     - at least 10 MHz
+     - 17.85
+     -
+     -
+     -
+     -
+     - 7.847 MHz

@@ -99,7 +99,8 @@ def table(rows, values):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 8 8 8 8 8 10", "",
              "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Margin"]
     for row in rows:
-        about = row["about"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
+        # a bar in a cell would open a substitution (|Kvco|)
+        about = row["about"].replace("|", "\\|") + (" (stretch, gates nothing)" if row.get("stretch") else "")
         entries = values.get(row["name"])
         unit = f" {row['unit']}" if row.get("unit") else ""
         limit = " and ".join(([f"at least {number(row['min'])}"] if "min" in row else []) +

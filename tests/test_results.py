@@ -84,6 +84,12 @@ def test_row_without_values_says_not_run(tmp_path, config):
     assert "Stretch (stretch, gates nothing)" in text
 
 
+def test_bars_in_a_description_are_escaped(tmp_path):
+    row = {"name": "kvco", "about": "Largest over least |Kvco|", "max": 2}
+    text = results.table([row], results.read_values(write_values(tmp_path, ["kvco,tt,1.4,,extracted"])))
+    assert "least \\|Kvco\\|" in text
+
+
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(ResultsError):
         results.read_values(write_values(tmp_path, ["tune_low,tt,fast,GHz,extracted"]))

@@ -73,57 +73,73 @@ below.
 ## 3. Results
 
 The table below gives each band's range over vtune 0.2 to 1.0 V at tt (1.2 V, 27 C) on the
-extracted core, from one run of `signoff sim signoff/shuvik.toml tune --corner tt --samples 0` (the
-command that `make sim` runs), written by `python3 -m shuvik.summary` from that run.
+extracted core with the divider on the outputs, from the tune run of the whole `.ci/run` of
+section 6, written by `python3 -m shuvik.summary` from that run's folder (`make sim` runs the same
+bench alone).
 
 | Band | Frequency (GHz) | Kvco at 0.6 V (MHz/V) | Tank, least (mV pk diff) | Output, least (mV pk diff) | Supply (mA) |
 |---|---|---|---|---|---|
-| 0 | 4.253 to 4.497 | 398 | 1119 | 688 | 5.30 |
-| 1 | 4.131 to 4.356 | 368 | 1106 | 688 | 5.28 |
-| 2 | 4.013 to 4.227 | 347 | 1091 | 687 | 5.28 |
-| 3 | 3.897 to 4.108 | 339 | 1074 | 687 | 5.27 |
-| 4 | 3.757 to 3.991 | 399 | 1059 | 687 | 5.28 |
-| 5 | 3.671 to 3.876 | 372 | 1048 | 687 | 5.27 |
-| 6 | 3.596 to 3.771 | 321 | 1042 | 687 | 5.27 |
-| 7 | 3.529 to 3.686 | 290 | 1033 | 688 | 5.25 |
+| 0 | 4.253 to 4.497 | 399 | 1114 | 682 | 5.93 |
+| 1 | 4.131 to 4.356 | 368 | 1101 | 682 | 5.92 |
+| 2 | 4.013 to 4.228 | 348 | 1088 | 682 | 5.91 |
+| 3 | 3.897 to 4.108 | 339 | 1073 | 682 | 5.91 |
+| 4 | 3.757 to 3.992 | 399 | 1055 | 682 | 5.92 |
+| 5 | 3.671 to 3.876 | 372 | 1045 | 682 | 5.90 |
+| 6 | 3.596 to 3.772 | 322 | 1039 | 683 | 5.90 |
+| 7 | 3.529 to 3.686 | 290 | 1032 | 684 | 5.89 |
 
-The sign-off rows on the extracted core follow, from the whole `.ci/run` on a clean clone described
-in section 6, each with its worst value over its corners (the mismatch rows over 8 fixed-seed
-samples at tt, start-up over the 16 band and vtune cases at ss_cold and ss_hot). The datasheet
-gives every row at every corner. The rows of the band-select search are not built yet and stand in
-signoff/pending.
+The sign-off rows follow, from the same run, each with its worst value over its corners (the
+mismatch rows over 8 fixed-seed samples at tt, start-up over the 16 band and vtune cases at ss_cold
+and ss_hot). In every bench the core is extracted while the buffer and divider are schematics, so
+signoff reports those rows as met on the schematic. The datasheet gives every row at every corner.
+The rows of the quadrature version are not built yet and stand in signoff/pending.
 
-| Row | Figure | Limit | Worst | Where |
-|---|---|---|---|---|
-| osc_tt, osc | tune.bands_ok | at least 8 | 8 | every corner |
-| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.589 | ff_hot |
-| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.490 | ss_hot |
-| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 64.6 | ss_cold |
-| tune_overlap_mismatch | tune.overlap_min_mhz | at least 0 MHz | 88.5 | tt, sample 1 of 8 |
-| startup | startup.t_start_ns | at most 20 ns | 5.94 | ss_hot, band 7, vtune 1.0 V |
-| output | tune.vout_min_mv | at least 400 mV | 635 | ff_hot |
-| idd | tune.idd_ma | at most 8 mA | 5.30 | tt |
-| kvco | tune.kvco_ratio | at most 2 | 1.43 | ss_hot |
-| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -112.2 | ff_hot, band 0, vtune 0.6 V |
-| model_freq | model.f_err_pct | at most 2% | 1.77 | ff_cold, band 6, vtune 0.6 V |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -112.2 | ff_hot |
-| pushing (stretch, missed) | push.pushing_mhz_per_v | at most 100 MHz/V | 128.4 | ff_hot |
-| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.073 | ss_cold |
-| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.491 | ss_cold |
-| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.097 | tt |
-| osc_ends (project) | osc_ends.bands_ok | at least 2 | 2 | tt |
-| tune_low_margin (project) | tune.f_low_ghz | at most 3.626 GHz | 3.589 | ff_hot |
-| tune_high_margin (project) | tune.f_high_ghz | at least 4.386 GHz | 4.490 | ss_hot |
-| search_overlap (project) | tune.overlap_min_mhz | at least 45 MHz | 64.6 | ss_cold |
-| search_overlap_mismatch (project) | tune.overlap_min_mhz | at least 45 MHz | 88.5 | tt, sample 1 of 8 |
-| kvco_margin (project) | tune.kvco_ratio | at most 1.6 | 1.43 | ss_hot |
-| pair_vpeak_margin (project) | tune.pair_vpeak_v | at most 1.5 V | 1.491 | ss_cold |
-| standby (project) | powerdown.idd_off_ua | at most 10 uA | 3.47 | ff_hot |
-| restart (project) | powerdown.t_restart_us | at most 100 us | 80.3 | ss_cold |
-| model_freq_tt (project) | model.f_err_pct | at most 2% | 1.36 | tt |
-| phase_noise_isf (project) | model.pn_isf_1mhz_dbc | at most -102 dBc/Hz | -110.2 | ff_hot, band 0, vtune 0.6 V |
-| phase_noise_agreement (project) | model.pn_gap_db | -3 to 3 dB | 2.32 | ss_cold |
-| tune_high_core (core) | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.488 | ss_hot, band 0, vtune 0.2 V |
+| Row | Figure | Limit | Worst | Where | Verdict |
+|---|---|---|---|---|---|
+| osc_tt, osc | tune.bands_ok | at least 8 | 8 | every corner | met on the schematic |
+| tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.590 | ff_hot | met on the schematic |
+| tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.490 | ss_hot | met on the schematic |
+| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 64.7 | ss_cold | met on the schematic |
+| tune_overlap_mismatch | overlap.overlap_min_mhz | at least 0 MHz | 88.5 | tt, sample 1 of 8 | met on the schematic |
+| startup | startup.t_start_ns | at most 20 ns | 5.94 | ss_hot, band 7, vtune 1.0 V | met on the schematic |
+| output | tune.vout_min_mv | at least 400 mV | 631 | ff_hot | met on the schematic |
+| idd | tune.idd_ma | at most 8 mA | 5.93 | tt, with the divider | met on the schematic |
+| kvco | tune.kvco_ratio | at most 2 | 1.43 | ss_hot | met on the schematic |
+| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -112.2 | ff_hot, band 0, vtune 0.6 V | met on the schematic |
+| model_freq | model.f_err_pct | at most 2% | 1.77 | ff_cold, band 6, vtune 0.6 V | met on the schematic |
+| afc_tt | afc.afc_margin_mhz | at least 0 MHz | 103.1 | tt | met on the schematic |
+| afc | afc.afc_margin_mhz | at least 0 MHz | 60.6 | ss_cold (ff_hot 60.6) | met on the schematic |
+| logic | logic.logic_failures | at most 0 | 0 | 920 cases, every corner's band table | met |
+| reset | logic.reset_unknowns | at most 0 | 0 | reset test | met |
+| flow | flow.flow_violations | at most 0 | 0 | routed shuvik_afc | met |
+| slack_slow | flow.slack_slow_ns | at least 0 ns | 0.272 | slow, hold | met |
+| slack_fast | flow.slack_fast_ns | at least 0 ns | 0.115 | fast, hold | met |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -112.2 | ff_hot | met on the schematic |
+| pushing (stretch, missed) | push.pushing_mhz_per_v | at most 100 MHz/V | 128.4 | ff_hot | missed on the schematic |
+| tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.073 | ss_cold | met |
+| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.490 | ss_cold | met on the schematic |
+| gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.097 | tt | met on the schematic |
+| osc_ends (project) | osc_ends.bands_ok | at least 2 | 2 | tt | met on the schematic |
+| tune_low_margin (project) | tune.f_low_ghz | at most 3.626 GHz | 3.590 | ff_hot | met on the schematic |
+| tune_high_margin (project) | tune.f_high_ghz | at least 4.386 GHz | 4.490 | ss_hot | met on the schematic |
+| search_overlap (project) | tune.overlap_min_mhz | at least 45 MHz | 64.7 | ss_cold | met on the schematic |
+| search_overlap_mismatch (project) | overlap.overlap_min_mhz | at least 45 MHz | 88.5 | tt, sample 1 of 8 | met on the schematic |
+| kvco_margin (project) | tune.kvco_ratio | at most 1.6 | 1.43 | ss_hot | met on the schematic |
+| pair_vpeak_margin (project) | tune.pair_vpeak_v | at most 1.5 V | 1.490 | ss_cold | met on the schematic |
+| standby (project) | powerdown.idd_off_ua | at most 10 uA | 3.47 | ff_hot | met on the schematic |
+| restart (project) | powerdown.t_restart_us | at most 100 us | 80.3 | ss_cold | met on the schematic |
+| model_freq_tt (project) | model.f_err_pct | at most 2% | 1.36 | tt | met on the schematic |
+| phase_noise_isf (project) | model.pn_isf_1mhz_dbc | at most -102 dBc/Hz | -110.2 | ff_hot, band 0, vtune 0.6 V | met on the schematic |
+| phase_noise_agreement (project) | model.pn_gap_db | -3 to 3 dB | 2.32 | ss_cold | met on the schematic |
+| div_ratio_high, div_ratio_low (project) | div.div_ratio_high, div_ratio_low | 15.9 to 16.1 | 15.997 to 16.0003 | ss_cold, ff_hot | met on the schematic |
+| div_edge_fast, div_edge_slow (project) | div.div_rise_ps_min, _max | 50 to 150 ps | 62.0 to 135.6 | ff_cold, ss_hot | met on the schematic |
+| div_fall_fast, div_fall_slow (project) | div.div_fall_ps_min, _max | 50 to 150 ps | 55.8 to 123.6 | ff_cold, ss_hot | met on the schematic |
+| div_idd (project) | div.div_idd_ma | at most 0.8 mA | 0.637 | tt, 4.8 GHz | met on the schematic |
+| div_standby (project) | div.div_idd_off_ua | at most 5 uA | 2.00 | ff_hot | met on the schematic |
+| div_vpeak (project) | div.div_vpeak_v | at most 1.6 V | 1.579 | ff_cold | met on the schematic |
+| div_load_p, div_load_n (project) | div.div_cin_ff, div_cin_n_ff | at most 10 fF | 8.16 | ss_cold | met on the schematic |
+| search_margin (project) | logic.search_margin_mhz | at least 10 MHz | 17.8 | ss_cold's band table | met |
+| tune_high_core (core) | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.488 | ss_hot, band 0, vtune 0.2 V | met |
 
 The phase noise is an estimate of the model: Leeson's expression with the noise factor from .noise
 at the operating point, plus FM terms for vtune's 1 kohm source, the varactor bias resistors and
@@ -204,32 +220,47 @@ fail the short row osc_ends on the extracted core (bands 0 and 7 at both vtune e
 secondary reversed, the pair entered at 4 um (schematic and layout script) and the varactor's gate
 and channel swapped (schematic generator and layout script). The fourth moves a figure of the
 model: the 3 pF tap capacitor left out (schematic and layout script) must fail model_freq_tt, the
-model's frequency row at tt, because the model holds tap at its DC level. One sits in the layout
-script alone, a pair gate strap sent to the wrong net, and must fail the core's LVS.
+model's frequency row at tt, because the model holds tap at its DC level. One sits in the search
+RTL, an expected count one too high (afc_expected_count), and must fail the logic row. One sits in
+the layout script alone, a pair gate strap sent to the wrong net, and must fail the core's LVS.
 
-A whole `.ci/run` on a clean clone of commit 6893703 with an empty HOME, held to 4 of the
-machine's 8 cores with taskset, exited 0 in 2503 s. The core configuration ended SIGNOFF PASS and
-the VCO configuration SIGNOFF OPEN, whose only failures are the seven rows of the band-select search
-listed in signoff/pending. Every fault was caught: the three osc_ends faults stopped bands 0 and 7
-at tt, tap_cap_missing raised the model's frequency error at tt to 4.14%, and the layout fault
-failed LVS.
+A whole `.ci/run` on a clean clone of commit a2378d2 with an empty HOME, held to 2 of the machine's
+8 cores with `taskset -c 0,1`, exited 0 in 92.3 minutes of wall time and 171.1 CPU-minutes (user
+plus system time of the whole `.ci/run`, /usr/bin/time), within the budgets of 100 minutes and
+180 CPU-minutes. Other runs shared the machine's remaining cores during it. The core
+configuration ended SIGNOFF PASS and the VCO configuration SIGNOFF OPEN, whose only failures are
+the eight rows of the quadrature version listed in signoff/pending. Every fault was caught: the
+three osc_ends faults stopped bands 0 and 7 at tt, tap_cap_missing raised the model's frequency
+error at tt above 2%, afc_expected_count failed the logic row, and the layout fault failed LVS.
 
-The run took 137.6 CPU-minutes (user plus system time of the whole `.ci/run`, /usr/bin/time),
-within the budget of 180 CPU-minutes. The table gives each step's share as `make test`
-prints it (bash's time of the sign-off command and the simulations that it waits for).
+The table gives each configuration's share as `make test` prints it (bash's time of the sign-off
+command and the simulations that it waits for).
 
 | Step | Verdict | Wall | CPU |
 |---|---|---|---|
-| installs, netlists, layout, extraction, pytest (220 passed, 3 listed misses), own rule checks | pass | about 21 s | 0.4 CPU-min |
-| `signoff run signoff/core.toml` | SIGNOFF PASS | 65 s | 2.9 CPU-min |
-| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN (the search's rows) | 2417 s | 134.3 CPU-min |
+| installs, netlists, layout, extraction, cosim, pytest (247 passed, 3 listed misses), own rule checks | pass | about 32 s | 0.6 CPU-min |
+| `signoff run signoff/core.toml` | SIGNOFF PASS | 66 s | 1.9 CPU-min |
+| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN (the quadrature version's rows) | 5440 s | 168.6 CPU-min |
 
-Within the VCO configuration, the 13 tune runs (five corners and eight mismatch samples at tt) take
-5.3 to 5.5 CPU-minutes each and the five model runs 6.0 to 6.4, summed from each run's ngspice
-analyses. The longest single run is the model at ss_cold, 6.4 CPU-minutes. CPU time grows when
-every core runs ngspice: an earlier whole run of commit 3b5fa43 on 6 cores, in which the model at
-tt and the model's fault did not run, took 177 CPU-minutes. The run was not repeated on a 2-core
-machine.
+Within the VCO configuration, ngspice's analysis time sums to the figures below for each bench
+(from each run's log; the model's from its own CPU lines, the logic bench and flow not included).
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| afc | 3 | 75.5 | 26.6 (ss_cold) |
+| tune | 5 | 29.6 | 6.3 |
+| model | 5 | 19.7 | 4.1 |
+| overlap | 8 | 13.9 | 2.2 |
+| startup | 32 | 8.2 | 0.4 |
+| div | 5 | 4.7 | 1.0 |
+| tail_enable, push, powerdown, osc_ends | 16 | 3.8 | 0.4 |
+| faults (with their rebuilds' runs) | 5 | 5.6 | 4.4 (tap_cap_missing) |
+
+The three afc runs are the longest in CI at 23.1 to 26.6 CPU-minutes each, more than the 20 that
+a single run may take and about twice the search's budget of 12. The four windows of one search
+need 1.97 us of the whole VCO with its divider at the fastest reference, and a 5 ps time point
+costs about 4 CPU-milliseconds (design notes, section 4.3). The search in window 3 is a make
+target outside CI (`make afc-long`).
 
 The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
 "Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
