@@ -19,7 +19,7 @@ Shuvik afc_long: band-select search in the longest window
 
 * ---- analysis --------------------------------------------------------------
 * Only the tail of the run is kept: the post needs done, the band and the three
-* frequency windows, and eprint gives the search's events.
+* frequency windows.
 .save v(outp) v(outn) v(vt) v(vdd) v(b0) v(b1) v(b2) v(busy) v(done) v(range_error)
 
 .control
@@ -44,7 +44,6 @@ let done = v(done)
 let error = v(range_error)
 let vdd = v(vdd)
 wrdata afc.dat vout vtune vdd b0 b1 b2 busy done error
-eprint d_done d_b2 d_b1 d_b0
 let afc_target_mhz = 3944
 let afc_t_low_ns = t_low*1e9
 let afc_t_high_ns = t_high*1e9

@@ -457,7 +457,8 @@ and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, 
 through 1 kohm and the band bits driven from the RTL's bridge through 1 kohm. After done, vtune
 steps to 0.2 and then 1.0 V, and the chosen band's frequency is measured at each end.
 
-All three searches for 4.0 GHz ended at 1967 ns with band 3 and no range error. The table
+All three searches for 4.0 GHz chose band 3 with no range error, and done was high over the
+whole saved record from 1980 ns. The table
 gives the chosen band's frequencies in the same run beside the tune bench's band 3 (extracted
 core, 5 ps step in both). In each search the fourth window measured a neighbour of band 3, so the
 band returns to 3 as done rises, and the figure at vcal is read 17 to 23 ns later. The ends are
@@ -480,6 +481,11 @@ At the tuning ends the two benches agree within 4.5 MHz, while the reading at vc
 14.7 MHz above the tune bench at tt and ss_cold. Each run costs about twice its budget
 of 12 CPU-minutes and more than the 20 that a single CI run may take, because the four windows
 need 1.97 us of the whole VCO at the fastest reference (design notes, section 4.3).
+
+The search in window 3 (`make afc-long`, run at tt alone) looked for 3944 MHz from a 98.6 MHz
+reference, a count step of 6.16 MHz, and chose band 4, which reached 3.9928 GHz at vtune 0.2 V and
+3.7602 GHz at 1.0 V, a margin of 48.8 MHz (the logic bench's tt table gives band 4 a reach of
+47.7 MHz above this target).
 
 The kit's stock OpenROAD flow places and routes shuvik_afc (1,643 instances, 20,840 um2 of cells
 in a 42,816 um2 core) with clk_div at 300 MHz and clk_ref at 100 MHz, and times it at the slow

@@ -631,6 +631,15 @@ whole search. The 12-minute budget and the 20-minute limit of a single run stay 
 search's four windows need 1.97 us of the VCO at the fastest reference, and a time point of the
 whole VCO with the divider costs about 4 CPU-milliseconds at 5 ps.
 
+The afc post also printed afc_t_done_ns from ngspice's eprint of done and the band bits. With
+the record starting at t_save, eprint gave one row for every event before it, stamped with the
+time of the last one. In the afc bench the band returns to its kept code as done rises, so the
+stamp (1967.05 ns) was the time of done. In the search in window 3 at tt the kept band is the one
+that the fourth window measured, so the stamp was the start of that window (8323.5 ns) while done
+rose one window later (about 272 reference cycles, 2.76 us), before the record began at 11.13 us. The post no longer prints a done
+time and the decks no longer call eprint; done high over the whole record is what the margin
+needs.
+
 4.4 Timing of the search logic's crossings
 ------------------------------------------
 

@@ -3,8 +3,6 @@
 # ============================================================================
 import re
 
-import numpy as np
-
 from .waveform import MeasurementError, average, column, frequency, window
 
 WINDOW_S = 6e-9
@@ -89,34 +87,3 @@ def search_figures(waves, settings):
                     "afc_f_vt100_ghz": f_bottom / 1e9,
                     "afc_margin_mhz": min(f_top - target_hz, target_hz - f_bottom) / 1e6})
     return figures
-
-
-def eprint_times(text, node):
-    """Times at which an event node went to 1, from eprint's table of several nodes."""
-    lines = text.splitlines()
-    try:
-        start = next(index for index, line in enumerate(lines) if line.strip() == "Time or Step")
-    except StopIteration:
-        return np.array([])
-    names = []
-    index = start + 1
-    while index < len(lines) and lines[index].strip():
-        names.append(lines[index].strip())
-        index += 1
-    if node not in names:
-        return np.array([])
-    column = names.index(node) + 1
-    times = []
-    for line in lines[index:]:
-        words = line.split()
-        if len(words) != len(names) + 1:
-            if words and times:
-                break
-            continue
-        try:
-            time = float(words[0])
-        except ValueError:
-            break
-        if words[column].startswith("1"):
-            times.append(time)
-    return np.array(times)

@@ -193,9 +193,6 @@ def post_afc():
     if not figures["afc_done"]:
         print("done never rose before the tuning steps: margin printed as minus the target",
               file=sys.stderr)
-    done_times = afc.eprint_times(text, "d_done")
-    if len(done_times):
-        emit("afc_t_done_ns", done_times[0] * 1e9)
     for name, value in figures.items():
         emit(name, value)
 

@@ -132,28 +132,3 @@ def test_logged_value_takes_the_last():
     assert afc.logged_value("x = 1\nx = 2.5e+00\n", "x") == 2.5
     with pytest.raises(afc.MeasurementError):
         afc.logged_value("x = nan?\n", "x")
-
-
-EPRINT = """**** Results Data ****
-
-Time or Step
-d_done
-d_b2
-d_b1
-d_b0
-
-
-0.0000000000e+00    0s    1s    0s    0s
-1.9670509310e-06    1s    0s    1s    1s
-
-
-
-**** Messages ****
-"""
-
-
-def test_done_time_from_eprint():
-    assert afc.eprint_times(EPRINT, "d_done") == pytest.approx([1.9670509310e-06])
-    assert afc.eprint_times(EPRINT, "d_b2") == pytest.approx([0.0])
-    assert len(afc.eprint_times(EPRINT, "d_busy")) == 0
-    assert len(afc.eprint_times("no table\\n", "d_done")) == 0

@@ -260,7 +260,11 @@ The three afc runs are the longest in CI at 23.1 to 26.6 CPU-minutes each, more 
 a single run may take and about twice the search's budget of 12. The four windows of one search
 need 1.97 us of the whole VCO with its divider at the fastest reference, and a 5 ps time point
 costs about 4 CPU-milliseconds (design notes, section 4.3). The search in window 3 is a make
-target outside CI (`make afc-long`).
+target outside CI (`make afc-long`). Its run at tt, `signoff sim signoff/shuvik.toml afc_long
+--corner tt` on commit a2378d2, searched for 3944 MHz (ndiv 40 at 98.6 MHz, a count step of
+6.16 MHz) and chose band 4 with no range error, which reached 3.9928 GHz at vtune 0.2 V and
+3.7602 GHz at 1.0 V, a margin of 48.8 MHz, in 139.3 CPU-minutes. Its runs at ss_cold and ff_hot,
+about 2.3 CPU-hours each, were not run.
 
 The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
 "Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
