@@ -42,7 +42,9 @@ grep -v 'finish called' "$build/afc_tb.log" "$build/afc_reset_tb.log" | sed 's/^
 missing=0
 for figure in logic_failures search_margin_mhz search_margin_tt_mhz \
               search_margin_ss_cold_mhz search_margin_ss_hot_mhz \
-              search_margin_ff_cold_mhz search_margin_ff_hot_mhz; do
+              search_margin_ff_cold_mhz search_margin_ff_hot_mhz drift_margin_mhz \
+              drift_margin_ss_cold_to_ss_hot_mhz drift_margin_ss_hot_to_ss_cold_mhz \
+              drift_margin_ff_cold_to_ff_hot_mhz drift_margin_ff_hot_to_ff_cold_mhz; do
     grep -q "^$figure = " "$build/afc_tb.log" || missing=1
 done
 grep -q '^reset_unknowns = ' "$build/afc_reset_tb.log" || missing=1

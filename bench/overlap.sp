@@ -23,7 +23,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam band = $code
   alterparam point = $index
   reset
-  tran 2p 14n 0 5p
+  tran 2p 13n 6.9n 5p
   rusage time traniter tranpoints accept rejected
   let tank = v(xvco.dp) - v(xvco.dn)
   let vout = v(outp) - v(outn)

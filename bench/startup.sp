@@ -58,13 +58,17 @@ destroy all
 reset
 
 * seed check, en low
-tran 1p 1n 0 1p
+* As short as the sizing run, since the post reads only the first peak.
+tran 1p 0.25n 0 1p
 rusage time traniter tranpoints accept rejected
 let tank = v(xvco.dp) - v(xvco.dn)
 wrdata seed.dat tank
 destroy all
 
 * start-up, en rising
+* Keep the 30 ns. The amplitude still grows by up to 0.5% per 2.5 ns at 20 ns,
+* so final is the mean of whatever 5 ns end the run, and a run that ends at
+* 22 ns once settled reads 5 of the 32 row cases a cycle early.
 alterparam en_on = 1
 reset
 tran 2p 30n 0 5p

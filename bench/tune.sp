@@ -4,7 +4,9 @@ Shuvik tune: every band at vtune 0.2, 0.55, 0.65, 0.72 and 1.0 V
 * ============================================================================
 * Each band and tuning point is its own run from the DC operating point with en
 * high. A charge kick starts the tank near its final amplitude, and the post
-* measures 8 to 14 ns after it (shuvik/tune.py holds the same window).
+* measures 7 to 13 ns after it (shuvik/tune.py holds the same window).
+* Output starts at 6.9 ns: ngspice writes from the first time point at or after
+* tstart, which can fall just past it, and the window must lie inside the data.
 
 .param band = 0
 .param point = 0
@@ -34,7 +36,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam band = $code
   alterparam point = $index
   reset
-  tran 2p 14n 0 5p
+  tran 2p 13n 6.9n 5p
   rusage time traniter tranpoints accept rejected
   let tank = v(xvco.dp) - v(xvco.dn)
   let vout = v(outp) - v(outn)

@@ -218,7 +218,7 @@ plotted in phase_noise.png. Below about 300 kHz the tail's 1/f noise dominates t
 
 The second estimate (model.pn_isf_1mhz_dbc) is taken at the worst point of the first. The
 impulse sensitivity function of the tank (Hajimiri and Lee) is measured with charge impulses of 1%
-of the tank's charge swing at 16 phases on each of dp, dn and tap in a transistor transient on the
+of the tank's charge swing at 10 phases on each of dp, dn and tap in a transistor transient on the
 extracted core. The pair's white and 1/f noise is taken from .noise at 64 biases along the
 steady-state waveform and weighted by the function, and the tank's losses, the tail and the FM
 terms are added. The first estimate is the optimistic one, by 1.3 to 2.3 dB over the corners,

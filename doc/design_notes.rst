@@ -446,6 +446,15 @@ The changes:
   4 runs of 14 ns) rather than osc_tt, and the model's fault fails model_freq_tt, which runs the
   model at tt alone.
 
+The seed check with en low runs 0.25 ns, as the sizing run does, rather than 1 ns. The post reads
+only its first peak, which is the same to every written digit in the four cases run both ways, and
+the check's analysis takes 0.4 to 0.8 s rather than 1.3 to 1.4 s. A start-up run that ends at 22 ns
+once the peaks of the two halves of its last 5 ns agree within 1% would save about a quarter of its
+time, but the amplitude still grows by up to 0.5% per 2.5 ns at 20 ns, and final is the mean of
+whatever 5 ns end the run. Five of the 32 row cases then read one cycle early (0.26 to 0.27 ns:
+bands 4 at vtune 1.0 V and 6 at 0.2 V at both ss corners, band 7 at 0.2 V at ss_cold), so the
+start-up runs keep 30 ns.
+
 2.9 Second phase-noise estimate
 -------------------------------
 
@@ -480,6 +489,72 @@ The first whole run on the re-centred core failed the model at tt: the impulse r
 with a step far below the printed digits, so its last two time stamps in the wrdata file were
 equal and the reader refused the file. The reader now keeps the later of two equal time stamps and
 still fails a file whose time goes back.
+
+2.11 Model run time
+-------------------
+
+The model took about 235 CPU-seconds a corner, most of it in its own band transients and its
+impulse runs. Two changes cut the simulated time without dropping a band, a tuning point or a
+site (model bench, before at commit a2378d2):
+
+* A 0.64 pC kick between the drains at 0.1 ns, the kick of the other benches, replaces the 10 fC
+  seed in the band transients and the impulse runs. By 1.5 ns every band at tt has its amplitude
+  within 0.15% of where it rests, against about 3 ns from the seed, so the first tuning point and
+  the first impulse now come at 2.5 ns rather than 4.5 ns. The gate node starts some 15 mV lower
+  and relaxes with its 4 ns time constant; the fit reads it as it stands. Every transistor
+  frequency moved up by 1 to 2 MHz (0.03%), at the late tuning points as much as at the first, so
+  the shift comes from where the 5 ps steps fall on the cycle rather than from settling.
+* Ten impulse phases a site rather than sixteen, with the Fourier fit taken to the fourth harmonic
+  rather than the fifth. With sixteen phases at tt (band 5, vtune 0.6 V) the fourth harmonic of
+  Gamma was 0.085 at dp against 0.510 for the fundamental, and 0.076 at tap against 0.146 for
+  the second; the fifth was 0.027 or less. Eight phases, fitted to the third harmonic, read the
+  estimate within 0.05 dB of sixteen, but only because the terms moved against each other: the
+  tail's term at the carrier's harmonics fell 2 dB and the fit residual at dp rose from 1.3% to
+  8.5%. Ten phases read every term above 1% of the total within 0.2 dB of sixteen, and the sum
+  within 0.01 dB.
+
+Shorter windows were tried as well and left out. Tap windows that skip 1.0 ns rather than 1.2 ns
+read the tail sensitivity up to 5% low and single points up to 0.23 dB lower, and windows that
+measure 1.2 ns rather than 1.3 ns moved the worst point 0.13 dB lower for 5% of the transients'
+time points.
+
+The table gives the CPU seconds of each part from two runs of each at tt, one bench to a core:
+the first pair apart, the second pair side by side at a load near 6.5, with the time points
+written, which do not depend on the load.
+
+==================  ==============  ==============  ============================
+Part at tt          CPU before (s)  CPU after (s)   Time points before / after
+==================  ==============  ==============  ============================
+band transients     143.3, 165.8    135.5, 145.7    64,649 / 61,449
+impulse runs        61.9, 68.4      49.1, 45.0      28,764 / 20,664
+driven core         18.0, 17.4      18.7, 17.1      unchanged
+noise decks         8.9, 9.4        10.1, 8.8       unchanged
+whole model         232.1, 261.0    213.4, 216.6
+==================  ==============  ==============  ============================
+
+At tt the figures moved as follows: model.pn_1mhz_dbc -113.757 to -113.695 dBc/Hz,
+model.f_err_pct 1.3583 to 1.3296%, model.pn_isf_1mhz_dbc -111.724 to -111.672 dBc/Hz and
+model.pn_gap_db 2.033 to 2.022 dB. At the other four corners, against the whole CI run of a2378d2,
+they moved by at most 0.13 dB, 0.04%, 0.10 dB and 0.16 dB in the same order. With the tap capacitor left out the error at tt
+reads 4.11% (4.14% before), so the fault still fails model_freq_tt.
+
+2.12 Tuning point length
+------------------------
+
+The tune, overlap and osc_ends runs stop at 13 ns rather than 14 ns, write from 6.9 ns rather
+than 0, and the window is 7 to 13 ns. The frequency still drifts by about 0.3 MHz a nanosecond at
+8 ns, so every start is a choice: moving it 1 ns earlier read each point within 0.016% at every
+corner, under the 0.02% that trapezoidal integration adds (section 2.8), while 2 ns earlier moved
+the least overlap at ss_cold by 1.05 MHz and the least output by 0.9 mV. The two halves of the
+window agree within 0.13% in amplitude at every corner (ss_cold the worst), against the 2% of the
+check. ngspice writes from the first time point at or after tstart (6.9025 ns here), so the output starts
+0.1 ns ahead of the window.
+
+A tune run at tt took 104861 time points rather than 112861, 345.4 rather than 364.9 s of
+analysis and 358.7 rather than 381.0 CPU-seconds in all; an overlap sample 98 rather than 105 s of
+analysis. At tt f_low went from 3.52895 to 3.52874 GHz, f_high 4.49739 to 4.49742 GHz, least
+overlap 89.529 to 89.697 MHz, Kvco ratio 1.37626 to 1.37481, output 681.959 mV unchanged, supply
+5.93102 to 5.93667 mA, pair peak 1.41628 to 1.41629 V and gate swing ratio 1.09662 to 1.09671.
 
 3. Crossings
 ============

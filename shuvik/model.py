@@ -15,7 +15,7 @@ BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1.0e6
 CURVE_OFFSETS_HZ = np.logspace(4, 7, 31)
 TERMS = ("leeson", "vtune", "varactor_bias", "tail")
-ISF_HARMONICS = 5
+ISF_HARMONICS = 4
 ISF_SAMPLES = 64
 ISF_WHITE_HZ = 100e6
 

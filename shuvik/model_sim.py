@@ -28,10 +28,12 @@ VTUNE_POINTS = (0.2, 0.6, 1.0)
 # voltage averaged over the same cycles as the frequency. The tap steps move the
 # amplitude, which settles in about a nanosecond, so they skip longer.
 # vtune is driven through 100 ohm here so that its steps settle within a window;
-# the 1 kohm source of the loop filter belongs to the noise deck. The first point
-# starts 4.5 ns after the seed: by then every band at tt and ss_cold has its
-# amplitude within 0.2% and its frequency within 1e-4 of where they rest.
-FIRST_POINT_NS = 4.5
+# the 1 kohm source of the loop filter belongs to the noise deck. A 0.64 pC kick
+# between the drains at 0.1 ns, as in the other benches, starts the tank near its
+# final amplitude, and the first point starts at 2.5 ns: at tt every band then has
+# its amplitude within 0.15% of where it rests. The gate node is still some 15 mV
+# below its rest there, which the fit reads as it stands.
+FIRST_POINT_NS = 2.5
 MOVE_NS = 0.5
 #               vtune  tap  gate  skip  length
 STEPS = ((1,     0,    0,   0.3,  1.6),
@@ -49,7 +51,7 @@ VTUNE_STEP_V = 0.05
 TAP_STEP_A = 0.2e-3
 GATE_STEP_A = 40e-6
 VTUNE_SOURCE_OHM = 100
-SEED_V = 10
+KICK = "ikick  xvco.dn xvco.dp pulse(0 8m 0.1n 20p 20p 60p)\n"
 
 # ---- driven core ------------------------------------------------------------------
 # Each point is driven at its own transistor frequency. The fundamental of three
@@ -364,10 +366,7 @@ def transient_deck(header, netlist, flat):
             + f"itap   0      xvco.tap  {tap}\n"
             + f"igp    0      {gate_p}  {gate}\n"
             + f"ign    0      {gate_n}  {gate}\n"
-            + f"vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {SEED_V})\n"
-            + f"vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-SEED_V})\n"
-            + "cseedp seedp  xvco.dp  1f\n"
-            + "cseedn seedn  xvco.dn  1f\n"
+            + KICK
             + f".save v(xvco.dp) v(xvco.dn) v(xvco.gp) v(xvco.gn) v(xvco.tap) v(vt) v({gate_p}) v({gate_n})\n"
             + ".control\n"
             + "set wr_singlescale\n"
@@ -651,17 +650,19 @@ def spectrum(path):
 # their own impulses alone. A charge at dp or dn moves tap, which relaxes over a few cycles, and
 # what an impulse leaves unsettled is then counted at the next phase of the same site. The first
 # impulse comes once the amplitude has settled; the gate node's slower drift is in the reference
-# as well, and drops out of the difference.
+# as well, and drops out of the difference. Ten phases carry the fit to the fourth harmonic,
+# which is 17% of the fundamental at dp and half the second harmonic at tap; eight phases lose
+# it, and their fit residual at dp was 8.5% against 1.3% for sixteen.
 ISF_SITES = ("dp", "dn", "tap")
-ISF_PHASES = 16
-ISF_SETTLE_NS = 4.5
+ISF_PHASES = 10
+ISF_SETTLE_NS = 2.5
 ISF_SPACING_CYCLES = 5
 ISF_SITE_GAP_CYCLES = 10
 ISF_SKIP_CYCLES = 2
 ISF_CHARGE_FRACTION = 0.01
 ISF_LINEARITY_SITE = "dp"
 ISF_LINEARITY_SCALE = 2.0
-ISF_LINEARITY_SLOTS = (2, 6, 10, 14)
+ISF_LINEARITY_SLOTS = (1, 4, 6, 9)
 ISF_PULSE_S = 5e-12
 GATE_CHECK_A = 20e-6
 GATE_CHECK_NS = 10.0
@@ -671,7 +672,7 @@ GATE_CHECK_WINDOW_NS = 3.0
 def isf_schedule(period_s, charge_c):
     """Each site's run: its impulses as (site, slot, time s, charge C, repeat) and its end in s.
 
-    The impulses start ISF_SETTLE_NS after the seed and fall ISF_SPACING_CYCLES and a fraction
+    The impulses start ISF_SETTLE_NS into the run and fall ISF_SPACING_CYCLES and a fraction
     apart: slot j of ISF_PHASES is aimed at phase 2 pi j / ISF_PHASES from the run's first
     impulse. The run at ISF_LINEARITY_SITE then repeats some slots with a larger charge. A run
     ends ISF_SITE_GAP_CYCLES after the cycle of its last impulse began, so that the last impulse
@@ -732,10 +733,7 @@ def isf_deck(header, netlist, flat, point, runs):
              vco_sources(f"dc {point['vtune']}"),
              f"igp    0      {gate_p}  {gate}\n",
              f"ign    0      {gate_n}  {gate}\n",
-             f"vseedp seedp  0      pwl(0 0 0.1n 0 0.105n {SEED_V})\n",
-             f"vseedn seedn  0      pwl(0 0 0.1n 0 0.105n {-SEED_V})\n",
-             "cseedp seedp  xvco.dp  1f\n",
-             "cseedn seedn  xvco.dn  1f\n"]
+             KICK]
     for site, (impulses, _) in runs.items():
         lines += [f"vpulse_{site} pulse_{site} 0 {isf_pulses(impulses, site)}\n",
                   f"gimp_{site} 0 xvco.{site} pulse_{site} 0 {{isf_{site}}}\n"]

@@ -8,12 +8,12 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
 
 # ---- band schedule ------------------------------------------------------------
 # Times in seconds. Every tuning point is its own run, kicked near its final
-# amplitude at 0.1 ns. The window starts after about two time constants of the
-# varactor gate node (near 4 ns on the extracted core), where f is within 0.05%
-# of its value 30 ns on, and holds 18 cycles at F_MIN_HZ.
+# amplitude at 0.1 ns. From 7 ns each frequency reads within 0.02% of its reading
+# 1 ns later at every corner, and the window holds 18 cycles at F_MIN_HZ. The
+# decks stop at the window's end and write from 0.1 ns before its start.
 VTUNE_POINTS = (0.2, 0.55, 0.65, 0.72, 1.0)
 VCAL = 0.72
-WINDOW = (8e-9, 14e-9)
+WINDOW = (7e-9, 13e-9)
 MIN_CYCLES = 16
 F_MIN_HZ = 3.0e9
 F_MAX_HZ = 5.0e9

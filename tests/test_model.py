@@ -360,6 +360,27 @@ def test_isf_of_an_ideal_tank_hand_value():
         model.isf_dbc(-1.0, 1e6)
 
 
+def test_isf_between_phases_from_the_fourier_fit():
+    # Gamma = 0.2 - sin(x) + 0.3 cos(2x) - 0.1 sin(3x) + 0.08 cos(4x) at the ten phases of a site,
+    # a little off their aim as the measured phases are: the fit holds it between them as well
+    slots = np.arange(model_sim.ISF_PHASES)
+    x = 2 * math.pi * slots / model_sim.ISF_PHASES + 0.05 * np.sin(slots)
+
+    def gamma(phase):
+        return (0.2 - np.sin(phase) + 0.3 * np.cos(2 * phase) - 0.1 * np.sin(3 * phase)
+                + 0.08 * np.cos(4 * phase))
+
+    coefficients = model.fourier_fit(x, gamma(x), model.ISF_HARMONICS)
+    between = 2 * math.pi * (np.arange(64) + 0.5) / 64
+    assert model.fourier_value(coefficients, between) == pytest.approx(gamma(between), abs=1e-9)
+    dc, rms = model.gamma_dc_rms(coefficients)
+    assert dc == pytest.approx(0.2, abs=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.04 + 0.5 * (1 + 0.09 + 0.01 + 0.0064)), rel=1e-9)
+    # more harmonics than the phases can hold fail
+    with pytest.raises(MeasurementError):
+        model.fourier_fit(x, gamma(x), 5)
+
+
 def test_isf_weights_of_cyclostationary_noise():
     x = 2 * math.pi * (np.arange(64) + 0.5) / 64
     gamma = -np.sin(x)
@@ -469,23 +490,23 @@ def test_local_frequency_and_settled_gate_sensitivity():
 
 
 def test_isf_schedule_by_hand():
-    # 0.25 ns period: dp at 4.5 + 1.25 j + 0.25 j / 16 ns, repeats after a 10-cycle gap, each run
+    # 0.25 ns period: dp at 2.5 + 1.25 j + 0.25 j / 10 ns, repeats after a 10-cycle gap, each run
     # ending 10 cycles after its last impulse's cycle began
     runs = model_sim.isf_schedule(0.25e-9, 1e-15)
     assert list(runs) == list(model_sim.ISF_SITES)
     dp, dp_end = runs["dp"]
-    assert [impulse[2] for impulse in dp[:3]] == pytest.approx([4.5e-9, 5.765625e-9, 7.03125e-9])
-    assert all(impulse[0] == "dp" and not impulse[4] and impulse[3] == 1e-15 for impulse in dp[:16])
-    repeats = dp[16:]
+    assert [impulse[2] for impulse in dp[:3]] == pytest.approx([2.5e-9, 3.775e-9, 5.05e-9])
+    assert all(impulse[0] == "dp" and not impulse[4] and impulse[3] == 1e-15 for impulse in dp[:10])
+    repeats = dp[10:]
     assert [impulse[1] for impulse in repeats] == list(model_sim.ISF_LINEARITY_SLOTS)
     assert all(impulse[4] and impulse[3] == 2e-15 for impulse in repeats)
-    assert repeats[0][2] == pytest.approx((4.5 + 85 * 0.25 + 2 / 16 * 0.25) * 1e-9)
-    assert dp_end == pytest.approx((4.5 + 110 * 0.25) * 1e-9)
+    assert repeats[0][2] == pytest.approx((2.5 + 55 * 0.25 + 1 / 10 * 0.25) * 1e-9)
+    assert dp_end == pytest.approx((2.5 + 80 * 0.25) * 1e-9)
     for site in ("dn", "tap"):
         impulses, end = runs[site]
-        assert len(impulses) == 16 and all(impulse[0] == site for impulse in impulses)
-        assert impulses[-1][2] == pytest.approx((4.5 + 75.9375 * 0.25) * 1e-9)
-        assert end == pytest.approx((4.5 + 85 * 0.25) * 1e-9)
+        assert len(impulses) == 10 and all(impulse[0] == site for impulse in impulses)
+        assert impulses[-1][2] == pytest.approx((2.5 + 45.9 * 0.25) * 1e-9)
+        assert end == pytest.approx((2.5 + 55 * 0.25) * 1e-9)
     assert model_sim.isf_gate_step_s(runs) == dp_end
 
 
@@ -494,8 +515,8 @@ def test_isf_pulses_carry_the_charge():
     text = model_sim.isf_pulses(runs["dn"][0], "dn")
     values = [float(word.rstrip("n")) for word in text[4:-1].split()]
     time, current = np.array(values[0::2]) * 1e-9, np.array(values[1::2])
-    assert np.trapezoid(current, time) == pytest.approx(16 * 3e-15, rel=1e-3)
-    assert time[np.argmax(current)] == pytest.approx(4.5e-9, abs=1e-13)
+    assert np.trapezoid(current, time) == pytest.approx(10 * 3e-15, rel=1e-3)
+    assert time[np.argmax(current)] == pytest.approx(2.5e-9, abs=1e-13)
     with pytest.raises(MeasurementError):
         model_sim.isf_pulses(runs["dn"][0], "dp")
 
@@ -513,6 +534,21 @@ def test_isf_deck_runs_each_site_alone():
     step_ns = model_sim.isf_gate_step_s(runs) * 1e9
     assert f"tran 2p {step_ns + 2 * model_sim.GATE_CHECK_NS:.4f}n" in control
     assert f"{step_ns + 0.05:.4f}n 2e-05" in deck
+
+
+def test_kick_charge_in_both_transient_decks():
+    # 8 mA over 60 ps flat and two 20 ps edges: 0.64 pC from dn into dp at 0.1 ns
+    words = model_sim.KICK.split()
+    assert words[1:3] == ["xvco.dn", "xvco.dp"]
+    pulse = model_sim.KICK[model_sim.KICK.index("(") + 1:model_sim.KICK.index(")")]
+    low, high, delay, rise, fall, width = [model_sim.spice_number(word) for word in pulse.split()]
+    assert (high - low) * (width + (rise + fall) / 2) == pytest.approx(0.64e-12, rel=1e-9)
+    assert delay == pytest.approx(0.1e-9)
+    runs = model_sim.isf_schedule(0.25e-9, 1e-15)
+    assert model_sim.KICK in model_sim.isf_deck("header.spice", "cells.spice", True,
+                                                 {"band": 5, "vtune": 0.6}, runs)
+    transient = model_sim.transient_deck("header.spice", "cells.spice", True)
+    assert model_sim.KICK in transient and "seed" not in transient
 
 
 def site_responses(freq, q_max, site, noise=None):

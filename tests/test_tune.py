@@ -2,6 +2,7 @@
 # test_tune.py    tune figures: band counting, worst picking, overlap, Kvco
 # ============================================================================
 import math
+import os
 
 import numpy as np
 import pytest
@@ -246,3 +247,54 @@ def test_switch_missing_node_fails():
     point = {name: np.zeros(10) for name in tune.SWITCH_NODES if name != "sw0"}
     with pytest.raises(MeasurementError):
         tune.switch_drain_gate_peak_v(point)
+
+
+# ---- bench decks --------------------------------------------------------------
+BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
+DECKS = ("tune.sp", "overlap.sp", "osc_ends.sp")
+SCALES = {"p": 1e-12, "n": 1e-9}
+
+
+def seconds(word):
+    if word[-1] in SCALES:
+        return float(word[:-1]) * SCALES[word[-1]]
+    return float(word)
+
+
+def deck_output(deck):
+    """tstart and tstop of the one tran line of a bench deck."""
+    with open(os.path.join(BENCH, deck)) as handle:
+        lines = [line.split() for line in handle if line.split()[:1] == ["tran"]]
+    assert len(lines) == 1
+    return seconds(lines[0][3]), seconds(lines[0][2])
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_writes_just_the_window(deck):
+    start, stop = deck_output(deck)
+    assert stop == pytest.approx(tune.WINDOW[1], rel=1e-9)
+    assert tune.WINDOW[0] - 0.2e-9 <= start <= tune.WINDOW[0] - 20e-12
+
+
+def test_output_from_the_deck_start_measures():
+    start, _ = deck_output("tune.sp")
+    waves = synthetic_waves(4.2e9, 0.8, 0.5, 0.55, stop=tune.WINDOW[1] + 10e-12)
+    keep = waves["time"] >= start
+    waves = {name: value[keep] for name, value in waves.items()}
+    result = tune.measure_point(waves, *tune.WINDOW, vtune=0.55)
+    assert result["f_hz"] == pytest.approx(4.2e9, rel=1e-4)
+    assert result["tank_v"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_output_starting_inside_the_window_fails():
+    waves = synthetic_waves(4.2e9, 0.8, 0.5, 0.55, stop=tune.WINDOW[1] + 1e-9)
+    keep = waves["time"] >= tune.WINDOW[0] + 2.5e-12
+    waves = {name: value[keep] for name, value in waves.items()}
+    with pytest.raises(MeasurementError):
+        tune.measure_point(waves, *tune.WINDOW, vtune=0.55)
+
+
+def test_output_ending_before_the_window_end_fails():
+    waves = synthetic_waves(4.2e9, 0.8, 0.5, 0.55, stop=tune.WINDOW[1] - 5e-12)
+    with pytest.raises(MeasurementError):
+        tune.measure_point(waves, *tune.WINDOW, vtune=0.55)

@@ -16,6 +16,9 @@ module shuvik_afc_tb;
     localparam real MARGIN_NONE   = 1.0e9;
 
     string corner_names [CORNERS] = '{"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"};
+
+    // The corner at the other temperature with the same process and supply, or -1
+    int other_temperature [CORNERS] = '{-1, 2, 1, 4, 3};
     string table_dir;
 
     // Band frequencies in MHz
@@ -182,6 +185,17 @@ module shuvik_afc_tb;
     int  cases    = 0;
     real margin_all = MARGIN_NONE;
     real margin_corner [CORNERS];
+    real drift_all = MARGIN_NONE;
+    real drift_corner [CORNERS];
+
+    // Least reach of a band beyond the target at both tuning ends on corner c's table
+    function automatic real reach(input int c, input int b, input real target);
+        real up;
+        real down;
+        up   = f_vt020[c * BANDS + b] - target;
+        down = target - f_vt100[c * BANDS + b];
+        return up < down ? up : down;
+    endfunction
 
     // ---- one search -------------------------------------------------------
     int    case_corner;
@@ -235,6 +249,8 @@ module shuvik_afc_tb;
         real   target;
         real   step;
         real   margin;
+        real   drift;
+        int    other;
         string fault;
 
         cases++;
@@ -300,15 +316,23 @@ module shuvik_afc_tb;
 
         // Band held at both tuning ends, or nearest within one count step
         if (target >= SPEC_LOW_MHZ && target <= SPEC_HIGH_MHZ && step <= FINE_STEP_MHZ) begin
-            margin = f_vt020[base + chosen] - target;
-            if (target - f_vt100[base + chosen] < margin)
-                margin = target - f_vt100[base + chosen];
+            margin = reach(case_corner, chosen, target);
             if (margin < margin_all)
                 margin_all = margin;
             if (margin < margin_corner[case_corner])
                 margin_corner[case_corner] = margin;
             if (margin < 0.0)
                 report_wrong(chosen, error, $sformatf("band misses the target by %.3f MHz", -margin));
+
+            // The same band once the die has moved to the other temperature
+            other = other_temperature[case_corner];
+            if (other >= 0) begin
+                drift = reach(other, chosen, target);
+                if (drift < drift_all)
+                    drift_all = drift;
+                if (drift < drift_corner[case_corner])
+                    drift_corner[case_corner] = drift;
+            end
         end else begin
             first = nearest_band(case_corner, target + step);
             last  = nearest_band(case_corner, target - step);
@@ -378,6 +402,7 @@ module shuvik_afc_tb;
             table_dir = "afc/tables";
         for (c = 0; c < CORNERS; c++) begin
             margin_corner[c] = MARGIN_NONE;
+            drift_corner[c]  = MARGIN_NONE;
             read_table(c);
         end
         if (table_errors != 0) begin
@@ -431,11 +456,22 @@ module shuvik_afc_tb;
             reset_midway(c, 300);
         end
 
+        // A figure that no case reached would read as a pass
+        if (margin_all == MARGIN_NONE || drift_all == MARGIN_NONE) begin
+            failures++;
+            $display("wrong: no case reached the search or drift margin");
+        end
+
         $display("ran %0d cases", cases);
         $display("logic_failures = %0d", failures);
         $display("search_margin_mhz = %.3f", margin_all);
         for (c = 0; c < CORNERS; c++)
             $display("search_margin_%s_mhz = %.3f", corner_names[c], margin_corner[c]);
+        $display("drift_margin_mhz = %.3f", drift_all);
+        for (c = 0; c < CORNERS; c++)
+            if (other_temperature[c] >= 0)
+                $display("drift_margin_%s_to_%s_mhz = %.3f", corner_names[c],
+                         corner_names[other_temperature[c]], drift_corner[c]);
         $finish;
     end
 
