@@ -221,7 +221,10 @@ plotted in phase_noise.png. Below about 300 kHz the tail's 1/f noise dominates t
 The second estimate (model.pn_isf_1mhz_dbc) is taken at the worst point of the first. The
 impulse sensitivity function of the tank (Hajimiri and Lee) is measured with charge impulses of 1%
 of the tank's charge swing at 10 phases on each of dp, dn and tap in a transistor transient on the
-extracted core. The pair's white and 1/f noise is taken from .noise at 64 biases along the
+extracted core. The run of a2378d2 that gives this section's figures took 16 phases and started
+from a 10 fC seed. With 10 phases and a kick (the whole CI run of 6cb42b6) the gap between the two
+estimates reads 1.4 to 2.5 dB over the corners and the second estimate -110.3 dBc/Hz at worst
+(design notes, section 2.11). The pair's white and 1/f noise is taken from .noise at 64 biases along the
 steady-state waveform and weighted by the function, and the tank's losses, the tail and the FM
 terms are added. The first estimate is the optimistic one, by 1.3 to 2.3 dB over the corners,
 because its noise factor comes from the pair's saturated DC point while each drain spends part of
@@ -451,6 +454,26 @@ Figure    tt      ss_cold  ss_hot  ff_cold  ff_hot
 ========  ======  =======  ======  =======  ======
 MHz       28.27   17.85    36.31   46.35    39.42
 ========  ======  =======  ======  =======  ======
+
+The band tables hold 0 and 100 C at each of the slow and fast process and supply corners, so the
+testbench also checks every choice made on one temperature's table against the other temperature's
+table at the same process and supply, both ways. The table gives the least reach of the chosen
+band beyond the target at both tuning ends after the move (row drift_margin, at least 0 MHz),
+from the whole CI run of commit 6cb42b6.
+
+===============  ==========  ==========
+Chosen on        Held on     MHz
+===============  ==========  ==========
+ss_cold          ss_hot      22.16
+ss_hot           ss_cold     33.39
+ff_cold          ff_hot      55.39
+ff_hot           ff_cold     48.66
+===============  ==========  ==========
+
+After a search the die may therefore move anywhere between 0 and 100 C without a new search, as
+far as the two tables show. At the worst, a band chosen on a cold slow die keeps 22.2 MHz at its
+nearer tuning end once the die is at 100 C. Temperatures between the two tables were not
+simulated, and a move beyond 0 to 100 C needs a new search.
 
 The afc bench runs the search on transistors: the whole VCO on the extracted core, the divider,
 and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, vtune held at vcal

@@ -722,3 +722,17 @@ The first SDC declared clk_ref and clk_div asynchronous groups, which leaves the
 count crossings without any bound. Each crossing now carries a maximum delay of 3.0 ns (one
 clk_div period, clock latency ignored) with no hold check, and so does the asynchronous reset
 port.
+
+4.5 Temperature after a search
+------------------------------
+
+Between 0 and 100 C at one process and supply the band ends move by up to 17 MHz, more than the
+search's 10 MHz margin, so the logic bench checks every choice made on one temperature's band table
+against the other temperature's table at the same process and supply (ss_cold and ss_hot, ff_cold
+and ff_hot, both ways). With vcal at 0.72 V the nearest-count rule already keeps 22.157 MHz at the
+worst (a band chosen on ss_cold and held on ss_hot), 33.389 MHz the other way, and 55.393 and
+48.664 MHz at ff (logic bench on the committed tables, whole CI run of 6cb42b6). A rule that keeps
+the band whose lesser reach is larger was not built, because the present rule holds the row with
+22 MHz to spare. The check's own test moves the ends of a partner table in by 20 MHz with
+f(vcal) unchanged, so that both corners of the pair choose alike and the drift figures are known:
+the margin less 20 MHz one way and the margin itself the other (tests/test_logic.py).

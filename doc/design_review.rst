@@ -376,3 +376,86 @@ version, which is not built yet, so their tests stand in signoff/pending with it
        (make afc-long).
      - The README records the CPU-minutes of every run. Each afc run costs more than its
        12-minute budget (design notes, section 4.3).
+
+6. Review of the repaired VCO
+=============================
+
+The repaired VCO was read with its netlists, extraction, plots and waveforms, its band ends were
+compared between 0 and 100 C at each process and supply, and the plan for the quadrature version
+was read against the specification. The findings are below. QR-1 to QR-3 concern the quadrature
+version, which is not built yet, so their tests stand in signoff/pending with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - The search and the quadrature version add about 80 CPU-minutes to a CI of 138.
+     - serious
+     - The mismatch samples run at the band ends only (overlap bench), the model's transients
+       start from a kick and its impulse runs take 10 phases, the tuning points are 1 ns shorter
+       and written from their window, and the start-up seed check is 0.25 ns. Together they gave
+       back about 5 CPU-minutes. The afc runs cost 23 to 27 CPU-minutes each, twice their plan,
+       because a search in window 0 needs 1.97 us of the whole VCO.
+     - Whole CI runs on a clean clone held to 2 cores (README, section 6): 172.2 CPU-minutes and
+       92.7 minutes, within 180 and 100 but not the 135 and 75 that leave room for the quadrature
+       version. Open.
+   * - RR-2
+     - Band ends move by up to 17.2 MHz between 0 and 100 C at one process and supply, more
+       than the search's 10 MHz margin, so a band chosen on a cold die could lose its target hot.
+     - serious
+     - The logic bench checks every choice made on one temperature's band table against the
+       other temperature's table at the same process and supply, both ways. The nearest-count
+       rule holds it with vcal at 0.72 V, so the rule was kept.
+     - Row drift_margin (logic.drift_margin_mhz at least 0 MHz), tests/test_logic.py (partner
+       tables with their ends moved in by 20 MHz, both orders, a missing and a garbled table).
+   * - RR-3
+     - The schematic copy of the tune deck runs without the core's wiring and reads up to 10%
+       high (4.947 against 4.498 GHz, band 0 at 0.2 V, tt).
+     - minor
+     - None. The README says so where the command is listed, and the sign-off table marks each
+       bench that holds a schematic block as met on the schematic.
+     - README, sections 3 and 5.
+   * - RR-4
+     - Phase noise at 1 MHz is about 6 dB above the Leeson term, from the tail, varactor-bias and
+       vtune FM terms.
+     - minor
+     - None now. The tail and varactor-bias terms are the lever for a low-noise mode.
+     - Terms per tuning point and corner in the datasheet, section 7.
+   * - RR-5
+     - Restart from power-down takes 58 to 80 us, the mirror's gate charged through 410 kohm.
+     - minor
+     - None. The datasheet states it.
+     - Row restart (at most 100 us) at every corner.
+   * - QR-1
+     - With real coupling both directions of rotation persist, so a start can settle with Q
+       leading.
+     - serious
+     - A phase shift of 30 to 90 degrees in the coupling path, crossed so that I leading is
+       favoured, shown first on a seed in the wrong rotation.
+     - qstartup from the wrong rotation at ss_cold and ss_hot (quadrature version, not built).
+   * - QR-2
+     - Coupling gates on the other core's secondary load the tank G^2 times, so the tank ratio
+       falls to 1.50 to 1.54 against 1.52 needed.
+     - serious
+     - The coupling counted at G^2 C, driven through a series capacitance or from the drains, and
+       an own transformer re-centred for the quadrature tanks.
+     - qtune ends and overlap at every corner, and the pair's peak (quadrature version, not
+       built).
+   * - QR-3
+     - The kit draws length and width mismatch once an instance, so a folded 50-finger device
+       varies as one finger, about 2.6 degrees of phase sigma.
+     - serious
+     - Repeated instances in the coupling leaf, and the extraction folded in groups of at most 8
+       fingers.
+     - qphase_mismatch over 8 samples (quadrature version, not built).
+   * - QR-4
+     - CI would take 184 CPU-minutes with the search alone, before the quadrature runs.
+     - serious
+     - As RR-1, and the quadrature benches to be run at their fewest points.
+     - As RR-1. Open: the quadrature version's 45 CPU-minutes do not fit yet.

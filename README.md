@@ -139,6 +139,7 @@ The rows of the quadrature version are not built yet and stand in signoff/pendin
 | div_vpeak (project) | div.div_vpeak_v | at most 1.6 V | 1.579 | ff_cold | met on the schematic |
 | div_load_p, div_load_n (project) | div.div_cin_ff, div_cin_n_ff | at most 10 fF | 8.16 | ss_cold | met on the schematic |
 | search_margin (project) | logic.search_margin_mhz | at least 10 MHz | 17.8 | ss_cold's band table | met |
+| drift_margin (project) | logic.drift_margin_mhz | at least 0 MHz | 22.2 | chosen on ss_cold, held on ss_hot (run of 6cb42b6) | met |
 | tune_high_core (core) | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.488 | ss_hot, band 0, vtune 0.2 V | met |
 
 The phase noise is an estimate of the model: Leeson's expression with the noise factor from .noise
@@ -193,7 +194,7 @@ m (layout/merge_fingers.py, design notes section 2.5).
 | `make` | the leaf netlists and the drawn core (GDS, LVS schematic, extracted netlist) |
 | `make sim` | the VCO at typical on the extracted core: frequency per band, swing and current |
 | `make test` | netlists, layout, pytest, the own rule checks, then `signoff run` on each configuration in signoff/ |
-| `make blocks` | the block benches at typical on the schematic leaves (bench/blocks/blocks.toml), and the schematic copies of the tune and tail_enable decks that `signoff sim bench/blocks/blocks.toml tune --corner CORNER` runs |
+| `make blocks` | the block benches at typical on the schematic leaves (bench/blocks/blocks.toml), and the schematic copies of the tune and tail_enable decks that `signoff sim bench/blocks/blocks.toml tune --corner CORNER` runs. The schematic copy of the tune deck runs without the core's wiring and reads up to 10% high (4.947 GHz against 4.498 GHz on the extracted core, band 0 at vtune 0.2 V, tt, from the design review, section 6, RR-3) |
 | `make crossings` | the block benches at the corner crossings and the tune at the passive crossings (bench/crossings/crossings.toml) |
 | `make rules` | the own LU.b and wide-metal spacing checks on the drawn core |
 | `make layout-png` | the layout picture in doc/ |
@@ -265,6 +266,18 @@ target outside CI (`make afc-long`). Its run at tt, `signoff sim signoff/shuvik.
 6.16 MHz) and chose band 4 with no range error, which reached 3.9928 GHz at vtune 0.2 V and
 3.7602 GHz at 1.0 V, a margin of 48.8 MHz, in 139.3 CPU-minutes. Its runs at ss_cold and ff_hot,
 about 2.3 CPU-hours each, were not run.
+
+A second whole `.ci/run` on a clean clone of commit 6cb42b6, which adds the cross-temperature check
+of the band choice (row drift_margin) and shortens the model, tuning and start-up runs, was held to
+2 other cores of the same machine (`taskset -c 2,3`) with an empty HOME and overlapped the first
+run for 27 minutes. It exited 0 in 92.7 minutes and 172.2 CPU-minutes, with the same verdicts and
+every row that held still holding. The core configuration took 61 s and 1.7 CPU-minutes and the
+VCO configuration 5443 s and 169.4 CPU-minutes. Against the first run, ngspice's analysis time fell
+from 29.6 to 28.0 CPU-minutes in tune, 19.7 to 17.5 in the model, 8.2 to 7.3 in start-up and 13.9
+to 13.6 in overlap, while the afc runs took 79.0 (the longest 26.9) and the divider 7.8 against
+4.7, so the whole run did not shrink. It misses the 135 CPU-minutes and 75 minutes that leave
+room for the quadrature version. The three afc runs alone take 75 to 79 CPU-minutes, against the
+46 planned for the whole search.
 
 The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
 "Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
