@@ -279,6 +279,11 @@ to 13.6 in overlap, while the afc runs took 79.0 (the longest 26.9) and the divi
 room for the quadrature version. The three afc runs alone take 75 to 79 CPU-minutes, against the
 46 planned for the whole search.
 
+Commit 89d1f63 holds the second run's circuits and benches, with the afc post no longer printing a
+done time and the results table escaping bars. Its whole `.ci/run` on a clean clone with an empty
+HOME, held to 7 of the machine's cores, exited 0 in 39.5 minutes and 163.8 CPU-minutes with the
+same verdicts. It was not repeated on 2 cores.
+
 The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
 "Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
 inductance reads 15 to 16% high and whose two-turn mutual inductance 13% high
