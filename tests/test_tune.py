@@ -9,6 +9,7 @@ import pytest
 
 from conftest import uneven_time
 from shuvik import tune
+from shuvik.model_sim import spice_number
 from shuvik.waveform import MeasurementError
 
 
@@ -252,13 +253,6 @@ def test_switch_missing_node_fails():
 # ---- bench decks --------------------------------------------------------------
 BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
 DECKS = ("tune.sp", "overlap.sp", "osc_ends.sp")
-SCALES = {"p": 1e-12, "n": 1e-9}
-
-
-def seconds(word):
-    if word[-1] in SCALES:
-        return float(word[:-1]) * SCALES[word[-1]]
-    return float(word)
 
 
 def deck_output(deck):
@@ -266,7 +260,7 @@ def deck_output(deck):
     with open(os.path.join(BENCH, deck)) as handle:
         lines = [line.split() for line in handle if line.split()[:1] == ["tran"]]
     assert len(lines) == 1
-    return seconds(lines[0][3]), seconds(lines[0][2])
+    return spice_number(lines[0][3]), spice_number(lines[0][2])
 
 
 @pytest.mark.parametrize("deck", DECKS)
