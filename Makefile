@@ -23,7 +23,7 @@ CROSSINGS_CORE := bench/crossings/crossings_core.toml
 CROSS_BLOCKS := band varactor tail buf tail_enable div
 JOBS      ?= 4
 
-.PHONY: all netlists cosim afc-long tables sim test pytest rules signoff blocks crossings transformer pins plots results clean
+.PHONY: all netlists cosim afc-long search-crossings tables sim test pytest rules signoff blocks crossings transformer pins plots results clean
 .DEFAULT_GOAL := all
 
 include layout/layout.mk
@@ -76,6 +76,23 @@ crossings: netlists layout build/bench/tail_enable.sp
 	  signoff sim $(CROSSINGS_CORE) tune --corner $$corner --out build/crossings/tune_$$corner \
 	    > build/crossings/tune_$$corner.log 2>&1; status=$$?; \
 	  cat build/crossings/tune_$$corner.log; [ $$status -eq 0 ] || exit 1; done
+
+# ---- band search at the supply crossings, outside CI ---------------------------
+# Tune on the extracted core at the supply and temperature ends that the locked
+# corners do not pair with each process, band tables from those runs, then the
+# logic bench on every table with the fine sweep at every phase of clk_div.
+SEARCH_CROSSINGS := tt_low_cold tt_low_hot tt_high_cold tt_high_hot \
+                    ss_high_cold ss_high_hot ff_low_cold ff_low_hot
+SEARCH_SOURCE    := the tune runs of bench/crossings/search_tune.toml (signoff sim, one a corner) of the commit that adds this table
+
+search-crossings: netlists layout
+	@mkdir -p build/search_crossings
+	signoff sim bench/crossings/search_tune.toml tune -j $(JOBS) --out build/search_crossings/runs \
+	  > build/search_crossings/tune.log 2>&1; status=$$?; tail -3 build/search_crossings/tune.log; exit $$status
+	-$(PYTHON) -m shuvik.band_table build/search_crossings/runs/spec/tune --vcal 0.72 \
+	  --corners $(SEARCH_CROSSINGS) --source "$(SEARCH_SOURCE)" --out afc/tables
+	AFC_EVERY_PHASE=1 SIGNOFF_DIR=build/search_crossings/logic sh afc/run_logic.sh \
+	  | grep -v '^miss' | tee build/search_crossings/logic.log
 
 # ---- search in the longest window, outside CI ---------------------------------
 # About 11 us of the whole VCO a corner: hours of CPU each

@@ -56,6 +56,8 @@ def main(argv):
     parser.add_argument("runs", help="folder holding one tune run folder a corner (spec/tune)")
     parser.add_argument("--vcal", type=float, required=True)
     parser.add_argument("--source", required=True, help="the run named in each table's header")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS),
+                        help="corners to tabulate, one tune run folder each")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv[1:])
 
@@ -63,7 +65,7 @@ def main(argv):
         if args.vcal not in tune.VTUNE_POINTS:
             raise MeasurementError(f"vcal {args.vcal} V is no tuning point of the tune bench")
         tables = {}
-        for corner in CORNERS:
+        for corner in args.corners:
             rows = band_rows(measure_bands(os.path.join(args.runs, corner)), args.vcal)
             tables[corner] = (rows, table_text(corner, rows, args.vcal, args.source))
     except MeasurementError as error:

@@ -29,6 +29,14 @@ def write_shrunk(source, target, shrink_mhz):
     target.write_text("\n".join(lines) + "\n")
 
 
+def write_index(folder, corners):
+    """An index of the sign-off corners among corners, each with its partner where present."""
+    partners = {"tt": "-", "ss_cold": "ss_hot", "ss_hot": "ss_cold", "ff_cold": "ff_hot",
+                "ff_hot": "ff_cold"}
+    lines = [f"{corner} {partners[corner]} signoff" for corner in corners]
+    (folder / "index.txt").write_text("\n".join(lines) + "\n")
+
+
 def run_logic(tables):
     env = dict(os.environ, AFC_TABLES=str(tables))
     env.pop("SIGNOFF_DIR", None)
@@ -51,6 +59,7 @@ def test_drift_against_shrunk_partners(tmp_path):
         shutil.copy(tables / f"{corner}.tbl", tmp_path / f"{corner}.tbl")
     write_shrunk(tables / "ss_cold.tbl", tmp_path / "ss_hot.tbl", SHRINK_MHZ)
     write_shrunk(tables / "ff_hot.tbl", tmp_path / "ff_cold.tbl", SHRINK_MHZ)
+    write_index(tmp_path, ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"))
     status, values = run_logic(tmp_path)
     assert status == 0
     ss_cold = values["search_margin_ss_cold_mhz"]
@@ -68,6 +77,7 @@ def test_missing_partner_table_fails(tmp_path):
     tables = ROOT / "afc" / "tables"
     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold"):
         shutil.copy(tables / f"{corner}.tbl", tmp_path / f"{corner}.tbl")
+    write_index(tmp_path, ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"))
     status, values = run_logic(tmp_path)
     assert status != 0
     assert "drift_margin_mhz" not in values
@@ -77,6 +87,7 @@ def test_garbled_partner_table_fails(tmp_path):
     tables = ROOT / "afc" / "tables"
     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
         shutil.copy(tables / f"{corner}.tbl", tmp_path / f"{corner}.tbl")
+    write_index(tmp_path, ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"))
     rows = (tmp_path / "ff_hot.tbl").read_text().replace("\n3 ", "\n3 x")
     (tmp_path / "ff_hot.tbl").write_text(rows)
     status, values = run_logic(tmp_path)

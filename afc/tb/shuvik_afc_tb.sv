@@ -7,24 +7,29 @@
 module shuvik_afc_tb;
 
     // ---- corners and band tables ------------------------------------------
-    localparam int CORNERS = 5;
-    localparam int BANDS   = 8;
+    localparam int MAX_CORNERS = 16;
+    localparam int BANDS       = 8;
 
     localparam real SPEC_LOW_MHZ  = 3700.0;
     localparam real SPEC_HIGH_MHZ = 4300.0;
     localparam real FINE_STEP_MHZ = 12.5;
     localparam real MARGIN_NONE   = 1.0e9;
+    localparam int  PHASES        = 8;
 
-    string corner_names [CORNERS] = '{"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"};
-
-    // The corner at the other temperature with the same process and supply, or -1
-    int other_temperature [CORNERS] = '{-1, 2, 1, 4, 3};
+    // Corners from the index of the table folder: name, partner at the other
+    // temperature with the same process and supply (or -), and kind. Sign-off
+    // corners hold the search to its margin; supply crossings report their own.
+    int    corners = 0;
+    string corner_names [MAX_CORNERS];
+    string partner_names [MAX_CORNERS];
+    bit    crossing [MAX_CORNERS];
+    int    other_temperature [MAX_CORNERS];
     string table_dir;
 
     // Band frequencies in MHz
-    real f_vt020 [CORNERS * BANDS];
-    real f_vcal  [CORNERS * BANDS];
-    real f_vt100 [CORNERS * BANDS];
+    real f_vt020 [MAX_CORNERS * BANDS];
+    real f_vcal  [MAX_CORNERS * BANDS];
+    real f_vt100 [MAX_CORNERS * BANDS];
 
     int table_errors = 0;
 
@@ -95,6 +100,66 @@ module shuvik_afc_tb;
         disable vco;
     end
 
+    // ---- index reader -----------------------------------------------------
+    function automatic bit blank_line(input string line);
+        for (int k = 0; k < line.len(); k++)
+            if (line[k] != " " && line[k] != "\t" && line[k] != "\n" && line[k] != "\r")
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
+    task automatic read_index();
+        string path;
+        string line;
+        string name;
+        string partner;
+        string kind;
+        string extra;
+        int    fd;
+        int    fields;
+
+        path = {table_dir, "/index.txt"};
+        fd   = $fopen(path, "r");
+        if (fd == 0) begin
+            $display("table error: %s cannot be opened", path);
+            table_errors++;
+            return;
+        end
+
+        while ($fgets(line, fd) > 0) begin
+            if (blank_line(line) || line[0] == "#")
+                continue;
+            fields = $sscanf(line, "%s %s %s %s", name, partner, kind, extra);
+            if (fields != 3 || corners >= MAX_CORNERS || (kind != "signoff" && kind != "crossing")) begin
+                $display("table error: %s, line %0d is garbled", path, corners + 1);
+                table_errors++;
+                $fclose(fd);
+                return;
+            end
+            corner_names[corners]  = name;
+            partner_names[corners] = partner;
+            crossing[corners]      = kind == "crossing";
+            corners++;
+        end
+        $fclose(fd);
+
+        if (corners == 0) begin
+            $display("table error: %s names no corner", path);
+            table_errors++;
+        end
+        for (int c = 0; c < corners; c++) begin
+            other_temperature[c] = -1;
+            for (int k = 0; k < corners; k++)
+                if (k != c && corner_names[k] == partner_names[c])
+                    other_temperature[c] = k;
+            if (partner_names[c] != "-" && other_temperature[c] < 0) begin
+                $display("table error: %s, partner %s of %s has no table", path,
+                         partner_names[c], corner_names[c]);
+                table_errors++;
+            end
+        end
+    endtask
+
     // ---- table reader -----------------------------------------------------
     task automatic read_table(input int c);
         string path;
@@ -108,7 +173,6 @@ module shuvik_afc_tb;
         int    middle;
         int    low;
         int    k;
-        bit    blank;
 
         path = {table_dir, "/", corner_names[c], ".tbl"};
         fd   = $fopen(path, "r");
@@ -120,11 +184,7 @@ module shuvik_afc_tb;
 
         rows = 0;
         while ($fgets(line, fd) > 0) begin
-            blank = 1'b1;
-            for (k = 0; k < line.len(); k++)
-                if (line[k] != " " && line[k] != "\t" && line[k] != "\n" && line[k] != "\r")
-                    blank = 1'b0;
-            if (blank || line[0] == "#")
+            if (blank_line(line) || line[0] == "#")
                 continue;
 
             fields = $sscanf(line, "%d %d %d %d %s", index, high, middle, low, extra);
@@ -181,12 +241,16 @@ module shuvik_afc_tb;
     real beyond_steps [3] = '{0.25, 1.0, 2.5};
 
     // ---- results ----------------------------------------------------------
+    // Least reach and drift, each over the sign-off corners [0] and the
+    // crossings [1]. A miss on a sign-off table is a failure of the logic, one on
+    // a crossing is its own figure.
     int  failures = 0;
     int  cases    = 0;
-    real margin_all = MARGIN_NONE;
-    real margin_corner [CORNERS];
-    real drift_all = MARGIN_NONE;
-    real drift_corner [CORNERS];
+    int  misses   = 0;
+    real margin_all [2] = '{MARGIN_NONE, MARGIN_NONE};
+    real margin_corner [MAX_CORNERS];
+    real drift_all [2] = '{MARGIN_NONE, MARGIN_NONE};
+    real drift_corner [MAX_CORNERS];
 
     // Least reach of a band beyond the target at both tuning ends on corner c's table
     function automatic real reach(input int c, input int b, input real target);
@@ -223,7 +287,7 @@ module shuvik_afc_tb;
 
         @(negedge clk_ref);
         start         = 1'b0;
-        div_offset_ps = phase ? 8.0e6 / f_vcal[c * BANDS + 4] : 0.0;
+        div_offset_ps = phase * 16.0e6 / (PHASES * f_vcal[c * BANDS + 4]);
         -> align;
     endtask
 
@@ -251,6 +315,7 @@ module shuvik_afc_tb;
         real   margin;
         real   drift;
         int    other;
+        int    kind;
         string fault;
 
         cases++;
@@ -316,20 +381,27 @@ module shuvik_afc_tb;
 
         // Band held at both tuning ends, or nearest within one count step
         if (target >= SPEC_LOW_MHZ && target <= SPEC_HIGH_MHZ && step <= FINE_STEP_MHZ) begin
+            kind   = crossing[case_corner];
             margin = reach(case_corner, chosen, target);
-            if (margin < margin_all)
-                margin_all = margin;
+            if (margin < margin_all[kind])
+                margin_all[kind] = margin;
             if (margin < margin_corner[case_corner])
                 margin_corner[case_corner] = margin;
-            if (margin < 0.0)
+            if (margin < 0.0 && kind == 0)
                 report_wrong(chosen, error, $sformatf("band misses the target by %.3f MHz", -margin));
+            else if (margin < 0.0) begin
+                misses++;
+                $display("miss: %s %s target %.3f MHz (ndiv %0d, f_ref %.4f MHz, window %0d, phase %0d), band %0d by %.3f MHz",
+                         case_kind, corner_names[case_corner], target, case_ndiv, case_ref_mhz,
+                         case_window, case_phase, chosen, -margin);
+            end
 
             // The same band once the die has moved to the other temperature
             other = other_temperature[case_corner];
             if (other >= 0) begin
                 drift = reach(other, chosen, target);
-                if (drift < drift_all)
-                    drift_all = drift;
+                if (drift < drift_all[kind])
+                    drift_all[kind] = drift;
                 if (drift < drift_corner[case_corner])
                     drift_corner[case_corner] = drift;
             end
@@ -387,6 +459,22 @@ module shuvik_afc_tb;
         search("after reset", c, 397, 10.0, 0, 0);
     endtask
 
+    // ---- figures ----------------------------------------------------------
+    bit every_phase;
+
+    function automatic bit has_kind(input bit kind);
+        for (int c = 0; c < corners; c++)
+            if (crossing[c] == kind)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // A kind of corner that the index does not hold prints no figure
+    function automatic void print_least(input string name, input bit kind, input real value);
+        if (has_kind(kind))
+            $display("%s = %.3f", name, value);
+    endfunction
+
     // ---- cases ------------------------------------------------------------
     initial begin
         int  c;
@@ -397,13 +485,17 @@ module shuvik_afc_tb;
         real low;
         real high;
 
-        // Tables from afc/tables unless +tables=DIR is given
+        // Tables from afc/tables unless +tables=DIR is given. +every_phase searches
+        // each target of the fine sweep at every phase of clk_div, not at one.
         if (!$value$plusargs("tables=%s", table_dir))
             table_dir = "afc/tables";
-        for (c = 0; c < CORNERS; c++) begin
+        every_phase = $test$plusargs("every_phase");
+        read_index();
+        for (c = 0; c < corners; c++) begin
             margin_corner[c] = MARGIN_NONE;
             drift_corner[c]  = MARGIN_NONE;
-            read_table(c);
+            if (table_errors == 0)
+                read_table(c);
         end
         if (table_errors != 0) begin
             $display("logic bench stopped: %0d table errors", table_errors);
@@ -414,28 +506,39 @@ module shuvik_afc_tb;
         rst_n = 1'b1;
         repeat (4) @(negedge clk_ref);
 
-        for (c = 0; c < CORNERS; c++) begin
+        for (c = 0; c < corners; c++) begin
             // Targets every 10 MHz, exact at 10 MHz and near 100 MHz
             for (i = 0; i <= 60; i++) begin
                 target = SPEC_LOW_MHZ + 10.0 * i;
-                search("sweep", c, 370 + i, 10.0, i % 4, i % 2);
-                search_at("sweep", c, target, 100.0, 2 + i % 2, (i / 2) % 2);
+                search("sweep", c, 370 + i, 10.0, i % 4, 4 * (i % 2));
+                search_at("sweep", c, target, 100.0, 2 + i % 2, 4 * ((i / 2) % 2));
+            end
+
+            // Targets every 5 MHz at the coarsest step of the margin, 12.5 MHz,
+            // with clk_div moved by an eighth of its period from one to the next
+            for (i = 0; i <= 120; i++) begin
+                target = SPEC_LOW_MHZ + 5.0 * i;
+                if (every_phase)
+                    for (phase = 0; phase < PHASES; phase++)
+                        search_at("fine", c, target, 100.0, 2, phase);
+                else
+                    search_at("fine", c, target, 100.0, 2, i % PHASES);
             end
 
             // Middle of every overlap
             for (i = 0; i < BANDS - 1; i++)
                 for (phase = 0; phase < 2; phase++) begin
                     target = (f_vt100[c * BANDS + i] + f_vt020[c * BANDS + i + 1]) / 2.0;
-                    search_at("overlap", c, target, 100.0, 3, phase);
+                    search_at("overlap", c, target, 100.0, 3, 4 * phase);
                 end
 
             // Ends of the ratio range in every window
             for (w = 0; w < 4; w++)
                 for (phase = 0; phase < 2; phase++) begin
-                    search("ratio end", c, 370, 10.0,  w, phase);
-                    search("ratio end", c, 430, 10.0,  w, phase);
-                    search("ratio end", c, 37,  100.0, w, phase);
-                    search("ratio end", c, 43,  100.0, w, phase);
+                    search("ratio end", c, 370, 10.0,  w, 4 * phase);
+                    search("ratio end", c, 430, 10.0,  w, 4 * phase);
+                    search("ratio end", c, 37,  100.0, w, 4 * phase);
+                    search("ratio end", c, 43,  100.0, w, 4 * phase);
                 end
 
             // Beyond each end band
@@ -444,9 +547,9 @@ module shuvik_afc_tb;
             for (i = 0; i < 3; i++)
                 for (phase = 0; phase < 2; phase++) begin
                     target = f_vcal[c * BANDS] + beyond_steps[i] * (high - f_vcal[c * BANDS]) * 2.0;
-                    search_at("beyond band 0", c, target, 100.0, 3, phase);
+                    search_at("beyond band 0", c, target, 100.0, 3, 4 * phase);
                     target = f_vcal[c * BANDS + 7] - beyond_steps[i] * (f_vcal[c * BANDS + 7] - low) * 2.0;
-                    search_at("beyond band 7", c, target, 100.0, 3, phase);
+                    search_at("beyond band 7", c, target, 100.0, 3, 4 * phase);
                 end
 
             // Start and reset during a search
@@ -457,18 +560,24 @@ module shuvik_afc_tb;
         end
 
         // A figure that no case reached would read as a pass
-        if (margin_all == MARGIN_NONE || drift_all == MARGIN_NONE) begin
-            failures++;
-            $display("wrong: no case reached the search or drift margin");
-        end
+        for (c = 0; c < corners; c++)
+            if (margin_corner[c] == MARGIN_NONE
+                || (other_temperature[c] >= 0 && drift_corner[c] == MARGIN_NONE)) begin
+                failures++;
+                $display("wrong: no case of %s reached the search or drift margin", corner_names[c]);
+            end
 
         $display("ran %0d cases", cases);
         $display("logic_failures = %0d", failures);
-        $display("search_margin_mhz = %.3f", margin_all);
-        for (c = 0; c < CORNERS; c++)
+        print_least("search_margin_mhz", 0, margin_all[0]);
+        print_least("crossing_margin_mhz", 1, margin_all[1]);
+        print_least("drift_margin_mhz", 0, drift_all[0]);
+        print_least("crossing_drift_margin_mhz", 1, drift_all[1]);
+        if (has_kind(1))
+            $display("crossing_misses = %0d", misses);
+        for (c = 0; c < corners; c++)
             $display("search_margin_%s_mhz = %.3f", corner_names[c], margin_corner[c]);
-        $display("drift_margin_mhz = %.3f", drift_all);
-        for (c = 0; c < CORNERS; c++)
+        for (c = 0; c < corners; c++)
             if (other_temperature[c] >= 0)
                 $display("drift_margin_%s_to_%s_mhz = %.3f", corner_names[c],
                          corner_names[other_temperature[c]], drift_corner[c]);
