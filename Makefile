@@ -89,7 +89,7 @@ search-crossings: netlists layout
 	@mkdir -p build/search_crossings
 	signoff sim bench/crossings/search_tune.toml tune -j $(JOBS) --out build/search_crossings/runs \
 	  > build/search_crossings/tune.log 2>&1; status=$$?; tail -3 build/search_crossings/tune.log; exit $$status
-	-$(PYTHON) -m shuvik.band_table build/search_crossings/runs/spec/tune --vcal 0.72 \
+	$(PYTHON) -m shuvik.band_table build/search_crossings/runs/spec/tune \
 	  --corners $(SEARCH_CROSSINGS) --source "$(SEARCH_SOURCE)" --out afc/tables
 	AFC_EVERY_PHASE=1 SIGNOFF_DIR=build/search_crossings/logic sh afc/run_logic.sh \
 	  | grep -v '^miss' | tee build/search_crossings/logic.log
@@ -117,7 +117,7 @@ plots: layout-png
 # ---- band tables of the search's testbench, from the same run's tune folders ----
 SOURCE ?= the tune runs in $(RUNS)
 tables:
-	$(PYTHON) -m shuvik.band_table $(RUNS)/tune --vcal 0.72 --source "$(SOURCE)" --out afc/tables
+	$(PYTHON) -m shuvik.band_table $(RUNS)/tune --source "$(SOURCE)" --out afc/tables
 
 # ---- datasheet table of every row, from the same run ------------------------
 results:

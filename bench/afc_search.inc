@@ -1,8 +1,8 @@
 * ============================================================================
 * afc_search.inc    whole VCO, divider and search RTL with their sources
 * ============================================================================
-* Needs the parameters ndiv_value, window_value, ref_period, vcal, kick, t_low
-* and t_high. vtune steps from vcal to 0.2 V at t_low and to 1.0 V at t_high.
+* Needs the parameters ndiv_value, window_value, ref_period, vcal, kick and
+* t_top. vtune steps from vcal to 1.0 V at t_top.
 
 * ---- supplies and sources --------------------------------------------------
 vsup   vsup   0      {vdd}
@@ -10,7 +10,7 @@ rsup   vsup   vdd    0.5
 iref   iref   0      100u
 ven    en_s   0      {vdd}
 ren    en_s   en     100
-vvt    vt_s   0      pwl(0 {vcal} {t_low} {vcal} {t_low + 100p} 0.2 {t_high} 0.2 {t_high + 100p} 1.0)
+vvt    vt_s   0      pwl(0 {vcal} {t_top} {vcal} {t_top + 100p} 1.0)
 rvt    vt_s   vt     1k
 
 * reference clock, 100 ps edges through 50 ohm

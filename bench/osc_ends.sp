@@ -18,7 +18,7 @@ Shuvik osc_ends: bands 0 and 7 at both ends of vtune
 set wr_singlescale
 set wr_vecnames
 foreach code 0 7
- foreach index 0 4
+ foreach index 0 3
   alterparam band = $code
   alterparam point = $index
   reset

@@ -19,7 +19,7 @@ Shuvik overlap: every band at both ends of vtune
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
- foreach index 0 4
+ foreach index 0 3
   alterparam band = $code
   alterparam point = $index
   reset

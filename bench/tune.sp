@@ -1,4 +1,4 @@
-Shuvik tune: every band at vtune 0.2, 0.55, 0.65, 0.72 and 1.0 V
+Shuvik tune: every band at vtune 0.2, 0.55, 0.65 and 1.0 V
 * ============================================================================
 * tune.sp    band and tuning sweep of the whole VCO
 * ============================================================================
@@ -32,7 +32,7 @@ cdiv   divout 0      20f
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
- foreach index 0 1 2 3 4
+ foreach index 0 1 2 3
   alterparam band = $code
   alterparam point = $index
   reset

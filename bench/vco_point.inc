@@ -4,8 +4,8 @@
 * Needs the parameters band, point and kick.
 
 * ---- tuning points ----------------------------------------------------------
-* shuvik/tune.py holds the same list. 0.72 V is the search's vcal.
-.param vtune_v = {point == 0 ? 0.2 : point == 1 ? 0.55 : point == 2 ? 0.65 : point == 3 ? 0.72 : 1.0}
+* shuvik/tune.py holds the same list.
+.param vtune_v = {point == 0 ? 0.2 : point == 1 ? 0.55 : point == 2 ? 0.65 : 1.0}
 
 * ---- supplies and sources --------------------------------------------------
 vsup   vsup   0      {vdd}

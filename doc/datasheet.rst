@@ -119,9 +119,8 @@ pushing at ff_cold, ff_hot and tt misses its stretch row of 100 MHz/V (section 9
 6. Tuning
 =========
 
-The frequency of each band at the five tuning points of the tune bench is given below for tt
-(extracted). The fifth point, 0.72 V, is vcal, where the band-select search measures each band
-(section 14.2). The curves are plotted in tuning_curves.png.
+The frequency of each band at the four tuning points of the tune bench is given below for tt
+(extracted). The curves are plotted in tuning_curves.png.
 
 .. image:: tuning_curves.png
 
@@ -159,8 +158,9 @@ Adjacent bands overlap by at least 64.6 MHz (ss_cold) and by 89.5 MHz at tt, so 
 search can hold a window at both ends of a band. The curve of each band is centred near vtune
 0.8 V rather than 0.6 V, because the varactor's C-V midpoint sits there (0.63 to 0.79 V in the
 varactor block bench over the crossings), so each band reaches less far above its 0.6 V frequency
-than below it. At vcal = 0.72 V the larger of a band's two reaches is at most 1.39 times the
-smaller in every band at every corner (ss_cold), which is why the search measures there.
+than below it. Because the varactor's well sits on vdd, the centre also moves with the supply. The
+band-select search counts each band at its 0.2 V top (section 14.2), so its choice does not depend
+on where the curve is centred.
 
 7. Phase noise
 ==============
@@ -373,7 +373,7 @@ shuvik_afc  ndiv[8:0]                Target ratio f_target / f_ref, 37 to 430
 shuvik_afc  window[1:0]              Count window of 32 x 2^window reference cycles
 shuvik_afc  clk_div                  divout
 shuvik_afc  band[2:0]                Band code to b2, b1, b0
-shuvik_afc  busy, done, range_error  Searching (vtune held at vcal), band chosen, target beyond the end bands
+shuvik_afc  busy, done, range_error  Searching (vtune held at 0.2 V), band chosen, target beyond the end bands
 ==========  =======================  ===================================================================
 
 14.1 Divider
@@ -410,70 +410,104 @@ supply figure of sections 5 and 9 includes it.
 14.2 Band-select search
 -----------------------
 
-shuvik_afc (afc/rtl/shuvik_afc.sv) picks the band while the PLL holds vtune at vcal = 0.72 V. A
-pulse on start sets band to code 4, asserts busy, and for each band waits 11 clk_ref cycles, counts
-clk_div over 32 x 2^window cycles of clk_ref and compares the count with ndiv x 2^(window+1). The
-code moves by 2 and then by 1 towards the target, and the fourth window measures the band on the
-other side of it. The band whose count lies nearer is kept, busy falls and done rises. range_error
-rises, with band held at the end band, when the target lies more than half a band step beyond band
-0 or band 7. The count runs in a 13-bit counter on clk_div, whose gate crosses from clk_ref's
+shuvik_afc (afc/rtl/shuvik_afc.sv) picks the band while the PLL holds vtune at vcal = 0.2 V, the
+top of every band's tuning range. A pulse on start sets band to code 4, asserts busy, and for each
+band waits 11 clk_ref cycles, counts clk_div over 32 x 2^window cycles of clk_ref and compares the
+count with the target count E = ndiv x 2^(window+1). A band clears the target when its count
+exceeds E by more than E/128. The code moves by 2 and then by 1, towards the slower bands after a
+band that clears and towards the faster ones after a band that does not, and the slowest band that
+cleared is kept. When band 1 does not clear, a fourth window counts band 0, which is then kept.
+busy falls and done rises. range_error rises with band 0 kept when band 0's count lies below E, and
+with band 7 kept when band 7's count exceeds E by more than 1.5 times the step from band 7's count
+to band 6's. The count runs in a 13-bit counter on clk_div, whose gate crosses from clk_ref's
 domain through two flip-flops. The count is read only after the gate's echo has crossed back,
 when it has been still for two clk_div cycles. A start during a search restarts it.
 
-A search takes four windows of about 16 + 32 x 2^window reference cycles each. The table gives
-the time from start to done.
+A search takes three windows of about 16 + 32 x 2^window reference cycles each, and a fourth when
+it ends at band 0. The table gives the time from start to done for three windows.
 
 ======  ==========  ==========  ==========  ==========  ==========================
 Window  Cycles      100 MHz     50 MHz      10 MHz      Count step at 100 MHz
 ======  ==========  ==========  ==========  ==========  ==========================
-0       about 193   1.93 us     3.9 us      19 us       50 MHz
-1       about 321   3.21 us     6.4 us      32 us       25 MHz
-2       about 577   5.77 us     11.5 us     58 us       12.5 MHz
-3       about 1089  10.9 us     21.8 us     109 us      6.25 MHz
+0       about 145   1.45 us     2.9 us      15 us       50 MHz
+1       about 241   2.41 us     4.8 us      24 us       25 MHz
+2       about 433   4.33 us     8.7 us      43 us       12.5 MHz
+3       about 817   8.17 us     16.3 us     82 us       6.25 MHz
 ======  ==========  ==========  ==========  ==========  ==========================
 
-The count step is f_ref / 2^(window+1). A step of 12.5 MHz or less (window 2 or 3 at 100 MHz, any
-window at 25 MHz or below) keeps the chosen band at least 10 MHz beyond the target at both tuning
-ends for every target from 3.7 to 4.3 GHz on every corner's band table. vcal balances each band's
-reach to the two tuning ends within 1.39:1 at every corner.
+The count step s is f_ref / 2^(window+1). A kept band's top lies more than floor(E/128) steps above
+the target. The next slower band did not clear, so the kept band's bottom lies below the target by
+more than the two bands' overlap less floor(E/128) + 1 steps. The reach at both tuning ends
+therefore follows from the band tops and overlaps alone, at any supply and temperature. With a
+count step of 12.5 MHz or less (window 2 or 3 at 100 MHz, any window at 25 MHz or below) the chosen
+band reaches at least 10 MHz beyond the target at both tuning ends for every target from 3.7 to
+4.3 GHz on every sign-off corner's band table, and at least 0 MHz on the band tables of the supply
+crossings, whose least overlap is 41.4 MHz (ss, 1.32 V, 0 C).
 
 The self-checking testbench (afc/tb, Icarus) runs the RTL against a behavioural VCO and divider
-that take each band's f(vcal) from the band tables in afc/tables. The tables are written by
-`make tables` from the tune runs on the extracted core. Its 920 cases cover targets every 10 MHz
-from 3.7 to 4.3 GHz at 10 MHz and near 100 MHz of reference in every window, the middle of every
-overlap, ndiv 370 and 430 at 10 MHz and 37 and 43 at 100 MHz in every window, both phases of
-clk_div against clk_ref, targets beyond either end, a start during a search and a reset in one.
-On the band tables of the extracted core the testbench found no wrong choice in its 920 cases
-(logic_failures 0). The least reach of the chosen band beyond the target at both tuning ends, over
-the targets from 3.7 to 4.3 GHz searched with a count step of 12.5 MHz or less, is given below
-for each corner's table. The reset test found no unknown output during or after reset
-(reset_unknowns 0).
+that take each band's f(0.2 V) from the band tables in afc/tables, which hold each band's
+frequencies at vtune 0.2 and 1.0 V from the tune bench on the extracted core. The tables of the
+five sign-off corners are written by `make tables`. Those of eight supply crossings, tt at 1.08 and
+1.32 V, ss with wcs passives at 1.32 V and ff with bcs passives at 1.08 V, each at 0 and 100 C, are
+written by `make search-crossings`. For every table the testbench covers targets every 10 MHz from
+3.7 to 4.3 GHz at 10 MHz and near 100 MHz of reference in every window, targets every 5 MHz at a
+12.5 MHz count step with clk_div moved by an eighth of its period from one target to the next,
+ndiv 370 and 430 at 10 MHz and 37 and 43 at 100 MHz in every window at two phases of clk_div,
+targets on both sides of each range_error limit, a start during a search and a reset in one. A
+choice is wrong when the band lies outside those that the rule allows within one count step, when
+range_error is wrong, or, on a sign-off corner's table, when the band misses the target. The reset
+test found no unknown output during or after reset (reset_unknowns 0).
 
-========  ======  =======  ======  =======  ======
-Figure    tt      ss_cold  ss_hot  ff_cold  ff_hot
-========  ======  =======  ======  =======  ======
-MHz       28.27   17.85    36.31   46.35    39.42
-========  ======  =======  ======  =======  ======
+The table gives the least reach of the chosen band beyond the target at both tuning ends, over the
+targets from 3.7 to 4.3 GHz searched with a count step of 12.5 MHz or less. The first column comes
+from the logic bench of the whole CI run named in section 1 (3,783 cases on the 13 tables, no wrong
+choice). The second comes from `make search-crossings`, which searches each target of the 5 MHz
+sweep at all eight phases of clk_div (14,794 cases, no wrong choice).
 
-The band tables hold 0 and 100 C at each of the slow and fast process and supply corners, so the
-testbench also checks every choice made on one temperature's table against the other temperature's
-table at the same process and supply, both ways. The table gives the least reach of the chosen
-band beyond the target at both tuning ends after the move (row drift_margin, at least 0 MHz),
-from the whole CI run of commit 6cb42b6.
+==============  =========  ===========
+Table           CI run     Every phase
+==============  =========  ===========
+tt              26.74      26.03
+ss_cold         32.92      25.65
+ss_hot          29.69      27.15
+ff_cold         26.32      26.32
+ff_hot          31.63      25.59
+tt_low_cold     28.75      27.52
+tt_low_hot      28.20      26.25
+tt_high_cold    29.37      29.37
+tt_high_hot     27.52      25.91
+ss_high_cold    9.78       6.43
+ss_high_hot     26.94      23.32
+ff_low_cold     29.23      25.77
+ff_low_hot      28.91      27.44
+==============  =========  ===========
 
-===============  ==========  ==========
-Chosen on        Held on     MHz
-===============  ==========  ==========
-ss_cold          ss_hot      22.16
-ss_hot           ss_cold     33.39
-ff_cold          ff_hot      55.39
-ff_hot           ff_cold     48.66
-===============  ==========  ==========
+Figures are in MHz. Each pair of tables at 0 and 100 C with the same process and supply also
+checks every choice made on one table against the other (rows drift_margin and
+crossing_drift_margin). The table gives the least reach of the chosen band beyond the target at
+both tuning ends after the move, from the same two runs.
+
+===============  ===============  =========  ===========
+Chosen on        Held on          CI run     Every phase
+===============  ===============  =========  ===========
+ss_cold          ss_hot           33.10      28.18
+ss_hot           ss_cold          19.88      19.88
+ff_cold          ff_hot           34.62      30.59
+ff_hot           ff_cold          16.32      11.32
+tt_low_cold      tt_low_hot       31.25      31.25
+tt_low_hot       tt_low_cold      17.52      17.52
+tt_high_cold     tt_high_hot      37.85      32.85
+tt_high_hot      tt_high_cold     14.37      14.37
+ss_high_cold     ss_high_hot      18.32      13.32
+ss_high_hot      ss_high_cold     15.81      10.81
+ff_low_cold      ff_low_hot       33.91      33.22
+ff_low_hot       ff_low_cold      14.46      10.77
+===============  ===============  =========  ===========
 
 After a search the die may therefore move anywhere between 0 and 100 C without a new search, as
-far as the two tables show. At the worst, a band chosen on a cold slow die keeps 22.2 MHz at its
-nearer tuning end once the die is at 100 C. Temperatures between the two tables were not
-simulated, and a move beyond 0 to 100 C needs a new search.
+far as the tables show. At the worst, a band chosen on a hot fast die keeps 10.8 MHz at its nearer
+tuning end once the die is at 0 C. Temperatures between the two tables were not simulated, and a
+move beyond 0 to 100 C needs a new search.
 
 The afc bench runs the search on transistors: the whole VCO on the extracted core, the divider,
 and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, vtune held at vcal

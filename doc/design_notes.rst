@@ -618,20 +618,70 @@ ff_wcs          70.8         65.8         0.796       1.98      8.48      1.525
 
 The supply at ff_wcs, 0.796 mA, sits at the 0.8 mA budget, which is held at tt alone.
 
+The whole-VCO tune also ran on the extracted core at the supply crossings of the band search: tt
+at 1.08 and 1.32 V, ss with wcs passives at 1.32 V and ff with bcs passives at 1.08 V, each at 0 and
+100 C (make search-crossings, bench/crossings/search_tune.toml, trapezoidal integration at reltol
+1e-3 as in the sign-off). Each crossing ran once with the five-point tune deck of commit ac94276
+and once with the present four-point deck, on the same circuit. Every band oscillated at every
+tuning point, and the figures below are from the second runs:
+
+==============  =========  =========  ==========  ==========  ==========  ==========
+Crossing        f_low      f_high     Overlap     Kvco ratio  Output      Pair peak
+                (GHz)      (GHz)      (MHz)                   (mV)        (V)
+==============  =========  =========  ==========  ==========  ==========  ==========
+tt_low_cold     3.524      4.492      94.1        1.39        658         1.422
+tt_low_hot      3.530      4.492      96.6        1.44        639         1.375
+tt_high_cold    3.537      4.502      78.5        1.39        707         1.433
+tt_high_hot     3.535      4.503      90.2        1.39        696         1.387
+ss_high_cold    3.497      4.501      41.4        1.52        762         1.506
+ss_high_hot     3.489      4.501      56.2        1.43        751         1.471
+ff_low_cold     3.572      4.491      121.9       1.36        604         1.338
+ff_low_hot      3.588      4.494      119.8       1.37        586         1.282
+==============  =========  =========  ==========  ==========  ==========  ==========
+
+Every specification row of the tune bench holds at these crossings. At ss_high_cold the least
+overlap (bands 3 and 4) is 41.4 MHz, under the 45 MHz that the sign-off corners hold (row
+search_overlap), and the pair's peak is 6 mV over the 1.5 V design margin and 94 mV under the
+device bound. The gate swing over vdd is 0.96 at tt_high_hot and 1.00 at ss_high_hot. The band
+tables of these runs are in afc/tables, and section 4.1 gives the search on them.
+
 4. Divider and band-select search
 =================================
 
-4.1 Calibration voltage
------------------------
+4.1 Band choice
+---------------
 
-The search compares f(vcal) with the target, so vcal must sit where a band reaches about as far
-above f(vcal) as below it. The tune bench was run once at the five corners with vtune at 0.2,
-0.65, 0.70, 0.75, 0.80 and 1.0 V (extracted core, before the divider was attached). The largest
-ratio of the two reaches over every band was 1.63 at 0.70 V (ss_cold, band 2), 1.79 at 0.75 V
-(ff_hot, band 6) and about 1.4 at 0.72 V by interpolation, because the cold corners centre their
-curves higher than the hot ones. vcal is therefore 0.72 V, and the tune bench measures it as its
-fifth point. On the tune runs that wrote afc/tables the largest ratio is 1.39 (ss_cold), within
-the 1.5:1 that the search needs.
+The search counts each band with vtune held at vcal = 0.2 V, the top of its tuning range, and keeps
+the slowest band whose count exceeds the target count E by more than E/128. With a count step s and
+m = floor(E/128), a kept band's top lies more than m s above the target. The next slower band was
+not kept, so its top lies less than (m + 1) s above the target, and the kept band's bottom lies
+below the target by more than their overlap less (m + 1) s. The reach at both tuning ends so
+depends on the band tops and overlaps alone, wherever the varactor's C-V curve sits. At a 12.5 MHz
+step (E of 296 to 344, m = 2) the kept band reaches more than 25 MHz above the target and more than
+its overlap less 37.5 MHz below it. A smaller margin leaves less room above the target for a
+temperature move (section 4.5), and a larger one takes more of the 41.4 MHz overlap at ss, 1.32 V,
+0 C.
+
+The first rule counted each band at vcal = 0.72 V, between the tuning ends, and kept the band whose
+count lay nearer the target, which needs every band to reach about as far above f(vcal) as below
+it. vcal was set from the tune bench at the five sign-off corners, where the larger reach was at
+most 1.39 times the smaller. The varactor's well sits on vdd, so its C-V curve moves with the
+supply as well as with process and temperature, and the sign-off corners pair slow process with
+1.08 V and fast with 1.32 V, where the moves cancel. The tune bench on the extracted core at the
+supply crossings (make search-crossings, section 3, tables of commit ac94276) gave a ratio of 1.86
+at ss, 1.32 V, 0 C, where band 3 reached 60.8 MHz above f(vcal) and 113.2 MHz below, and 2.27 the
+other way at ff, 1.08 V, 100 C (band 6, 143.8 MHz above and 63.4 below). The logic bench on those
+tables, with every target from 3.7 to 4.3 GHz in 5 MHz steps at a 12.5 MHz count step and clk_div
+at eight phases, chose a band that missed the target in 27 searches, by up to 8.241 MHz
+(ss_high_cold, 4.205 GHz, band 2), and kept only 6.938 MHz at ss_high_hot and 6.547 MHz at
+ff_low_hot. A vcal that follows vdd was not taken, because process and temperature move the curve
+as far, and the PLL would have to generate it.
+
+With the present rule the same bench (make search-crossings, every phase, on the tables of the
+present tune deck) found no wrong choice in 14,794 searches. The least reach at both tuning ends is
+25.594 MHz on the sign-off corners' tables (ff_hot) and 6.426 MHz on the crossings' (ss_high_cold,
+whose 41.4 MHz overlap is the least of all 13 tables). The tune bench no longer runs a 0.72 V point,
+and the band tables hold each band's frequencies at 0.2 and 1.0 V.
 
 4.2 Divider
 -----------
@@ -728,11 +778,14 @@ port.
 
 Between 0 and 100 C at one process and supply the band ends move by up to 17 MHz, more than the
 search's 10 MHz margin, so the logic bench checks every choice made on one temperature's band table
-against the other temperature's table at the same process and supply (ss_cold and ss_hot, ff_cold
-and ff_hot, both ways). With vcal at 0.72 V the nearest-count rule already keeps 22.157 MHz at the
-worst (a band chosen on ss_cold and held on ss_hot), 33.389 MHz the other way, and 55.393 and
-48.664 MHz at ff (logic bench on the committed tables, whole CI run of 6cb42b6). A rule that keeps
-the band whose lesser reach is larger was not built, because the present rule holds the row with
-22 MHz to spare. The check's own test moves the ends of a partner table in by 20 MHz with
-f(vcal) unchanged, so that both corners of the pair choose alike and the drift figures are known:
-the margin less 20 MHz one way and the margin itself the other (tests/test_logic.py).
+against the other temperature's table at the same process and supply, both ways: ss_cold and
+ss_hot, ff_cold and ff_hot (row drift_margin), and each pair of supply crossings (row
+crossing_drift_margin). The first rule kept 22.157 MHz at the worst (a band chosen on ss_cold and
+held on ss_hot, whole CI run of 6cb42b6). The present rule keeps 11.322 MHz on the sign-off tables
+(chosen on ff_hot and held on ff_cold) and 10.772 MHz on the crossings' (ff_low_hot held on
+ff_low_cold), at every phase of clk_div (make search-crossings). Both worst cases are bands chosen
+hot with their top close above the target, because a band's top falls by up to 17 MHz as the die
+cools at fast process. The check's own test raises the bottoms of a partner table by 90 MHz and
+keeps its tops, at which the search counts, so that both corners of the pair choose alike: the
+drift from each corner is then the other corner's own margin, which differs between the two
+(tests/test_logic.py).

@@ -339,18 +339,17 @@ version, which is not built yet, so their tests stand in signoff/pending with it
      - The tuning curve is centred near 0.8 V, so a band reaches 30 MHz above f(0.6 V) and
        140 MHz below.
      - serious
-     - The search measures each band at vcal = 0.72 V, where the larger of a band's two reaches
-       to the tuning ends is at most 1.39 times the smaller in every band at every corner (tune
-       bench, extracted core). The tune bench holds 0.72 V as a fifth tuning point.
-     - The band tables in afc/tables (reach ratio in their headers) and the logic bench's margins
-       (row search_margin).
+     - The search counts each band with vtune at 0.2 V, the top of its range, so where the curve
+       is centred does not enter the choice.
+     - The band tables in afc/tables and the logic bench's margins (rows search_margin and
+       crossing_margin).
    * - PR-1
      - A 14.5 MHz overlap cannot give the search a 10 MHz margin at both band ends.
      - serious
      - An overlap of at least 45 MHz designed in (20 varactors a side and smaller band steps).
      - Rows search_overlap at every corner and search_overlap_mismatch over 8 samples (overlap
-       bench). The logic bench puts a target in the middle of every overlap of every corner's band
-       table and holds the least margin over its targets at 10 MHz (row search_margin).
+       bench). The logic bench searches targets every 5 MHz, several in every overlap of every
+       band table, and holds the least margin over its targets at 10 MHz (row search_margin).
    * - PR-2
      - An 8-bit divide ratio holds no target below a 16.9 MHz reference.
      - serious
@@ -410,10 +409,9 @@ version, which is not built yet, so their tests stand in signoff/pending with it
        than the search's 10 MHz margin, so a band chosen on a cold die could lose its target hot.
      - serious
      - The logic bench checks every choice made on one temperature's band table against the
-       other temperature's table at the same process and supply, both ways. The nearest-count
-       rule holds it with vcal at 0.72 V, so the rule was kept.
-     - Row drift_margin (logic.drift_margin_mhz at least 0 MHz), tests/test_logic.py (partner
-       tables with their ends moved in by 20 MHz, both orders, a missing and a garbled table).
+       other temperature's table at the same process and supply, both ways.
+     - Rows drift_margin and crossing_drift_margin (at least 0 MHz), tests/test_logic.py (partner
+       tables with their bottoms raised by 90 MHz, both orders, a missing and a garbled table).
    * - RR-3
      - The schematic copy of the tune deck runs without the core's wiring and reads up to 10%
        high (4.947 against 4.498 GHz, band 0 at 0.2 V, tt).
@@ -459,3 +457,9 @@ version, which is not built yet, so their tests stand in signoff/pending with it
      - serious
      - As RR-1, and the quadrature benches to be run at their fewest points.
      - As RR-1. Open: the quadrature version's 45 CPU-minutes do not fit yet.
+   * - RR-6
+     - At ss, 1.32 V, 0 C the nearest-count rule at vcal 0.72 V chose bands missing the target
+       by 8.2 MHz.
+     - serious
+     - Count at the 0.2 V top, keep the slowest band clearing the target by E/128.
+     - Row crossing_margin on supply-crossing tables.

@@ -8,7 +8,7 @@ from .waveform import MeasurementError, average, column, frequency, window
 WINDOW_S = 6e-9
 MIN_CYCLES = 16
 VTUNE_TOLERANCE_V = 0.005
-SETTINGS = ("afc_target_mhz", "afc_t_low_ns", "afc_t_high_ns", "afc_t_stop_ns")
+SETTINGS = ("afc_target_mhz", "afc_t_top_ns", "afc_t_stop_ns")
 
 
 # ---- deck settings from the log -----------------------------------------------
@@ -80,10 +80,8 @@ def search_figures(waves, settings):
 
     figures = {"afc_done": 1, "afc_band": chosen_band(waves),
                "afc_range_error": steady_level(waves, "error")}
-    f_cal = end_frequency(waves, seconds(settings["afc_t_low_ns"]))
-    f_top = end_frequency(waves, seconds(settings["afc_t_high_ns"]), vtune=0.2)
+    f_top = end_frequency(waves, seconds(settings["afc_t_top_ns"]), vtune=0.2)
     f_bottom = end_frequency(waves, seconds(settings["afc_t_stop_ns"]), vtune=1.0)
-    figures.update({"afc_f_vcal_ghz": f_cal / 1e9, "afc_f_vt020_ghz": f_top / 1e9,
-                    "afc_f_vt100_ghz": f_bottom / 1e9,
+    figures.update({"afc_f_vt020_ghz": f_top / 1e9, "afc_f_vt100_ghz": f_bottom / 1e9,
                     "afc_margin_mhz": min(f_top - target_hz, target_hz - f_bottom) / 1e6})
     return figures

@@ -10,16 +10,15 @@ from .bench_post import measure_bands
 from .waveform import MeasurementError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-REACH_RATIO_MAX = 1.5
 
 
 # ---- one corner -----------------------------------------------------------------
 
-def band_rows(bands, vcal):
-    """(code, f at 0.2 V, f at vcal, f at 1.0 V) in Hz for codes 0 to 7."""
+def band_rows(bands):
+    """(code, f at 0.2 V, f at 1.0 V) in Hz for codes 0 to 7."""
     if sorted(bands) != list(range(8)):
         raise MeasurementError(f"bands {sorted(bands)}, codes 0 to 7 expected")
-    indices = [tune.VTUNE_POINTS.index(vtune) for vtune in (0.2, vcal, 1.0)]
+    indices = [tune.VTUNE_POINTS.index(vtune) for vtune in (0.2, 1.0)]
     rows = []
     for code in range(8):
         points = [bands[code][index] for index in indices]
@@ -29,21 +28,17 @@ def band_rows(bands, vcal):
     return rows
 
 
-def reach_ratio(row):
-    """Larger over smaller reach from f(vcal) to the two tuning ends."""
-    _, f_top, f_cal, f_bottom = row
-    up, down = f_top - f_cal, f_cal - f_bottom
-    if up <= 0 or down <= 0:
-        return float("inf")
-    return max(up, down) / min(up, down)
+def least_overlap(rows):
+    """Least overlap of adjacent bands: a band's top less the faster band's bottom."""
+    return min(slower[1] - faster[2] for faster, slower in zip(rows, rows[1:]))
 
 
-def table_text(corner, rows, vcal, source):
+def table_text(corner, rows, source):
     lines = [f"# {corner}.tbl    band table of corner {corner}",
              f"# Written by python3 -m shuvik.band_table from {source};",
-             "# do not edit by hand. Extracted core, transistors; kHz at vtune 0.2 V, vcal and 1.0 V.",
-             f"# vcal {vcal:.2f} V, largest reach ratio {max(reach_ratio(row) for row in rows):.3f}",
-             "# band f_vt020_khz f_vcal_khz f_vt100_khz"]
+             "# do not edit by hand. Extracted core, transistors; kHz at vtune 0.2 and 1.0 V.",
+             f"# least overlap of adjacent bands {least_overlap(rows) / 1e6:.1f} MHz",
+             "# band f_vt020_khz f_vt100_khz"]
     for code, *frequencies in rows:
         lines.append(f"{code} " + " ".join(f"{round(f / 1e3):d}" for f in frequencies))
     return "\n".join(lines) + "\n"
@@ -54,7 +49,6 @@ def table_text(corner, rows, vcal, source):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m shuvik.band_table")
     parser.add_argument("runs", help="folder holding one tune run folder a corner (spec/tune)")
-    parser.add_argument("--vcal", type=float, required=True)
     parser.add_argument("--source", required=True, help="the run named in each table's header")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS),
                         help="corners to tabulate, one tune run folder each")
@@ -62,29 +56,19 @@ def main(argv):
     args = parser.parse_args(argv[1:])
 
     try:
-        if args.vcal not in tune.VTUNE_POINTS:
-            raise MeasurementError(f"vcal {args.vcal} V is no tuning point of the tune bench")
         tables = {}
         for corner in args.corners:
-            rows = band_rows(measure_bands(os.path.join(args.runs, corner)), args.vcal)
-            tables[corner] = (rows, table_text(corner, rows, args.vcal, args.source))
+            rows = band_rows(measure_bands(os.path.join(args.runs, corner)))
+            tables[corner] = (rows, table_text(corner, rows, args.source))
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     os.makedirs(args.out, exist_ok=True)
-    worst = 0.0
     for corner, (rows, text) in tables.items():
         with open(os.path.join(args.out, f"{corner}.tbl"), "w") as handle:
             handle.write(text)
-        ratio = max(reach_ratio(row) for row in rows)
-        worst = max(worst, ratio)
-        print(f"reach_ratio_{corner} = {ratio:.4g}")
-    print(f"reach_ratio = {worst:.4g}")
-    if worst > REACH_RATIO_MAX:
-        print(f"error: reach ratio {worst:.3f} over {REACH_RATIO_MAX} at vcal {args.vcal} V",
-              file=sys.stderr)
-        return 1
+        print(f"overlap_{corner}_mhz = {least_overlap(rows) / 1e6:.4g}")
     return 0
 
 

@@ -11,8 +11,7 @@ from .waveform import (MeasurementError, average, column, cycle_amplitudes, freq
 # amplitude at 0.1 ns. From 7 ns each frequency reads within 0.02% of its reading
 # 1 ns later at every corner, and the window holds 18 cycles at F_MIN_HZ. The
 # decks stop at the window's end and write from 0.1 ns before its start.
-VTUNE_POINTS = (0.2, 0.55, 0.65, 0.72, 1.0)
-VCAL = 0.72
+VTUNE_POINTS = (0.2, 0.55, 0.65, 1.0)
 WINDOW = (7e-9, 13e-9)
 MIN_CYCLES = 16
 F_MIN_HZ = 3.0e9

@@ -9,12 +9,11 @@ import pytest
 from conftest import uneven_time
 from shuvik import afc, bench_post
 
-T_SAVE, T_LOW, T_HIGH, T_STOP = 2040e-9, 2050e-9, 2080e-9, 2110e-9
+T_SAVE, T_TOP, T_STOP = 1505e-9, 1530e-9, 1560e-9
 LOG = """Initial Transient Solution
 afc_target_mhz = 4.000000e+03
-afc_t_low_ns = 2.050000e+03
-afc_t_high_ns = 2.080000e+03
-afc_t_stop_ns = 2.110000e+03
+afc_t_top_ns = 1.530000e+03
+afc_t_stop_ns = 1.560000e+03
 """
 
 
@@ -25,15 +24,15 @@ def write_wave(path, names, columns):
             handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def afc_folder(folder, f_cal=4.02e9, f_top=4.15e9, f_bottom=3.90e9, code=3, done=True,
-               band_step=None, log=LOG, vtune_top=0.2, times=(T_SAVE, T_LOW, T_HIGH, T_STOP)):
-    """A saved tail of the afc run: vcal, then 0.2 V, then 1.0 V, each with its own frequency."""
-    T_SAVE, T_LOW, T_HIGH, T_STOP = times
+def afc_folder(folder, f_top=4.15e9, f_bottom=3.90e9, code=3, done=True, band_step=None,
+               log=LOG, vtune_top=0.2, times=(T_SAVE, T_TOP, T_STOP)):
+    """A saved tail of the afc run: vcal at 0.2 V, then 1.0 V, each with its own frequency."""
+    T_SAVE, T_TOP, T_STOP = times
     time = T_SAVE + uneven_time(T_STOP - T_SAVE, 3e-12, seed=11)
     time = np.append(time[time < T_STOP - 1e-13], T_STOP)
-    f_hz = np.where(time < T_LOW, f_cal, np.where(time < T_HIGH, f_top, f_bottom))
+    f_hz = np.where(time < T_TOP, f_top, f_bottom)
     phase = 2 * math.pi * np.cumsum(np.append(0.0, f_hz[1:] * np.diff(time)))
-    vtune = np.where(time < T_LOW, 0.72, np.where(time < T_HIGH, vtune_top, 1.0))
+    vtune = np.where(time < T_TOP, vtune_top, 1.0)
     vdd = np.full_like(time, 1.2)
     bits = [np.full_like(time, 1.2 * ((code >> shift) & 1)) for shift in (0, 1, 2)]
     if band_step is not None:
@@ -47,10 +46,9 @@ def afc_folder(folder, f_cal=4.02e9, f_top=4.15e9, f_bottom=3.90e9, code=3, done
 
 
 def test_run_ending_at_the_decks_stop(tmp_path, monkeypatch, capsys):
-    # The deck's times: 2050 * 1e-9 lies one unit above the run's last point, 2.05e-06
-    log = LOG.replace("2.050000e+03", "1.990000e+03").replace("2.080000e+03", "2.020000e+03")
-    log = log.replace("2.110000e+03", "2.050000e+03")
-    afc_folder(tmp_path, log=log, times=(1980e-9, 1990e-9, 2020e-9, 2.05e-06))
+    # The long deck's times: 8400 * 1e-9 lies one unit above the run's last point, 8.4e-06
+    log = LOG.replace("1.530000e+03", "8.370000e+03").replace("1.560000e+03", "8.400000e+03")
+    afc_folder(tmp_path, log=log, times=(8345e-9, 8370e-9, 8.4e-06))
     status, values = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert values["afc_margin_mhz"] == pytest.approx(100, abs=1)
@@ -75,7 +73,6 @@ def test_known_answer(tmp_path, monkeypatch, capsys):
     status, values = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert values["afc_band"] == 3 and values["afc_done"] == 1 and values["afc_range_error"] == 0
-    assert values["afc_f_vcal_ghz"] == pytest.approx(4.02, abs=1e-3)
     assert values["afc_f_vt020_ghz"] == pytest.approx(4.15, abs=1e-3)
     assert values["afc_f_vt100_ghz"] == pytest.approx(3.90, abs=1e-3)
     assert values["afc_margin_mhz"] == pytest.approx(100, abs=1)
@@ -108,7 +105,7 @@ def test_search_not_done_fails_the_margin(tmp_path, monkeypatch, capsys):
 
 
 def test_band_moving_after_done_fails(tmp_path, monkeypatch, capsys):
-    afc_folder(tmp_path, band_step=2060e-9)
+    afc_folder(tmp_path, band_step=1540e-9)
     assert run_post(tmp_path, monkeypatch, capsys)[0] == 1
 
 
@@ -118,7 +115,7 @@ def test_vtune_off_its_level_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_setting_fails(tmp_path, monkeypatch, capsys):
-    afc_folder(tmp_path, log=LOG.replace("afc_t_high_ns = 2.080000e+03\n", ""))
+    afc_folder(tmp_path, log=LOG.replace("afc_t_top_ns = 1.530000e+03\n", ""))
     assert run_post(tmp_path, monkeypatch, capsys)[0] == 1
 
 

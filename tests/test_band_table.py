@@ -10,17 +10,17 @@ from conftest import uneven_time
 from shuvik import band_table, tune
 from test_bench_post import write_wave
 
-# MHz below f(0.2 V) at each tuning point: reach 90 MHz up and 110 down from vcal
-DROP_MHZ = (0.0, 40.0, 70.0, 90.0, 200.0)
+# MHz below f(0.2 V) at each tuning point: a band spans 200 MHz
+DROP_MHZ = (0.0, 40.0, 70.0, 200.0)
 
 
-def tune_folder(folder, drop_mhz=DROP_MHZ, dead=None):
-    """Every band at every tuning point, f(0.2 V) of band k at 4.5 GHz - 120 MHz k."""
+def tune_folder(folder, drop_mhz=DROP_MHZ, dead=None, step_mhz=120.0):
+    """Every band at every tuning point, f(0.2 V) of band k at 4.5 GHz - step_mhz k."""
     folder.mkdir(parents=True, exist_ok=True)
     time = uneven_time(tune.WINDOW[1] + 1e-9, 4e-12, seed=9)
     for code in range(8):
         for index, vtune in enumerate(tune.VTUNE_POINTS):
-            f_hz = 4.5e9 - 120e6 * code - drop_mhz[index] * 1e6
+            f_hz = 4.5e9 - step_mhz * 1e6 * code - drop_mhz[index] * 1e6
             amplitude = 0.0 if (code, index) == dead else 1.0
             phase = 2 * math.pi * f_hz * time
             write_wave(folder / tune.point_file(code, index), ["time", "tank", "vout", "idd", "vtune"],
@@ -31,56 +31,61 @@ def tune_folder(folder, drop_mhz=DROP_MHZ, dead=None):
 
 def test_rows_known_answer(tmp_path):
     tune_folder(tmp_path)
-    rows = band_table.band_rows(band_table.measure_bands(str(tmp_path)), tune.VCAL)
-    code, f_top, f_cal, f_bottom = rows[2]
+    rows = band_table.band_rows(band_table.measure_bands(str(tmp_path)))
+    code, f_top, f_bottom = rows[2]
     assert code == 2
     assert f_top == pytest.approx(4.26e9, abs=0.3e6)
-    assert f_cal == pytest.approx(4.17e9, abs=0.3e6)
     assert f_bottom == pytest.approx(4.06e9, abs=0.3e6)
-    assert band_table.reach_ratio(rows[2]) == pytest.approx(110 / 90, rel=0.01)
 
 
-@pytest.mark.parametrize("row, expected", [((0, 4.30e9, 4.22e9, 4.10e9), 1.5),
-                                           ((0, 4.30e9, 4.18e9, 4.10e9), 1.5)])
-def test_reach_ratio_either_side(row, expected):
-    assert band_table.reach_ratio(row) == pytest.approx(expected)
+# A band's top less the faster band's bottom: 4.38 - 4.30 = 80 MHz in the first rows
+@pytest.mark.parametrize("narrow", [1, 5])
+def test_least_overlap_picks_the_narrowest_pair(narrow):
+    rows = [(code, 4.5e9 - 120e6 * code, 4.3e9 - 120e6 * code) for code in range(8)]
+    code, f_top, f_bottom = rows[narrow]
+    rows[narrow] = (code, f_top, f_bottom + 50e6)
+    assert band_table.least_overlap(rows) == pytest.approx(30e6)
 
 
-def test_vcal_outside_the_band_is_unbounded():
-    assert band_table.reach_ratio((0, 4.30e9, 4.32e9, 4.10e9)) == float("inf")
+def test_gap_reads_negative():
+    rows = [(code, 4.5e9 - 250e6 * code, 4.3e9 - 250e6 * code) for code in range(8)]
+    assert band_table.least_overlap(rows) == pytest.approx(-50e6)
 
 
 def test_dead_point_fails(tmp_path):
     tune_folder(tmp_path, dead=(5, 3))
     with pytest.raises(band_table.MeasurementError):
-        band_table.band_rows(band_table.measure_bands(str(tmp_path)), tune.VCAL)
+        band_table.band_rows(band_table.measure_bands(str(tmp_path)))
 
 
 def test_command_writes_every_corner(tmp_path, capsys):
     for corner in band_table.CORNERS:
         tune_folder(tmp_path / "runs" / corner)
     out = tmp_path / "tables"
-    status = band_table.main(["band_table", str(tmp_path / "runs"), "--vcal", "0.72",
-                              "--source", "a test", "--out", str(out)])
+    status = band_table.main(["band_table", str(tmp_path / "runs"), "--source", "a test",
+                              "--out", str(out)])
     assert status == 0
-    assert "reach_ratio = 1.22" in capsys.readouterr().out
+    assert "overlap_ss_hot_mhz = 80" in capsys.readouterr().out
     lines = [line for line in (out / "ss_hot.tbl").read_text().splitlines()
              if not line.startswith("#")]
     assert len(lines) == 8
-    assert lines[0].split()[0] == "0" and abs(int(lines[0].split()[2]) - 4410000) < 300
+    fields = lines[1].split()
+    assert fields[0] == "1" and abs(int(fields[1]) - 4380000) < 300 and abs(int(fields[2]) - 4180000) < 300
 
 
-def test_unbalanced_tables_fail(tmp_path):
-    for corner in band_table.CORNERS:
-        tune_folder(tmp_path / "runs" / corner, drop_mhz=(0.0, 40.0, 70.0, 150.0, 200.0))
-    status = band_table.main(["band_table", str(tmp_path / "runs"), "--vcal", "0.72",
-                              "--source", "a test", "--out", str(tmp_path / "tables")])
-    assert status == 1
+def test_named_corners_alone(tmp_path):
+    for corner in ("ss_high_cold", "ff_low_hot"):
+        tune_folder(tmp_path / "runs" / corner)
+    out = tmp_path / "tables"
+    status = band_table.main(["band_table", str(tmp_path / "runs"), "--source", "a test",
+                              "--corners", "ss_high_cold", "ff_low_hot", "--out", str(out)])
+    assert status == 0
+    assert sorted(path.name for path in out.iterdir()) == ["ff_low_hot.tbl", "ss_high_cold.tbl"]
 
 
 def test_missing_corner_fails(tmp_path):
     tune_folder(tmp_path / "runs" / "tt")
-    status = band_table.main(["band_table", str(tmp_path / "runs"), "--vcal", "0.72",
-                              "--source", "a test", "--out", str(tmp_path / "tables")])
+    status = band_table.main(["band_table", str(tmp_path / "runs"), "--source", "a test",
+                              "--out", str(tmp_path / "tables")])
     assert status == 1
     assert not (tmp_path / "tables").exists()

@@ -106,7 +106,7 @@ def test_osc_ends_rising_band_is_not_counted(tmp_path, monkeypatch, capsys):
 
 
 def test_osc_ends_missing_file_fails(tmp_path, monkeypatch):
-    ends_folder(tmp_path, skip=(7, 4))
+    ends_folder(tmp_path, skip=(7, 3))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench_post.main(["post", "osc_ends"]) == 1
 

@@ -18,8 +18,8 @@ def point(f_ghz, tank_v=0.8, vout_v=0.5, idd_ma=6.0, is_steady=True):
             "idd_a": idd_ma * 1e-3, "steady": is_steady}
 
 
-def band(f_top_ghz, slope_mhz=(300, 40, 40, 30, 270), **keywords):
-    """Five points falling from f_top by the given MHz steps (the third is 0.55 to 0.65 V)."""
+def band(f_top_ghz, slope_mhz=(300, 40, 40, 300), **keywords):
+    """Four points falling from f_top by the given MHz steps (the third is 0.55 to 0.65 V)."""
     frequencies = [f_top_ghz]
     for step in slope_mhz[1:]:
         frequencies.append(frequencies[-1] - step / 1e3)
@@ -85,13 +85,13 @@ def test_vout_and_idd_worst_in_both_orders(first, second):
     bands[6][1]["idd_a"] = 6.5e-3 if first < second else 7.0e-3
     figures = tune.tune_figures(bands)
     assert figures["vout_min_mv"] == pytest.approx(450)
-    assert figures["idd_ma"] == pytest.approx((6.0 * 4 + 7.0) / 5)
+    assert figures["idd_ma"] == pytest.approx((6.0 * 3 + 7.0) / 4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_kvco_ratio_in_both_orders(order):
     slopes = [40, 48, 56, 64, 72, 60, 52, 44][::order]
-    bands = {code: band(4.5 - 0.12 * code, slope_mhz=(300, 40, slope, 30, 270))
+    bands = {code: band(4.5 - 0.12 * code, slope_mhz=(300, 40, slope, 300))
              for code, slope in enumerate(slopes)}
     assert tune.tune_figures(bands)["kvco_ratio"] == pytest.approx(72 / 40)
 
@@ -130,7 +130,7 @@ def test_missing_band_fails():
 
 def test_missing_point_fails():
     with pytest.raises(MeasurementError):
-        tune.band_ok(band(4.0)[:4])
+        tune.band_ok(band(4.0)[:3])
 
 
 def test_dead_band_leaves_cross_band_figures_out():
@@ -219,7 +219,7 @@ def test_gate_swing_ratio_known_value():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_stress_worst_in_both_orders(order):
-    bands = {code: [pair_point(gain=1.3) for _ in range(5)] for code in range(8)}
+    bands = {code: [pair_point(gain=1.3) for _ in range(4)] for code in range(8)}
     high, low = (2, 6)[::order]
     bands[high][1] = pair_point(gain=1.6)
     bands[low][3] = pair_point(gain=1.0)

@@ -99,51 +99,43 @@ module shuvik_afc (
     logic [12:0] target;
     logic [12:0] measured;
     logic [12:0] previous;
-    logic [12:0] candidate;
-    logic [2:0]  candidate_band;
 
-    // Comparisons of the latest count
-    logic signed [14:0] offset;
-    logic signed [14:0] candidate_offset;
-    logic signed [14:0] fast_step;
-    logic signed [14:0] slow_step;
-    logic [13:0]        distance;
-    logic [13:0]        candidate_distance;
-    logic               above;
-    logic               nearer;
-    logic               beyond_fast;
-    logic               beyond_slow;
+    // ---- comparisons of the latest count ----------------------------------
+    // Counts are taken with vtune at 0.2 V, the top of each band. A band clears
+    // the target when its count exceeds the target count by more than 1/128 of
+    // it, so the top lies above the target by 0.78% less one count step, and the
+    // bottom below it by the band overlap less as much.
+    logic [12:0]        threshold;
+    logic signed [15:0] offset;
+    logic signed [15:0] slow_step;
+    logic               clears;
+    logic               below;
+    logic               far_below;
 
-    assign offset             = $signed({2'b00, measured})  - $signed({2'b00, target});
-    assign candidate_offset   = $signed({2'b00, candidate}) - $signed({2'b00, target});
-    assign fast_step          = $signed({2'b00, measured})  - $signed({2'b00, candidate});
-    assign slow_step          = $signed({2'b00, previous})  - $signed({2'b00, measured});
-    assign distance           = offset[14] ? 14'(-offset) : offset[13:0];
-    assign candidate_distance = candidate_offset[14] ? 14'(-candidate_offset) : candidate_offset[13:0];
-    assign above              = measured > target;
-    assign nearer             = distance < candidate_distance;
+    assign threshold = target + {7'd0, target[12:7]};
+    assign offset    = $signed({3'b000, measured}) - $signed({3'b000, target});
+    assign slow_step = $signed({3'b000, previous}) - $signed({3'b000, measured});
+    assign clears    = measured > threshold;
+    assign below     = measured < target;
 
-    // Beyond an end band by more than half the step to its neighbour
-    assign beyond_fast = !above && (-offset <<< 1) > fast_step;
-    assign beyond_slow = above && (offset <<< 1) > slow_step;
+    // Target under band 7's top by more than 1.5 steps from band 6's top
+    assign far_below = (offset <<< 1) > (slow_step + (slow_step <<< 1));
 
     always_ff @(posedge clk_ref or negedge ref_reset_n)
         if (!ref_reset_n) begin
-            state          <= IDLE;
-            pass           <= 2'd0;
-            timer          <= 8'd0;
-            echo_seen      <= 1'b0;
-            window_held    <= 2'd0;
-            target         <= 13'd0;
-            measured       <= 13'd0;
-            previous       <= 13'd0;
-            candidate      <= 13'd0;
-            candidate_band <= FIRST_BAND;
-            gate           <= 1'b0;
-            band           <= FIRST_BAND;
-            busy           <= 1'b0;
-            done           <= 1'b0;
-            range_error    <= 1'b0;
+            state       <= IDLE;
+            pass        <= 2'd0;
+            timer       <= 8'd0;
+            echo_seen   <= 1'b0;
+            window_held <= 2'd0;
+            target      <= 13'd0;
+            measured    <= 13'd0;
+            previous    <= 13'd0;
+            gate        <= 1'b0;
+            band        <= FIRST_BAND;
+            busy        <= 1'b0;
+            done        <= 1'b0;
+            range_error <= 1'b0;
         end else if (start) begin
             state       <= SETTLE;
             pass        <= 2'd0;
@@ -189,41 +181,34 @@ module shuvik_afc (
                     end
                 end
 
+                // Binary search for the slowest band that clears the target.
+                // Band 0 takes a fourth window, to tell a target above it.
                 DECIDE: begin
-                    state <= SETTLE;
-                    timer <= 8'd0;
-                    pass  <= pass + 2'd1;
+                    state    <= SETTLE;
+                    timer    <= 8'd0;
+                    pass     <= pass + 2'd1;
+                    previous <= measured;
                     case (pass)
-                        2'd0: begin
-                            previous <= measured;
-                            band     <= above ? 3'd6 : 3'd2;
-                        end
+                        2'd0: band <= clears ? 3'd6 : 3'd2;
 
-                        2'd1: begin
-                            previous <= measured;
-                            band     <= above ? band + 3'd1 : band - 3'd1;
-                        end
+                        2'd1: band <= clears ? band + 3'd1 : band - 3'd1;
 
                         2'd2: begin
-                            candidate      <= measured;
-                            candidate_band <= band;
-                            if (above && band == LAST_BAND) begin
+                            if (clears || band != 3'd1) begin
                                 state       <= IDLE;
                                 busy        <= 1'b0;
                                 done        <= 1'b1;
-                                range_error <= beyond_slow;
+                                band        <= clears ? band : band - 3'd1;
+                                range_error <= clears && band == LAST_BAND && far_below;
                             end else
-                                band <= above ? band + 3'd1 : band - 3'd1;
+                                band <= 3'd0;
                         end
 
                         default: begin
-                            state <= IDLE;
-                            busy  <= 1'b0;
-                            done  <= 1'b1;
-                            if (band == 3'd0 && beyond_fast)
-                                range_error <= 1'b1;
-                            else if (!nearer)
-                                band <= candidate_band;
+                            state       <= IDLE;
+                            busy        <= 1'b0;
+                            done        <= 1'b1;
+                            range_error <= below;
                         end
                     endcase
                 end

@@ -26,9 +26,8 @@ module shuvik_afc_tb;
     int    other_temperature [MAX_CORNERS];
     string table_dir;
 
-    // Band frequencies in MHz
+    // Band frequencies in MHz at the tuning ends
     real f_vt020 [MAX_CORNERS * BANDS];
-    real f_vcal  [MAX_CORNERS * BANDS];
     real f_vt100 [MAX_CORNERS * BANDS];
 
     int table_errors = 0;
@@ -63,6 +62,7 @@ module shuvik_afc_tb;
     // clk_ref, where the reference restarts without a change of period, and
     // clk_div alone is moved. The divider gives no edge for the settling time
     // after a band change. A window opened too early then comes out short.
+    // vtune is held at 0.2 V through the search, so each band runs at its top.
     localparam real SETTLE_PS = 100000.0;
 
     real  settled_ps    = 0.0;
@@ -74,7 +74,7 @@ module shuvik_afc_tb;
     function automatic real div_half_ps();
         int index;
         index = (^band === 1'bx) ? 4 : int'(band);
-        return 8.0e6 / f_vcal[corner * BANDS + index];
+        return 8.0e6 / f_vt020[corner * BANDS + index];
     endfunction
 
     always @(band)
@@ -170,7 +170,6 @@ module shuvik_afc_tb;
         int    fields;
         int    index;
         int    high;
-        int    middle;
         int    low;
         int    k;
 
@@ -187,16 +186,14 @@ module shuvik_afc_tb;
             if (blank_line(line) || line[0] == "#")
                 continue;
 
-            fields = $sscanf(line, "%d %d %d %d %s", index, high, middle, low, extra);
-            if (fields != 4 || index != rows || rows >= BANDS
-                || !(high > middle && middle > low && low > 0)) begin
+            fields = $sscanf(line, "%d %d %d %s", index, high, low, extra);
+            if (fields != 3 || index != rows || rows >= BANDS || !(high > low && low > 0)) begin
                 $display("table error: %s, line of band %0d is garbled", path, rows);
                 table_errors++;
                 $fclose(fd);
                 return;
             end
             f_vt020[c * BANDS + rows] = high / 1000.0;
-            f_vcal [c * BANDS + rows] = middle / 1000.0;
             f_vt100[c * BANDS + rows] = low / 1000.0;
             rows++;
         end
@@ -208,37 +205,42 @@ module shuvik_afc_tb;
             return;
         end
         for (k = 1; k < BANDS; k++)
-            if (f_vcal[c * BANDS + k] >= f_vcal[c * BANDS + k - 1]) begin
+            if (f_vt020[c * BANDS + k] >= f_vt020[c * BANDS + k - 1]) begin
                 $display("table error: %s, band %0d is not below band %0d", path, k, k - 1);
                 table_errors++;
             end
     endtask
 
-    // ---- band rules -------------------------------------------------------
-    function automatic int nearest_band(input int c, input real target);
-        int  best;
-        real distance;
+    // ---- band rule --------------------------------------------------------
+    // The RTL keeps the slowest band whose count exceeds the target count by
+    // more than 1/128 of it. A top at least one count step above that clears for
+    // certain, and a top at or below it never does.
+    function automatic int margin_counts(input int n, input int w);
+        return (n << (w + 1)) >> 7;
+    endfunction
+
+    // Slowest band whose top lies at or above frequency, or band 0
+    function automatic int slowest_band_above(input int c, input real frequency);
+        int best;
         best = 0;
-        for (int k = 1; k < BANDS; k++) begin
-            distance = f_vcal[c * BANDS + k] - target;
-            if ((distance < 0 ? -distance : distance)
-                < (f_vcal[c * BANDS + best] > target ? f_vcal[c * BANDS + best] - target
-                                                     : target - f_vcal[c * BANDS + best]))
+        for (int k = 1; k < BANDS; k++)
+            if (f_vt020[c * BANDS + k] >= frequency)
                 best = k;
-        end
         return best;
     endfunction
 
+    // range_error above band 0's top, and under band 7's top by 1.5 steps to band 6's
     function automatic real fast_limit(input int c);
-        return f_vcal[c * BANDS] + (f_vcal[c * BANDS] - f_vcal[c * BANDS + 1]) / 2.0;
+        return f_vt020[c * BANDS];
     endfunction
 
     function automatic real slow_limit(input int c);
-        return f_vcal[c * BANDS + 7] - (f_vcal[c * BANDS + 6] - f_vcal[c * BANDS + 7]) / 2.0;
+        return f_vt020[c * BANDS + 7] - 1.5 * (f_vt020[c * BANDS + 6] - f_vt020[c * BANDS + 7]);
     endfunction
 
-    // Distances beyond an end band, in steps to its neighbour
-    real beyond_steps [3] = '{0.25, 1.0, 2.5};
+    // Targets beyond each end band, in steps between the tops of the end bands
+    real beyond_fast_steps [3] = '{-0.25, 0.25, 1.0};
+    real beyond_slow_steps [3] = '{0.5, -0.5, -1.5};
 
     // ---- results ----------------------------------------------------------
     // Least reach and drift, each over the sign-off corners [0] and the
@@ -287,7 +289,7 @@ module shuvik_afc_tb;
 
         @(negedge clk_ref);
         start         = 1'b0;
-        div_offset_ps = phase * 16.0e6 / (PHASES * f_vcal[c * BANDS + 4]);
+        div_offset_ps = phase * 16.0e6 / (PHASES * f_vt020[c * BANDS + 4]);
         -> align;
     endtask
 
@@ -306,6 +308,7 @@ module shuvik_afc_tb;
         int    base;
         int    first;
         int    last;
+        int    margin_count;
         bit    busy_seen;
         bit    error;
         bit    error_needed;
@@ -359,11 +362,12 @@ module shuvik_afc_tb;
         step   = case_ref_mhz / (2 << case_window);
         base   = case_corner * BANDS;
 
-        // Range error only beyond an end, with two count steps left open
+        // Range error only beyond an end. Above band 0 one count decides, under
+        // band 7 three counts of two bands, so 2 and 4 count steps are left open.
         error_needed  = target > fast_limit(case_corner) + 2.0 * step
-                     || target < slow_limit(case_corner) - 2.0 * step;
+                     || target < slow_limit(case_corner) - 4.0 * step;
         error_allowed = target > fast_limit(case_corner) - 2.0 * step
-                     || target < slow_limit(case_corner) + 2.0 * step;
+                     || target < slow_limit(case_corner) + 4.0 * step;
 
         if (error && !error_allowed) begin
             report_wrong(chosen, error, "range_error raised inside the range");
@@ -374,12 +378,21 @@ module shuvik_afc_tb;
             return;
         end
         if (error) begin
-            if (chosen != (target > f_vcal[base] ? 0 : 7))
+            if (chosen != (target > f_vt020[base + 4] ? 0 : 7))
                 report_wrong(chosen, error, "range_error without the end band");
             return;
         end
 
-        // Band held at both tuning ends, or nearest within one count step
+        // The rule's band within one count step
+        margin_count = margin_counts(case_ndiv, case_window);
+        first        = slowest_band_above(case_corner, target + (margin_count + 1) * step);
+        last         = slowest_band_above(case_corner, target + margin_count * step);
+        if (chosen < first || chosen > last) begin
+            report_wrong(chosen, error, $sformatf("the rule keeps bands %0d to %0d", first, last));
+            return;
+        end
+
+        // Band held at both tuning ends
         if (target >= SPEC_LOW_MHZ && target <= SPEC_HIGH_MHZ && step <= FINE_STEP_MHZ) begin
             kind   = crossing[case_corner];
             margin = reach(case_corner, chosen, target);
@@ -405,11 +418,6 @@ module shuvik_afc_tb;
                 if (drift < drift_corner[case_corner])
                     drift_corner[case_corner] = drift;
             end
-        end else begin
-            first = nearest_band(case_corner, target + step);
-            last  = nearest_band(case_corner, target - step);
-            if (chosen < first || chosen > last)
-                report_wrong(chosen, error, $sformatf("nearest bands are %0d to %0d", first, last));
         end
     endtask
 
@@ -438,7 +446,7 @@ module shuvik_afc_tb;
                 return;
             end
         end
-        launch("restart", c, 389, 10.0, 1, 1);
+        launch("restart", c, 389, 10.0, 1, 4);
         finish();
     endtask
 
@@ -515,7 +523,8 @@ module shuvik_afc_tb;
             end
 
             // Targets every 5 MHz at the coarsest step of the margin, 12.5 MHz,
-            // with clk_div moved by an eighth of its period from one to the next
+            // with clk_div moved by an eighth of its period from one to the next.
+            // Every overlap, 41 MHz or more, holds several of them.
             for (i = 0; i <= 120; i++) begin
                 target = SPEC_LOW_MHZ + 5.0 * i;
                 if (every_phase)
@@ -524,13 +533,6 @@ module shuvik_afc_tb;
                 else
                     search_at("fine", c, target, 100.0, 2, i % PHASES);
             end
-
-            // Middle of every overlap
-            for (i = 0; i < BANDS - 1; i++)
-                for (phase = 0; phase < 2; phase++) begin
-                    target = (f_vt100[c * BANDS + i] + f_vt020[c * BANDS + i + 1]) / 2.0;
-                    search_at("overlap", c, target, 100.0, 3, 4 * phase);
-                end
 
             // Ends of the ratio range in every window
             for (w = 0; w < 4; w++)
@@ -541,21 +543,21 @@ module shuvik_afc_tb;
                     search("ratio end", c, 43,  100.0, w, 4 * phase);
                 end
 
-            // Beyond each end band
-            high = fast_limit(c);
-            low  = slow_limit(c);
+            // Either side of each range_error limit
+            high = f_vt020[c * BANDS] - f_vt020[c * BANDS + 1];
+            low  = f_vt020[c * BANDS + 6] - f_vt020[c * BANDS + 7];
             for (i = 0; i < 3; i++)
                 for (phase = 0; phase < 2; phase++) begin
-                    target = f_vcal[c * BANDS] + beyond_steps[i] * (high - f_vcal[c * BANDS]) * 2.0;
+                    target = fast_limit(c) + beyond_fast_steps[i] * high;
                     search_at("beyond band 0", c, target, 100.0, 3, 4 * phase);
-                    target = f_vcal[c * BANDS + 7] - beyond_steps[i] * (f_vcal[c * BANDS + 7] - low) * 2.0;
+                    target = slow_limit(c) + beyond_slow_steps[i] * low;
                     search_at("beyond band 7", c, target, 100.0, 3, 4 * phase);
                 end
 
             // Start and reset during a search
             restart(c, 30);
             restart(c, 200);
-            restart(c, 470);
+            restart(c, 380);
             reset_midway(c, 300);
         end
 

@@ -10,7 +10,7 @@ sign-off bench simulates its extracted layout. The transformer subcircuit is wri
 geometry by a segment-method tool, and a model estimates the phase noise and predicts the
 frequency at every corner. A divide-by-16 leaf (shuvik_div) on the outputs feeds the PLL's divider
 and a band-select search in SystemVerilog (shuvik_afc), which picks the band that holds the target
-while the PLL holds vtune at 0.72 V. The datasheet is doc/datasheet.rst.
+while the PLL holds vtune at 0.2 V. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -68,7 +68,7 @@ below.
 | shuvik_afc | ndiv[8:0], window[1:0] | Target ratio f_target / f_ref (37 to 430) and count window of 32 x 2^window reference cycles |
 | shuvik_afc | clk_div | divout |
 | shuvik_afc | band[2:0] | Band code to b2, b1, b0. Code 4 after reset |
-| shuvik_afc | busy, done, range_error | Searching (vtune held at 0.72 V), band chosen, target beyond the end bands |
+| shuvik_afc | busy, done, range_error | Searching (vtune held at 0.2 V), band chosen, target beyond the end bands |
 
 ## 3. Results
 
@@ -202,6 +202,7 @@ m (layout/merge_fingers.py, design notes section 2.5).
 | `make pins` | the iref pin voltage and vtune input capacitance at every corner (bench/pins.sp) |
 | `make cosim` | the search RTL compiled for ngspice's d_cosim (build/afc/shuvik_afc_cosim.vvp) |
 | `make afc-long` | the search in window 3 on the whole VCO at tt, ss_cold and ff_hot (bench/afc_long.sp), outside CI |
+| `make search-crossings` | the tune bench on the extracted core at eight supply crossings (bench/crossings/search_tune.toml), their band tables in afc/tables, and the logic bench on every table with each target of its fine sweep at every phase of clk_div, outside CI |
 | `make plots` | the datasheet plots in doc/, from the run folders of a whole sign-off run (RUNS=build/signoff/shuvik/spec) |
 | `make tables` | the band tables of the search's testbench (afc/tables), from the tune folders of the same run |
 | `make results` | the datasheet's table of every row at every corner (doc/results.rst), from the same run's values.csv |
