@@ -19,8 +19,10 @@ lumped subcircuit of four coupled half-windings, written from a drawn geometry b
 tool, with Q of 10 at 4 GHz on both windings.
 
 Every simulated figure below comes from the whole sign-off run of `.ci/run` on a clean clone of
-commit a2378d2 (`signoff run signoff/shuvik.toml`), unless a table names another run. In every
-bench the core is simulated extracted and the buffer and divider as schematics. The plots are drawn from that run's folders by `make plots`. The phase-noise figures are estimates of the model (section 7).
+commit a2378d2 (`signoff run signoff/shuvik.toml`), unless a section or table names another run.
+In every bench the core is simulated extracted and the buffer and divider as schematics. The
+plots are drawn from that run's folders by `make plots`, except the tuning curves (section 6).
+The phase-noise figures are estimates of the model (section 7).
 
 2. Block diagram
 ================
@@ -108,7 +110,8 @@ rows first and then the project's, with the margin of the worst corner to its li
 at tt alone has its other corners empty. A row with samples takes the worst of its 8 fixed-seed
 samples at tt, and start-up the worst of its 16 band and vtune cases at each of ss_cold and ss_hot.
 The rows of the quadrature version are not built yet and read not run (signoff/pending). The table
-is written from the run's values.csv by `python3 -m shuvik.results`.
+is written by `python3 -m shuvik.results` from the values.csv of the whole CI run of commit
+d78d73e, whose circuits are those of a2378d2 with the search of section 14.2.
 
 .. include:: results.rst
 
@@ -120,41 +123,42 @@ pushing at ff_cold, ff_hot and tt misses its stretch row of 100 MHz/V (section 9
 =========
 
 The frequency of each band at the four tuning points of the tune bench is given below for tt
-(extracted). The curves are plotted in tuning_curves.png.
+(extracted), from the whole CI run of commit d78d73e. The curves are plotted from the same run in
+tuning_curves.png.
 
 .. image:: tuning_curves.png
 
-=====  ==========  ==========  ==========  ==========  ==========  =================
-Band   0.2 V       0.55 V      0.65 V      0.72 V      1.0 V       Kvco at 0.6 V
-=====  ==========  ==========  ==========  ==========  ==========  =================
-0      4.497       4.458       4.419       4.385       4.253       399 MHz/V
-1      4.356       4.321       4.284       4.254       4.131       368 MHz/V
-2      4.228       4.195       4.160       4.132       4.013       348 MHz/V
-3      4.108       4.077       4.043       4.016       3.897       339 MHz/V
-4      3.992       3.955       3.915       3.883       3.757       399 MHz/V
-5      3.876       3.842       3.804       3.776       3.671       372 MHz/V
-6      3.772       3.743       3.711       3.687       3.596       322 MHz/V
-7      3.686       3.662       3.633       3.611       3.529       290 MHz/V
-=====  ==========  ==========  ==========  ==========  ==========  =================
+=====  ==========  ==========  ==========  ==========  =================
+Band   0.2 V       0.55 V      0.65 V      1.0 V       Kvco at 0.6 V
+=====  ==========  ==========  ==========  ==========  =================
+0      4.497       4.458       4.418       4.253       398 MHz/V
+1      4.356       4.321       4.284       4.131       367 MHz/V
+2      4.228       4.195       4.160       4.013       347 MHz/V
+3      4.108       4.077       4.043       3.897       339 MHz/V
+4      3.992       3.955       3.915       3.757       399 MHz/V
+5      3.876       3.841       3.804       3.671       371 MHz/V
+6      3.772       3.743       3.711       3.596       321 MHz/V
+7      3.686       3.662       3.633       3.529       290 MHz/V
+=====  ==========  ==========  ==========  ==========  =================
 
 Frequencies are in GHz. Kvco is taken between 0.55 and 0.65 V. It is given per band at every
-corner in the next table, in MHz/V. Bands 4 to 7 gain slope from the varactor segment that b2
-switches onto vband.
+corner in the next table, in MHz/V, from the same run. Bands 4 to 7 gain slope from the varactor
+segment that b2 switches onto vband.
 
 =====  =====  =======  ======  =======  ======
 Band   tt     ss_cold  ss_hot  ff_cold  ff_hot
 =====  =====  =======  ======  =======  ======
-0      399    358      397     428      477
-1      368    332      362     398      439
-2      348    315      340     376      411
-3      339    313      331     364      394
-4      399    360      371     427      453
-5      372    310      325     427      440
-6      322    275      294     390      402
-7      290    259      278     340      358
+0      398    358      397     428      476
+1      367    331      363     397      438
+2      347    316      340     375      410
+3      339    314      331     364      394
+4      399    361      371     426      452
+5      371    311      325     426      439
+6      321    274      293     389      401
+7      290    259      278     339      357
 =====  =====  =======  ======  =======  ======
 
-Adjacent bands overlap by at least 64.6 MHz (ss_cold) and by 89.5 MHz at tt, so a band-select
+Adjacent bands overlap by at least 65.2 MHz (ss_cold) and by 89.7 MHz at tt, so a band-select
 search can hold a window at both ends of a band. The curve of each band is centred near vtune
 0.8 V rather than 0.6 V, because the varactor's C-V midpoint sits there (0.63 to 0.79 V in the
 varactor block bench over the crossings), so each band reaches less far above its 0.6 V frequency
@@ -510,51 +514,46 @@ tuning end once the die is at 0 C. Temperatures between the two tables were not 
 move beyond 0 to 100 C needs a new search.
 
 The afc bench runs the search on transistors: the whole VCO on the extracted core, the divider,
-and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, vtune held at vcal
-through 1 kohm and the band bits driven from the RTL's bridge through 1 kohm. After done, vtune
-steps to 0.2 and then 1.0 V, and the chosen band's frequency is measured at each end.
+and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, vtune held at
+0.2 V through 1 kohm and the band bits driven from the RTL's bridge through 1 kohm. One search for
+4.0 GHz runs in window 0, a count step of 50 MHz. The chosen band's frequency is read over the
+last 6 ns before vtune steps to 1.0 V at 1530 ns, and again 30 ns later.
 
-All three searches for 4.0 GHz chose band 3 with no range error, and done was high over the
-whole saved record from 1980 ns. The table
-gives the chosen band's frequencies in the same run beside the tune bench's band 3 (extracted
-core, 5 ps step in both). In each search the fourth window measured a neighbour of band 3, so the
-band returns to 3 as done rises, and the figure at vcal is read 17 to 23 ns later. The ends are
-read 24 ns after each vtune step.
+The table gives the three searches of the whole CI run of commit d78d73e beside the tune bench's
+figures for the same band (extracted core, 5 ps step in both). Each search ended with done high
+over the whole saved record from 1505 ns and no range error. At ff_hot the third window measured
+band 5, so the band returns to 4 as done rises.
 
 =====================================  ========  ========  ========
 Figure                                 tt        ss_cold   ff_hot
 =====================================  ========  ========  ========
-f at vcal, afc bench (GHz)             4.0278    3.9906    4.0374
-f at vcal, tune bench (GHz)            4.0155    3.9759    4.0410
-f at vtune 0.2 V, afc bench (GHz)      4.1064    4.0606    4.1567
-f at vtune 0.2 V, tune bench (GHz)     4.1083    4.0579    4.1596
-f at vtune 1.0 V, afc bench (GHz)      3.8969    3.8667    3.9394
-f at vtune 1.0 V, tune bench (GHz)     3.8970    3.8622    3.9406
-afc_margin_mhz                         103.1     60.6      60.6
-CPU-minutes of the run (2 cores)       25.8      26.6      23.1
+Band chosen                            3         3         4
+f at vtune 0.2 V, afc bench (GHz)      4.1100    4.0602    4.0583
+f at vtune 0.2 V, tune bench (GHz)     4.1083    4.0578    4.0580
+f at vtune 1.0 V, afc bench (GHz)      3.8989    3.8665    3.8117
+f at vtune 1.0 V, tune bench (GHz)     3.8968    3.8617    3.8111
+afc_margin_mhz                         101.1     60.2      58.3
 =====================================  ========  ========  ========
 
-At the tuning ends the two benches agree within 4.5 MHz, while the reading at vcal lies up to
-14.7 MHz above the tune bench at tt and ss_cold. Each run costs about twice its budget
-of 12 CPU-minutes and more than the 20 that a single CI run may take, because the four windows
-need 1.97 us of the whole VCO at the fastest reference (design notes, section 4.3).
+The two benches agree within 4.8 MHz. A run took 24.5 to 29.4 CPU-minutes of analysis in that CI
+run, more than the 20 that a single CI run may take, because the whole VCO with the divider needs
+1.56 us at a 5 ps step (design notes, section 4.3).
 
-The search in window 3 (`make afc-long`, run at tt alone) looked for 3944 MHz from a 98.6 MHz
-reference, a count step of 6.16 MHz, and chose band 4, which reached 3.9928 GHz at vtune 0.2 V and
-3.7602 GHz at 1.0 V, a margin of 48.8 MHz (the logic bench's tt table gives band 4 a reach of
-47.7 MHz above this target).
+The search in window 3 (`make afc-long`) looks for 3944 MHz, the middle of the overlap of bands 3
+and 4 at tt, from a 98.6 MHz reference, a count step of 6.16 MHz.
 
-The kit's stock OpenROAD flow places and routes shuvik_afc (1,643 instances, 20,840 um2 of cells
+The kit's stock OpenROAD flow places and routes shuvik_afc (1,083 instances, 14,488 um2 of cells
 in a 42,816 um2 core) with clk_div at 300 MHz and clk_ref at 100 MHz, and times it at the slow
 and fast Liberty corners with a 5% derate. Each path between the two clocks is held within 3.0 ns,
 one clk_div period, with clock latency ignored and no hold check, because every crossing passes
-a two-stage synchronizer. The routed design has no DRC or antenna violation.
+a two-stage synchronizer. The routed design has no DRC or antenna violation. The table gives the
+slack from the same CI run.
 
 =============================  ========  ========
 Figure                         slow      fast
 =============================  ========  ========
-Setup slack (ns)               0.741     2.269
-Hold slack (ns)                0.272     0.115
+Setup slack (ns)               0.817     2.291
+Hold slack (ns)                0.276     0.114
 =============================  ========  ========
 
 15. Design choices

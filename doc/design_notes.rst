@@ -756,6 +756,15 @@ whole search. The 12-minute budget and the 20-minute limit of a single run stay 
 search's four windows need 1.97 us of the VCO at the fastest reference, and a time point of the
 whole VCO with the divider costs about 4 CPU-milliseconds at 5 ps.
 
+Counting at the band tops (section 4.1) takes three windows, so done rises 1.45 us after start and
+the afc run simulates 1.56 us, 24% less. vtune sits at 0.2 V through the search, so the step from
+vcal to 0.2 V and its 30 ns window went as well. In the whole CI run of commit d78d73e, held to 2
+cores while three afc_long runs took three of the machine's other cores, the three runs still took
+29.2 (tt), 29.4 (ss_cold) and 24.5 (ff_hot) CPU-minutes, with 36,713, 40,965 and 9,322 rejected
+time points. Every bench of that run took 20 to 40% more CPU a point than the run of 6cb42b6 (tune
+11.8 against 8.4 CPU-seconds a point, start-up 9.6 against 7.3 CPU-minutes), so that run does not
+measure the saving.
+
 The afc post also printed afc_t_done_ns from ngspice's eprint of done and the band bits. With
 the record starting at t_save, eprint gave one row for every event before it, stamped with the
 time of the last one. In the afc bench the band returns to its kept code as done rises, so the

@@ -32,10 +32,10 @@
    * - Lowest frequency reached, any band and tuning voltage (transistors)
      - at most 3.7 GHz
      - 3.529
-     - 3.482
+     - 3.481
      - 3.478
      - 3.578
-     - 3.59
+     - 3.589
      - 0.1105 GHz
    * - Highest frequency reached, any band and tuning voltage (transistors)
      - at least 4.3 GHz
@@ -47,20 +47,20 @@
      - 0.1903 GHz
    * - Least overlap of adjacent bands' tuning ranges (transistors)
      - at least 0 MHz
-     - 89.53
-     - 64.65
-     - 72.62
-     - 116.1
+     - 89.7
+     - 65.16
+     - 72.79
+     - 116.2
      - 117.4
-     - 64.65 MHz
+     - 65.16 MHz
    * - Least overlap of adjacent bands, every band at vtune 0.2 and 1.0 V, 8 mismatch samples at typical (transistors)
      - at least 0 MHz
-     - 88.48
+     - 88.64
      -
      -
      -
      -
-     - 88.48 MHz
+     - 88.64 MHz
    * - Start-up to 90% of final amplitude from enable (transistors)
      - at most 20 ns
      -
@@ -71,52 +71,52 @@
      - 14.06 ns
    * - Least peak differential output into 15 fF per side (transistors)
      - at least 400 mV
-     - 682
-     - 702.1
+     - 682.1
+     - 702.5
      - 677.7
-     - 645.7
+     - 645.9
      - 630.6
      - 230.6 mV
    * - Supply current, largest over bands (transistors)
      - at most 8 mA
-     - 5.931
+     - 5.937
      -
      -
      -
      -
-     - 2.069 mA
+     - 2.063 mA
    * - Largest over least \|Kvco\| at 0.6 V across bands (transistors)
      - at most 2
-     - 1.376
-     - 1.39
-     - 1.428
-     - 1.261
+     - 1.375
+     - 1.394
+     - 1.429
+     - 1.262
      - 1.332
-     - 0.5725
+     - 0.5712
    * - Phase noise at 1 MHz offset, worst band (model estimate)
      - at most -102 dBc/Hz
-     - -113.8
-     - -114.7
+     - -113.7
+     - -114.8
      - -113.6
-     - -113
-     - -112.2
-     - 10.18 dBc/Hz
+     - -112.9
+     - -112.1
+     - 10.13 dBc/Hz
    * - Model frequency against transistors, largest error over bands (model and transistors)
      - at most 2 %
-     - 1.358
-     - 1.123
-     - 0.8727
-     - 1.766
-     - 1.366
-     - 0.2342 %
+     - 1.33
+     - 1.087
+     - 0.8452
+     - 1.736
+     - 1.336
+     - 0.2643 %
    * - Phase noise at 1 MHz offset, stretch (model estimate) (stretch, gates nothing)
      - at most -107 dBc/Hz
-     - -113.8
-     - -114.7
+     - -113.7
+     - -114.8
      - -113.6
-     - -113
-     - -112.2
-     - 5.181 dBc/Hz
+     - -112.9
+     - -112.1
+     - 5.13 dBc/Hz
    * - Supply pushing, stretch (transistors) (stretch, gates nothing)
      - at most 100 MHz/V
      - 113.7
@@ -127,20 +127,20 @@
      - -28.42 MHz/V
    * - Band-select search, least reach of the chosen band beyond the target, typical (transistors and RTL)
      - at least 0 MHz
-     - 103.1
+     - 101.1
      -
      -
      -
      -
-     - 103.1 MHz
+     - 101.1 MHz
    * - Band-select search, least reach of the chosen band beyond the target (transistors and RTL)
      - at least 0 MHz
-     - 103.1
-     - 60.63
+     - 101.1
+     - 60.15
      -
      -
-     - 60.64
-     - 60.63 MHz
+     - 58.28
+     - 58.28 MHz
    * - Self-checking bench of the band-select logic around the model, cases failed
      - at most 0
      - 0
@@ -167,20 +167,20 @@
      - 0
    * - Least setup and hold slack at the slow corner, 5% derate
      - at least 0 ns
-     - 0.272
+     - 0.2761
      -
      -
      -
      -
-     - 0.272 ns
+     - 0.2761 ns
    * - Least setup and hold slack at the fast corner, 5% derate
      - at least 0 ns
-     - 0.1149
+     - 0.1136
      -
      -
      -
      -
-     - 0.1149 ns
+     - 0.1136 ns
    * - Quadrature version: bands in which both tanks run at one frequency with I leading Q by 90 +/- 10 degrees and at least 400 mV peak differential at each output pair, at vtune 0.2 and 1.0 V, typical (transistors)
      - at least 8 bands
      -
@@ -256,11 +256,11 @@
    * - Largest peak Vgs, Vgd, Vgb or Vds of the pair over bands and tuning points (transistors)
      - at most 1.6 V
      - 1.416
-     - 1.49
+     - 1.491
      - 1.455
      - 1.345
      - 1.291
-     - 0.1099 V
+     - 0.1094 V
    * - Least gate peak-to-peak swing over vdd, any band and tuning point (transistors)
      - at least 1
      - 1.097
@@ -268,7 +268,7 @@
      -
      -
      -
-     - 0.09662
+     - 0.09671
    * - Bands 0 and 7 oscillating at vtune 0.2 and 1.0 V, typical (transistors)
      - at least 2 bands
      - 2
@@ -280,11 +280,11 @@
    * - Lowest frequency reached, 2% below the 3.7 GHz end of the range (transistors)
      - at most 3.626 GHz
      - 3.529
-     - 3.482
+     - 3.481
      - 3.478
      - 3.578
-     - 3.59
-     - 0.0365 GHz
+     - 3.589
+     - 0.03654 GHz
    * - Highest frequency reached, 2% above the 4.3 GHz end of the range (transistors)
      - at least 4.386 GHz
      - 4.497
@@ -295,36 +295,36 @@
      - 0.1043 GHz
    * - Least overlap of adjacent bands, the search's window at both band ends (transistors)
      - at least 45 MHz
-     - 89.53
-     - 64.65
-     - 72.62
-     - 116.1
+     - 89.7
+     - 65.16
+     - 72.79
+     - 116.2
      - 117.4
-     - 19.65 MHz
+     - 20.16 MHz
    * - Least overlap of adjacent bands, every band at vtune 0.2 and 1.0 V, 8 mismatch samples at typical (transistors)
      - at least 45 MHz
-     - 88.48
+     - 88.64
      -
      -
      -
      -
-     - 43.48 MHz
+     - 43.64 MHz
    * - Largest over least \|Kvco\| at 0.6 V across bands, with room under the 2:1 limit (transistors)
      - at most 1.6
-     - 1.376
-     - 1.39
-     - 1.428
-     - 1.261
+     - 1.375
+     - 1.394
+     - 1.429
+     - 1.262
      - 1.332
-     - 0.1725
+     - 0.1712
    * - Largest pair peak voltage over bands and tuning points, 0.1 V under the device bound (transistors)
      - at most 1.5 V
      - 1.416
-     - 1.49
+     - 1.491
      - 1.455
      - 1.345
      - 1.291
-     - 0.00992 V
+     - 0.00941 V
    * - Macro supply current with iref at 0 and en high, averaged over a transient (transistors)
      - at most 10 uA
      - 0.07256
@@ -343,28 +343,28 @@
      - 19.7 us
    * - Model frequency against transistors, largest error over bands, typical (model and transistors)
      - at most 2 %
-     - 1.358
+     - 1.33
      -
      -
      -
      -
-     - 0.6417 %
+     - 0.6704 %
    * - Phase noise at 1 MHz offset from the impulse sensitivity function, worst point of the first estimate (model estimate)
      - at most -102 dBc/Hz
      - -111.7
      - -112.4
      - -112.2
-     - -110.7
-     - -110.2
-     - 8.221 dBc/Hz
+     - -110.8
+     - -110.3
+     - 8.311 dBc/Hz
    * - Second phase-noise estimate less the first, at the first one's worst point (model estimates)
      - at least -3 and at most 3 dB
-     - 2.033
-     - 2.317
-     - 1.337
-     - 2.265
-     - 1.959
-     - 0.683 dB
+     - 2.022
+     - 2.458
+     - 1.372
+     - 2.11
+     - 1.819
+     - 0.542 dB
    * - Divide ratio at 4.8 GHz, least over the output periods (schematic)
      - at least 15.9
      - 16
@@ -471,9 +471,33 @@
      - 1.839 fF
    * - Least reach of the chosen band beyond the target at both tuning ends, targets 3.7 to 4.3 GHz at a count step of 12.5 MHz or less, every corner's band table (RTL on the tables of the extracted core)
      - at least 10 MHz
-     - 17.85
+     - 26.32
      -
      -
      -
      -
-     - 7.847 MHz
+     - 16.32 MHz
+   * - Least reach beyond the target at both tuning ends of the band chosen on one temperature's table, on the table of the other temperature at the same process and supply (ss_cold and ss_hot, ff_cold and ff_hot, both ways; RTL on the tables of the extracted core)
+     - at least 0 MHz
+     - 16.32
+     -
+     -
+     -
+     -
+     - 16.32 MHz
+   * - Least reach of the chosen band beyond the target at both tuning ends, targets 3.7 to 4.3 GHz at a count step of 12.5 MHz or less, on the band tables of the supply crossings (tt at 1.08 and 1.32 V, ss at 1.32 V and ff at 1.08 V, each at 0 and 100 C; RTL on the tables of the extracted core)
+     - at least 0 MHz
+     - 9.775
+     -
+     -
+     -
+     -
+     - 9.775 MHz
+   * - Least reach beyond the target at both tuning ends of the band chosen on one supply crossing's table, on the table of the other temperature at the same process and supply (both ways; RTL on the tables of the extracted core)
+     - at least 0 MHz
+     - 14.37
+     -
+     -
+     -
+     -
+     - 14.37 MHz

@@ -73,20 +73,20 @@ below.
 ## 3. Results
 
 The table below gives each band's range over vtune 0.2 to 1.0 V at tt (1.2 V, 27 C) on the
-extracted core with the divider on the outputs, from the tune run of the whole `.ci/run` of
-section 6, written by `python3 -m shuvik.summary` from that run's folder (`make sim` runs the same
-bench alone).
+extracted core with the divider on the outputs, from the tune run of the whole `.ci/run` of commit
+d78d73e (section 6), written by `python3 -m shuvik.summary` from that run's folder (`make sim`
+runs the same bench alone).
 
 | Band | Frequency (GHz) | Kvco at 0.6 V (MHz/V) | Tank, least (mV pk diff) | Output, least (mV pk diff) | Supply (mA) |
 |---|---|---|---|---|---|
-| 0 | 4.253 to 4.497 | 399 | 1114 | 682 | 5.93 |
-| 1 | 4.131 to 4.356 | 368 | 1101 | 682 | 5.92 |
-| 2 | 4.013 to 4.228 | 348 | 1088 | 682 | 5.91 |
+| 0 | 4.253 to 4.497 | 398 | 1119 | 682 | 5.94 |
+| 1 | 4.131 to 4.356 | 367 | 1105 | 682 | 5.92 |
+| 2 | 4.013 to 4.228 | 347 | 1091 | 682 | 5.92 |
 | 3 | 3.897 to 4.108 | 339 | 1073 | 682 | 5.91 |
-| 4 | 3.757 to 3.992 | 399 | 1055 | 682 | 5.92 |
-| 5 | 3.671 to 3.876 | 372 | 1045 | 682 | 5.90 |
-| 6 | 3.596 to 3.772 | 322 | 1039 | 683 | 5.90 |
-| 7 | 3.529 to 3.686 | 290 | 1032 | 684 | 5.89 |
+| 4 | 3.757 to 3.992 | 399 | 1059 | 682 | 5.91 |
+| 5 | 3.671 to 3.876 | 371 | 1048 | 683 | 5.90 |
+| 6 | 3.596 to 3.772 | 321 | 1042 | 683 | 5.90 |
+| 7 | 3.529 to 3.686 | 290 | 1032 | 684 | 5.88 |
 
 The sign-off rows follow, from the same run, each with its worst value over its corners (the
 mismatch rows over 8 fixed-seed samples at tt, start-up over the 16 band and vtune cases at ss_cold
@@ -99,38 +99,38 @@ The rows of the quadrature version are not built yet and stand in signoff/pendin
 | osc_tt, osc | tune.bands_ok | at least 8 | 8 | every corner | met on the schematic |
 | tune_low | tune.f_low_ghz | at most 3.7 GHz | 3.590 | ff_hot | met on the schematic |
 | tune_high | tune.f_high_ghz | at least 4.3 GHz | 4.490 | ss_hot | met on the schematic |
-| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 64.7 | ss_cold | met on the schematic |
-| tune_overlap_mismatch | overlap.overlap_min_mhz | at least 0 MHz | 88.5 | tt, sample 1 of 8 | met on the schematic |
+| tune_overlap | tune.overlap_min_mhz | at least 0 MHz | 65.2 | ss_cold | met on the schematic |
+| tune_overlap_mismatch | overlap.overlap_min_mhz | at least 0 MHz | 88.6 | tt, sample 1 of 8 | met on the schematic |
 | startup | startup.t_start_ns | at most 20 ns | 5.94 | ss_hot, band 7, vtune 1.0 V | met on the schematic |
 | output | tune.vout_min_mv | at least 400 mV | 631 | ff_hot | met on the schematic |
-| idd | tune.idd_ma | at most 8 mA | 5.93 | tt, with the divider | met on the schematic |
+| idd | tune.idd_ma | at most 8 mA | 5.94 | tt, with the divider | met on the schematic |
 | kvco | tune.kvco_ratio | at most 2 | 1.43 | ss_hot | met on the schematic |
-| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -112.2 | ff_hot, band 0, vtune 0.6 V | met on the schematic |
-| model_freq | model.f_err_pct | at most 2% | 1.77 | ff_cold, band 6, vtune 0.6 V | met on the schematic |
-| afc_tt | afc.afc_margin_mhz | at least 0 MHz | 103.1 | tt | met on the schematic |
-| afc | afc.afc_margin_mhz | at least 0 MHz | 60.6 | ss_cold (ff_hot 60.6) | met on the schematic |
-| logic | logic.logic_failures | at most 0 | 0 | 920 cases, every corner's band table | met |
+| phase_noise | model.pn_1mhz_dbc | at most -102 dBc/Hz | -112.1 | ff_hot | met on the schematic |
+| model_freq | model.f_err_pct | at most 2% | 1.74 | ff_cold | met on the schematic |
+| afc_tt | afc.afc_margin_mhz | at least 0 MHz | 101.1 | tt | met on the schematic |
+| afc | afc.afc_margin_mhz | at least 0 MHz | 58.3 | ff_hot | met on the schematic |
+| logic | logic.logic_failures | at most 0 | 0 | 3,783 cases on 13 band tables | met |
 | reset | logic.reset_unknowns | at most 0 | 0 | reset test | met |
 | flow | flow.flow_violations | at most 0 | 0 | routed shuvik_afc | met |
-| slack_slow | flow.slack_slow_ns | at least 0 ns | 0.272 | slow, hold | met |
-| slack_fast | flow.slack_fast_ns | at least 0 ns | 0.115 | fast, hold | met |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -112.2 | ff_hot | met on the schematic |
+| slack_slow | flow.slack_slow_ns | at least 0 ns | 0.276 | slow, hold | met |
+| slack_fast | flow.slack_fast_ns | at least 0 ns | 0.114 | fast, hold | met |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -107 dBc/Hz | -112.1 | ff_hot | met on the schematic |
 | pushing (stretch, missed) | push.pushing_mhz_per_v | at most 100 MHz/V | 128.4 | ff_hot | missed on the schematic |
 | tail_step (project) | tail_enable.tail_step_pct | at most 2% | 0.073 | ss_cold | met |
-| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.490 | ss_cold | met on the schematic |
+| pair_vpeak (project) | tune.pair_vpeak_v | at most 1.6 V | 1.491 | ss_cold | met on the schematic |
 | gate_swing (project) | tune.gate_swing_ratio | at least 1.0 | 1.097 | tt | met on the schematic |
 | osc_ends (project) | osc_ends.bands_ok | at least 2 | 2 | tt | met on the schematic |
 | tune_low_margin (project) | tune.f_low_ghz | at most 3.626 GHz | 3.590 | ff_hot | met on the schematic |
 | tune_high_margin (project) | tune.f_high_ghz | at least 4.386 GHz | 4.490 | ss_hot | met on the schematic |
-| search_overlap (project) | tune.overlap_min_mhz | at least 45 MHz | 64.7 | ss_cold | met on the schematic |
-| search_overlap_mismatch (project) | overlap.overlap_min_mhz | at least 45 MHz | 88.5 | tt, sample 1 of 8 | met on the schematic |
+| search_overlap (project) | tune.overlap_min_mhz | at least 45 MHz | 65.2 | ss_cold | met on the schematic |
+| search_overlap_mismatch (project) | overlap.overlap_min_mhz | at least 45 MHz | 88.6 | tt, sample 1 of 8 | met on the schematic |
 | kvco_margin (project) | tune.kvco_ratio | at most 1.6 | 1.43 | ss_hot | met on the schematic |
-| pair_vpeak_margin (project) | tune.pair_vpeak_v | at most 1.5 V | 1.490 | ss_cold | met on the schematic |
+| pair_vpeak_margin (project) | tune.pair_vpeak_v | at most 1.5 V | 1.491 | ss_cold | met on the schematic |
 | standby (project) | powerdown.idd_off_ua | at most 10 uA | 3.47 | ff_hot | met on the schematic |
 | restart (project) | powerdown.t_restart_us | at most 100 us | 80.3 | ss_cold | met on the schematic |
-| model_freq_tt (project) | model.f_err_pct | at most 2% | 1.36 | tt | met on the schematic |
-| phase_noise_isf (project) | model.pn_isf_1mhz_dbc | at most -102 dBc/Hz | -110.2 | ff_hot, band 0, vtune 0.6 V | met on the schematic |
-| phase_noise_agreement (project) | model.pn_gap_db | -3 to 3 dB | 2.32 | ss_cold | met on the schematic |
+| model_freq_tt (project) | model.f_err_pct | at most 2% | 1.33 | tt | met on the schematic |
+| phase_noise_isf (project) | model.pn_isf_1mhz_dbc | at most -102 dBc/Hz | -110.3 | ff_hot | met on the schematic |
+| phase_noise_agreement (project) | model.pn_gap_db | -3 to 3 dB | 2.46 | ss_cold | met on the schematic |
 | div_ratio_high, div_ratio_low (project) | div.div_ratio_high, div_ratio_low | 15.9 to 16.1 | 15.997 to 16.0003 | ss_cold, ff_hot | met on the schematic |
 | div_edge_fast, div_edge_slow (project) | div.div_rise_ps_min, _max | 50 to 150 ps | 62.0 to 135.6 | ff_cold, ss_hot | met on the schematic |
 | div_fall_fast, div_fall_slow (project) | div.div_fall_ps_min, _max | 50 to 150 ps | 55.8 to 123.6 | ff_cold, ss_hot | met on the schematic |
@@ -138,15 +138,22 @@ The rows of the quadrature version are not built yet and stand in signoff/pendin
 | div_standby (project) | div.div_idd_off_ua | at most 5 uA | 2.00 | ff_hot | met on the schematic |
 | div_vpeak (project) | div.div_vpeak_v | at most 1.6 V | 1.579 | ff_cold | met on the schematic |
 | div_load_p, div_load_n (project) | div.div_cin_ff, div_cin_n_ff | at most 10 fF | 8.16 | ss_cold | met on the schematic |
-| search_margin (project) | logic.search_margin_mhz | at least 10 MHz | 17.8 | ss_cold's band table | met |
-| drift_margin (project) | logic.drift_margin_mhz | at least 0 MHz | 22.2 | chosen on ss_cold, held on ss_hot (run of 6cb42b6) | met |
+| search_margin (project) | logic.search_margin_mhz | at least 10 MHz | 26.3 | ff_cold's band table | met |
+| drift_margin (project) | logic.drift_margin_mhz | at least 0 MHz | 16.3 | chosen on ff_hot, held on ff_cold | met |
+| crossing_margin (project) | logic.crossing_margin_mhz | at least 0 MHz | 9.78 | ss_high_cold's band table | met |
+| crossing_drift_margin (project) | logic.crossing_drift_margin_mhz | at least 0 MHz | 14.4 | chosen on tt_high_hot, held on tt_high_cold | met |
 | tune_high_core (core) | tune.f_high_ghz (core deck) | at least 4.3 GHz | 4.488 | ss_hot, band 0, vtune 0.2 V | met |
+
+The logic bench's rows search every target of its 5 MHz sweep at one phase of clk_div each.
+Searched at all eight phases (`make search-crossings`), the same tables give 25.6 MHz
+(search_margin), 11.3 MHz (drift_margin), 6.43 MHz (crossing_margin) and 10.8 MHz
+(crossing_drift_margin), with no wrong choice in 14,794 searches (datasheet, section 14.2).
 
 The phase noise is an estimate of the model: Leeson's expression with the noise factor from .noise
 at the operating point, plus FM terms for vtune's 1 kohm source, the varactor bias resistors and
 the tail, each with a sensitivity measured in transistor transients (doc/datasheet.rst, section 7).
 A second estimate from the impulse sensitivity function of the tank, measured with charge impulses
-on the extracted core and weighted with the pair's noise along the waveform, reads 1.3 to 2.3 dB
+on the extracted core and weighted with the pair's noise along the waveform, reads 1.4 to 2.5 dB
 higher at every corner: the first estimate is the optimistic one.
 
 ## 4. Drawn core
