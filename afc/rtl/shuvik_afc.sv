@@ -103,8 +103,8 @@ module shuvik_afc (
     // ---- comparisons of the latest count ----------------------------------
     // Counts are taken with vtune at 0.2 V, the top of each band. A band clears
     // the target when its count exceeds the target count by more than 1/128 of
-    // it, so the top lies above the target by 0.78% less one count step, and the
-    // bottom below it by the band overlap less as much.
+    // it. The slowest band that clears then reaches about 0.8% above the target,
+    // and below it its overlap with the next band less about as much.
     logic [12:0]        threshold;
     logic signed [15:0] offset;
     logic signed [15:0] slow_step;
