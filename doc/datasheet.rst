@@ -68,11 +68,12 @@ point with en high).
    * - iref
      - Reference current, 100 uA sunk out of the pin by an external source. Inside is a bare
        diode-connected PMOS. The pin sits at 0.64 V at tt, 0.47 V at ss_cold and 0.84 V at ff_hot,
-       so the external sink must keep its current down to 0.45 V. With iref at 0 the macro is
-       powered down (section 9).
+       so the external sink must keep its current down to 0.45 V. Removing iref powers the macro
+       down over several of the bias filter's 14 us time constants (section 9).
    * - en
      - Enable, 1.2 V CMOS. Low: the core tail is steered into its dummy load and the buffer tail is
-       off. The reference, filter and cascode bias stay biased (section 9).
+       off. The reference, filter and cascode bias stay biased (section 9). After the supply and
+       iref come up, allow the restart time of section 9 before raising en (section 8).
    * - vtune
      - Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance
        2.4 to 3.0 pF at vtune 0.2 to 0.6 V and 3.5 to 4.0 pF at 1.0 V over the corners, most of it
@@ -248,6 +249,11 @@ Each band starts from a 1 mV differential imbalance with en raised at t = 0. The
 final amplitude within 4.1 to 5.4 ns at ss_cold and 4.4 to 5.9 ns at ss_hot, slowest in band 7.
 The slowest case, ss_hot band 7 at vtune 1.0 V (5.94 ns), is plotted in startup.png.
 
+The start-up time holds once the bias has settled: the bench raises en on a macro whose supply,
+iref and bias filter sit at their operating point. After the supply and iref come up, the filter
+capacitor holds the mirror off until it has charged, so allow the restart time of section 9 before
+raising en.
+
 .. image:: startup.png
 
 9. Supply current, standby, power-down and pushing
@@ -260,10 +266,14 @@ than cut, because a cut tail's filtered gate recovers over microseconds. The cor
 to 3.51 mA (3.51 mA at tt, tail_enable bench), and the tail is within 0.073% of its final current
 20 ns after en rises.
 
-Removing iref powers the macro down. The powerdown bench holds iref at 0 for 2 us with en high and
-every band bit low, then returns it. The table gives the supply current averaged over the last
+Removing iref powers the macro down. The powerdown bench holds iref at 0 from the start of its run
+for 2 us, with en high and every band bit low, then returns it. Its operating point is therefore the
+settled standby state, and the table gives the settled standby current, averaged over the last
 1.4 us before iref returns, and the time from its return until the tail stays within 2% of its
-final current (160 us runs).
+final current (160 us runs). The mirror's gate follows iref through the 410 kohm filter resistor,
+with a time constant near 14 us, which sets the restart in the table. After iref is removed from a
+running macro, the current likewise falls to the standby figure only over several of these time
+constants.
 
 =====================================  ======  =======  ======  =======  ======
 Figure                                 tt      ss_cold  ss_hot  ff_cold  ff_hot
@@ -272,8 +282,7 @@ Supply current with iref at 0 (uA)     0.073   0.005    0.274   0.237    3.47
 Restart to 2% of the tail (us)         69.0    80.3     79.5    59.6     58.1
 =====================================  ======  =======  ======  =======  ======
 
-The restart is set by the mirror's gate charging through the 410 kohm filter resistor, with a time
-constant near 14 us. Pushing in band 4 at vtune 0.6 V, with the supply 25 mV either side, is 84 to
+Pushing in band 4 at vtune 0.6 V, with the supply 25 mV either side, is 84 to
 128 MHz/V, highest at ff_hot (push bench), because the varactor's well sits at vdd. It misses the
 stretch row of 100 MHz/V at tt, ff_cold and ff_hot.
 
@@ -374,7 +383,7 @@ shuvik_afc  clk_ref                  Reference clock, 10 to 100 MHz
 shuvik_afc  rst_n                    Asynchronous reset, active low. band rests at code 4
 shuvik_afc  start                    One clk_ref cycle high starts a search, also during one
 shuvik_afc  ndiv[8:0]                Target ratio f_target / f_ref, 37 to 430
-shuvik_afc  window[1:0]              Count window of 32 x 2^window reference cycles
+shuvik_afc  window[1:0]              Count window of 32 x 2^window reference cycles. Pick one whose count step is 12.5 MHz or less (section 14.2)
 shuvik_afc  clk_div                  divout
 shuvik_afc  band[2:0]                Band code to b2, b1, b0
 shuvik_afc  busy, done, range_error  Searching (vtune held at 0.2 V), band chosen, target beyond the end bands
@@ -438,6 +447,14 @@ Window  Cycles      100 MHz     50 MHz      10 MHz      Count step at 100 MHz
 2       about 433   4.33 us     8.7 us      43 us       12.5 MHz
 3       about 817   8.17 us     16.3 us     82 us       6.25 MHz
 ======  ==========  ==========  ==========  ==========  ==========================
+
+The search needs a count step of 12.5 MHz or less: window 2 or 3 at 100 MHz, any window at 25 MHz
+or below. Every claim below on the reach of the chosen band holds at such a step. With a 25 or
+50 MHz step the search can keep a band that does not reach the target at ss, 1.32 V: by the bound
+below, with the least overlap of 41.4 MHz on the ss_high_cold table, the kept band's bottom may lie
+up to 50 - 41.4 = 8.6 MHz above the target in window 0 and in window 1 near 100 MHz. With a 50 MHz
+step it can also raise range_error for targets near 3.7 GHz that band 7 reaches, because the
+counts of bands 6 and 7 then differ by only one or two steps.
 
 The count step s is f_ref / 2^(window+1). A kept band's top lies more than floor(E/128) steps above
 the target. The next slower band did not clear, so the kept band's bottom lies below the target by
@@ -513,11 +530,19 @@ far as the tables show. At the worst, a band chosen on a hot fast die keeps 10.8
 tuning end once the die is at 0 C. Temperatures between the two tables were not simulated, and a
 move beyond 0 to 100 C needs a new search.
 
+The band tables hold the supply fixed: each pair of tables above shares one supply. After the
+supply moves, the PLL must search again. A band chosen at 1.08 V can miss the target at 1.32 V:
+on the ss_cold table (1.08 V), band 2's top lies 37.6 MHz above 4.153 GHz, within one count step
+of the margin that the rule asks for at a 12.5 MHz step, so the rule allows band 1. On the
+ss_high_cold table (1.32 V), band 1's frequency at vtune 1.0 V is 4.1542 GHz, above the target.
+
 The afc bench runs the search on transistors: the whole VCO on the extracted core, the divider,
 and the RTL in ngspice through d_cosim, with clk_ref at 100 MHz through 50 ohm, vtune held at
 0.2 V through 1 kohm and the band bits driven from the RTL's bridge through 1 kohm. One search for
-4.0 GHz runs in window 0, a count step of 50 MHz. The chosen band's frequency is read over the
-last 6 ns before vtune steps to 1.0 V at 1530 ns, and again 30 ns later.
+4.0 GHz runs in window 0, a count step of 50 MHz, which keeps the run short. On the sign-off
+corners' tables, whose least overlap is 65.2 MHz, the bound above still gives a band that reaches
+4.0 GHz at this step. The chosen band's frequency is read over the last 6 ns before vtune steps
+to 1.0 V at 1530 ns, and again 30 ns later.
 
 The table gives the three searches of the whole CI run of commit d78d73e beside the tune bench's
 figures for the same band (extracted core, 5 ps step in both). Each search ended with done high
@@ -539,8 +564,21 @@ The two benches agree within 4.8 MHz. A run took 24.5 to 29.4 CPU-minutes of ana
 run, more than the 20 that a single CI run may take, because the whole VCO with the divider needs
 1.56 us at a 5 ps step (design notes, section 4.3).
 
-The search in window 3 (`make afc-long`) looks for 3944 MHz, the middle of the overlap of bands 3
-and 4 at tt, from a 98.6 MHz reference, a count step of 6.16 MHz.
+The search in window 3 (`make afc-long`, outside CI) looks for 3944 MHz, the middle of the overlap
+of bands 3 and 4 at tt, from a 98.6 MHz reference, a count step of 6.16 MHz, and ends at 8.33 us.
+It ran once at each of its three corners on commit d78d73e, three runs at a time beside the whole
+CI run of that commit. Each search chose the band that the rule gives on the same corner's band
+table, with no range error:
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+Band chosen                            4         3         4
+f at vtune 0.2 V (GHz)                 3.9925    4.0602    4.0583
+f at vtune 1.0 V (GHz)                 3.7601    3.8667    3.8117
+afc_margin_mhz                         48.5      77.3      114.4
+CPU-minutes of analysis                171.1     180.2     162.2
+=====================================  ========  ========  ========
 
 The kit's stock OpenROAD flow places and routes shuvik_afc (1,083 instances, 14,488 um2 of cells
 in a 42,816 um2 core) with clk_div at 300 MHz and clk_ref at 100 MHz, and times it at the slow

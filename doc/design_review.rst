@@ -463,3 +463,9 @@ version, which is not built yet, so their tests stand in signoff/pending with it
      - serious
      - Count at the 0.2 V top, keep the slowest band clearing the target by E/128.
      - Row crossing_margin on supply-crossing tables.
+   * - RR-7
+     - The datasheet left out a count step above 12.5 MHz, a supply move after a search, and
+       the bias filter's delay at power-down and power-up.
+     - minor
+     - The datasheet states each where a reader looks (sections 3, 8, 9, 14.2).
+     - Datasheet only; no bench.

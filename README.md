@@ -49,8 +49,8 @@ The macro's pins are listed below in the port order of shuvik_vco.
 | Pin | Function |
 |---|---|
 | vdd, vss | Supply, 1.08 to 1.32 V |
-| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners. 0 A powers the macro down |
-| en | Enable, CMOS level. Low: the core tail is steered into its dummy load (the core's standby current is in the datasheet, section 9) and the buffer tail is off. The reference, filter and cascode bias stay biased |
+| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners. 0 A powers the macro down, over several of the bias filter's 14 us time constants |
+| en | Enable, CMOS level. Low: the core tail is steered into its dummy load (the core's standby current is in the datasheet, section 9) and the buffer tail is off. The reference, filter and cascode bias stay biased. After the supply and iref come up, allow the restart time (datasheet, section 9) before raising en |
 | vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance 2.4 to 4.0 pF |
 | b0, b1, b2 | Band code, binary. Code 0 is the highest band and code 7 the lowest |
 | outp, outn | CML output, 15 fF per side |
@@ -65,10 +65,10 @@ below.
 | shuvik_div | divout | CMOS output at f/16, 20 fF load |
 | shuvik_afc | clk_ref, rst_n | Reference clock, 10 to 100 MHz, and asynchronous reset (active low) |
 | shuvik_afc | start | One clk_ref cycle high starts a search, also during one |
-| shuvik_afc | ndiv[8:0], window[1:0] | Target ratio f_target / f_ref (37 to 430) and count window of 32 x 2^window reference cycles |
+| shuvik_afc | ndiv[8:0], window[1:0] | Target ratio f_target / f_ref (37 to 430) and count window of 32 x 2^window reference cycles. The search needs a count step f_ref / 2^(window+1) of 12.5 MHz or less (datasheet, section 14.2) |
 | shuvik_afc | clk_div | divout |
 | shuvik_afc | band[2:0] | Band code to b2, b1, b0. Code 4 after reset |
-| shuvik_afc | busy, done, range_error | Searching (vtune held at 0.2 V), band chosen, target beyond the end bands |
+| shuvik_afc | busy, done, range_error | Searching (vtune held at 0.2 V), band chosen, target beyond the end bands. After the supply moves, search again |
 
 ## 3. Results
 
