@@ -710,10 +710,10 @@ follow. Supply at tt fell from 0.674 to 0.637 mA. Other failures on the way:
 4.3 Run time of the afc bench
 -----------------------------
 
-A search in window 0 from a 100 MHz reference, the shortest that the RTL allows, visits four bands
-for 48 reference cycles each (11 to settle, 32 to count, the rest for the gate's two crossings),
-so done rises 1.97 us after start, and the afc run simulates 2.05 us of the whole VCO with the
-divider. That costs more than its budget of 12 CPU-minutes:
+Under the first rule (section 4.1) a search in window 0 from a 100 MHz reference, the shortest that
+the RTL allows, visited four bands for 48 reference cycles each (11 to settle, 32 to count, the
+rest for the gate's two crossings), so done rose 1.97 us after start, and the afc run simulated
+2.05 us of the whole VCO with the divider. That cost more than its budget of 12 CPU-minutes:
 
 * The first run at tt (first-cut divider, 2.11 us, 8 runs on the machine's 8 cores) took 23.7
   CPU-minutes, with 442,901 accepted and 44,737 rejected time points at the 5 ps maximum step.
@@ -763,7 +763,11 @@ cores while three afc_long runs took three of the machine's other cores, the thr
 29.2 (tt), 29.4 (ss_cold) and 24.5 (ff_hot) CPU-minutes, with 36,713, 40,965 and 9,322 rejected
 time points. Every bench of that run took 20 to 40% more CPU a point than the run of 6cb42b6 (tune
 11.8 against 8.4 CPU-seconds a point, start-up 9.6 against 7.3 CPU-minutes), so that run does not
-measure the saving.
+measure the saving. The whole CI run of commit 45dc059 (same circuits and RTL), held to 2 cores
+with nothing else running, took 23.5 (tt), 24.9 (ss_cold) and 21.0 (ff_hot) CPU-minutes with the
+same counts of rejected time points, 6 to 9% less than the 25.8, 26.6 and 23.1 of commit a2378d2
+(tune took 10.0 CPU-seconds a point in it). The 24% shorter simulated time did not carry over in
+proportion, and each run still takes more than 20 CPU-minutes.
 
 The afc post also printed afc_t_done_ns from ngspice's eprint of done and the band bits. With
 the record starting at t_save, eprint gave one row for every event before it, stamped with the

@@ -399,10 +399,10 @@ version, which is not built yet, so their tests stand in signoff/pending with it
      - The mismatch samples run at the band ends only (overlap bench), the model's transients
        start from a kick and its impulse runs take 10 phases, the tuning points are 1 ns shorter
        and written from their window, and the start-up seed check is 0.25 ns. Together they gave
-       back about 5 CPU-minutes. The afc runs cost 23 to 27 CPU-minutes each, twice their plan,
-       because a search in window 0 needs 1.97 us of the whole VCO.
-     - Whole CI runs on a clean clone held to 2 cores (README, section 6): 172.2 CPU-minutes and
-       92.7 minutes, within 180 and 100 but not the 135 and 75 that leave room for the quadrature
+       back about 5 CPU-minutes. The afc runs cost 21 to 25 CPU-minutes each, twice their plan,
+       because a search in window 0 needs 1.45 us of the whole VCO.
+     - Whole CI run on a clean clone held to 2 cores (README, section 6): 166.7 CPU-minutes and
+       89.3 minutes, within 180 and 100 but not the 135 and 75 that leave room for the quadrature
        version. Open.
    * - RR-2
      - Band ends move by up to 17.2 MHz between 0 and 100 C at one process and supply, more

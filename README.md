@@ -230,67 +230,61 @@ secondary reversed, the pair entered at 4 um (schematic and layout script) and t
 and channel swapped (schematic generator and layout script). The fourth moves a figure of the
 model: the 3 pF tap capacitor left out (schematic and layout script) must fail model_freq_tt, the
 model's frequency row at tt, because the model holds tap at its DC level. One sits in the search
-RTL, an expected count one too high (afc_expected_count), and must fail the logic row. One sits in
-the layout script alone, a pair gate strap sent to the wrong net, and must fail the core's LVS.
+RTL, the expected count shifted by a two-bit sum that wraps to zero in window 3
+(afc_expected_count), and must fail the logic row. One sits in the layout script alone, a pair
+gate strap sent to the wrong net, and must fail the core's LVS.
 
-A whole `.ci/run` on a clean clone of commit a2378d2 with an empty HOME, held to 2 of the machine's
-8 cores with `taskset -c 0,1`, exited 0 in 92.3 minutes of wall time and 171.1 CPU-minutes (user
-plus system time of the whole `.ci/run`, /usr/bin/time), within the budgets of 100 minutes and
-180 CPU-minutes. Other runs shared the machine's remaining cores during it. The core
-configuration ended SIGNOFF PASS and the VCO configuration SIGNOFF OPEN, whose only failures are
-the eight rows of the quadrature version listed in signoff/pending. Every fault was caught: the
-three osc_ends faults stopped bands 0 and 7 at tt, tap_cap_missing raised the model's frequency
-error at tt above 2%, afc_expected_count failed the logic row, and the layout fault failed LVS.
+A whole `.ci/run` on a clean clone of commit 45dc059 with an empty HOME, held to 2 of the machine's
+8 cores with `taskset -c 0,1` and with nothing else running on the machine, exited 0 in 89.3
+minutes of wall time and 166.7 CPU-minutes (user plus system time of the whole `.ci/run`,
+/usr/bin/time), within the budgets of 100 minutes and 180 CPU-minutes. The commits after it change
+the documents alone. The core configuration ended SIGNOFF PASS and the VCO configuration SIGNOFF
+OPEN, whose only failures are the eight rows of the quadrature version listed in signoff/pending.
+Every fault was caught: the three osc_ends faults stopped bands 0 and 7 at tt, tap_cap_missing
+raised the model's frequency error at tt above 2%, afc_expected_count failed the logic row, and
+the layout fault failed LVS.
 
 The table gives each configuration's share as `make test` prints it (bash's time of the sign-off
 command and the simulations that it waits for).
 
 | Step | Verdict | Wall | CPU |
 |---|---|---|---|
-| installs, netlists, layout, extraction, cosim, pytest (247 passed, 3 listed misses), own rule checks | pass | about 32 s | 0.6 CPU-min |
-| `signoff run signoff/core.toml` | SIGNOFF PASS | 66 s | 1.9 CPU-min |
-| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN (the quadrature version's rows) | 5440 s | 168.6 CPU-min |
+| installs, netlists, layout, extraction, cosim, pytest (264 passed, 3 listed misses), own rule checks | pass | about 2.2 min | 2.2 CPU-min |
+| `signoff run signoff/core.toml` | SIGNOFF PASS | 82 s | 2.2 CPU-min |
+| `signoff run signoff/shuvik.toml` | SIGNOFF OPEN (the quadrature version's rows) | 5141 s | 162.3 CPU-min |
 
 Within the VCO configuration, ngspice's analysis time sums to the figures below for each bench
 (from each run's log; the model's from its own CPU lines, the logic bench and flow not included).
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| afc | 3 | 75.5 | 26.6 (ss_cold) |
-| tune | 5 | 29.6 | 6.3 |
-| model | 5 | 19.7 | 4.1 |
-| overlap | 8 | 13.9 | 2.2 |
-| startup | 32 | 8.2 | 0.4 |
-| div | 5 | 4.7 | 1.0 |
-| tail_enable, push, powerdown, osc_ends | 16 | 3.8 | 0.4 |
-| faults (with their rebuilds' runs) | 5 | 5.6 | 4.4 (tap_cap_missing) |
+| afc | 3 | 69.4 | 24.9 (ss_cold) |
+| tune | 5 | 26.7 | 5.7 |
+| model | 5 | 19.8 | 4.2 |
+| overlap | 8 | 13.8 | 1.8 |
+| startup | 32 | 7.9 | 0.3 |
+| div | 5 | 5.1 | 1.0 |
+| tail_enable, push, powerdown, osc_ends | 16 | 4.5 | 0.5 |
+| faults (with their rebuilds' runs) | 5 | 5.8 | 4.5 (tap_cap_missing) |
 
-The three afc runs are the longest in CI at 23.1 to 26.6 CPU-minutes each, more than the 20 that
-a single run may take and about twice the search's budget of 12. The four windows of one search
-need 1.97 us of the whole VCO with its divider at the fastest reference, and a 5 ps time point
-costs about 4 CPU-milliseconds (design notes, section 4.3). The search in window 3 is a make
-target outside CI (`make afc-long`). Its run at tt, `signoff sim signoff/shuvik.toml afc_long
---corner tt` on commit a2378d2, searched for 3944 MHz (ndiv 40 at 98.6 MHz, a count step of
-6.16 MHz) and chose band 4 with no range error, which reached 3.9928 GHz at vtune 0.2 V and
-3.7602 GHz at 1.0 V, a margin of 48.8 MHz, in 139.3 CPU-minutes. Its runs at ss_cold and ff_hot,
-about 2.3 CPU-hours each, were not run.
+The three afc runs are the longest in CI at 21.0 (ff_hot) to 24.9 CPU-minutes each, more than the
+20 that a single run may take and about twice the search's budget of 12. A search in window 0
+needs 1.45 us of the whole VCO with its divider at the fastest reference, and a 5 ps time point
+costs about 4 CPU-milliseconds (design notes, section 4.3). The whole run misses the 135
+CPU-minutes and 75 minutes that leave room for the quadrature version.
 
-A second whole `.ci/run` on a clean clone of commit 6cb42b6, which adds the cross-temperature check
-of the band choice (row drift_margin) and shortens the model, tuning and start-up runs, was held to
-2 other cores of the same machine (`taskset -c 2,3`) with an empty HOME and overlapped the first
-run for 27 minutes. It exited 0 in 92.7 minutes and 172.2 CPU-minutes, with the same verdicts and
-every row that held still holding. The core configuration took 61 s and 1.7 CPU-minutes and the
-VCO configuration 5443 s and 169.4 CPU-minutes. Against the first run, ngspice's analysis time fell
-from 29.6 to 28.0 CPU-minutes in tune, 19.7 to 17.5 in the model, 8.2 to 7.3 in start-up and 13.9
-to 13.6 in overlap, while the afc runs took 79.0 (the longest 26.9) and the divider 7.8 against
-4.7, so the whole run did not shrink. It misses the 135 CPU-minutes and 75 minutes that leave
-room for the quadrature version. The three afc runs alone take 75 to 79 CPU-minutes, against the
-46 planned for the whole search.
+The search in window 3 is a make target outside CI (`make afc-long`). It searches for 3944 MHz
+(ndiv 40 at 98.6 MHz, a count step of 6.16 MHz) and ran once at each of its three corners on
+commit d78d73e, which holds the same circuits and RTL as 45dc059, three runs at a time beside an
+earlier whole CI run of that commit. Each search chose the band that the rule gives on the same
+corner's band table, with no range error: band 4 at tt (margin 48.5 MHz, 171.1 CPU-minutes),
+band 3 at ss_cold (77.3 MHz, 180.2) and band 4 at ff_hot (114.4 MHz, 162.2). The datasheet,
+section 14.2, gives their frequencies.
 
-Commit 89d1f63 holds the second run's circuits and benches, with the afc post no longer printing a
-done time and the results table escaping bars. Its whole `.ci/run` on a clean clone with an empty
-HOME, held to 7 of the machine's cores, exited 0 in 39.5 minutes and 163.8 CPU-minutes with the
-same verdicts. It was not repeated on 2 cores.
+That earlier whole `.ci/run` of d78d73e, on a clean clone held to cores 0 and 1 while the three
+afc_long runs took three of the machine's other cores, exited 0 with the same verdicts and
+figures but took 103.4 minutes and 193.7 CPU-minutes, over both budgets; its afc runs took 29.2,
+29.4 and 24.5 CPU-minutes with the same counts of time points as the run above.
 
 The 3 listed misses are the transformer tool's comparisons with the interwound transformers of
 "Monolithic RF Transformers on CMOS Technologies" (section 4.1, Table 4-1), whose primary
