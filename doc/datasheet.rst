@@ -69,7 +69,7 @@ point with en high).
      - Reference current, 100 uA sunk out of the pin by an external source. Inside is a bare
        diode-connected PMOS. The pin sits at 0.64 V at tt, 0.47 V at ss_cold and 0.84 V at ff_hot,
        so the external sink must keep its current down to 0.45 V. Removing iref powers the macro
-       down over several of the bias filter's 14 us time constants (section 9).
+       down, over tens of microseconds (section 9).
    * - en
      - Enable, 1.2 V CMOS. Low: the core tail is steered into its dummy load and the buffer tail is
        off. The reference, filter and cascode bias stay biased (section 9). After the supply and
@@ -460,10 +460,10 @@ The count step s is f_ref / 2^(window+1). A kept band's top lies more than floor
 the target. The next slower band did not clear, so the kept band's bottom lies below the target by
 more than the two bands' overlap less floor(E/128) + 1 steps. The reach at both tuning ends
 therefore follows from the band tops and overlaps alone, at any supply and temperature. With a
-count step of 12.5 MHz or less (window 2 or 3 at 100 MHz, any window at 25 MHz or below) the chosen
-band reaches at least 10 MHz beyond the target at both tuning ends for every target from 3.7 to
-4.3 GHz on every sign-off corner's band table, and at least 0 MHz on the band tables of the supply
-crossings, whose least overlap is 41.4 MHz (ss, 1.32 V, 0 C).
+count step of 12.5 MHz or less the chosen band reaches at least 10 MHz beyond the target at both
+tuning ends for every target from 3.7 to 4.3 GHz on every sign-off corner's band table, and at
+least 0 MHz on the band tables of the supply crossings, whose least overlap is 41.4 MHz (ss,
+1.32 V, 0 C).
 
 The self-checking testbench (afc/tb, Icarus) runs the RTL against a behavioural VCO and divider
 that take each band's f(0.2 V) from the band tables in afc/tables, which hold each band's

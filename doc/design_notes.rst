@@ -807,16 +807,11 @@ drift from each corner is then the other corner's own margin, which differs betw
 ---------------------
 
 The datasheet first stated the search's reach at a count step of 12.5 MHz or less without saying
-that a coarser step can fail. By the bound of section 4.1, (m + 1) s is 50 MHz both at a 50 MHz
-step (m = 0) and at a 25 MHz step (m = 1) near 100 MHz of reference, so the kept band's bottom may
-lie up to 50 MHz less its overlap above the target, 8.6 MHz with the 41.4 MHz overlap of the
-ss_high_cold table; and with bands 6 and 7 one or two 50 MHz steps
-apart, range_error's limit of 1.5 steps lies inside band 7's range. The datasheet (section 14.2 and
-the window pin) now asks for a step of 12.5 MHz or less. It also says that the band tables hold the
-supply fixed, so a supply move needs a new search: on the project's tables, band 2's top at ss_cold
-lies 37.6 MHz above 4.153 GHz, within one 12.5 MHz step of the rule's margin, so band 1 may be kept,
-and band 1's lowest frequency on the ss_high_cold table is 4.1542 GHz. The powerdown bench starts
-with iref at 0, so its current is the settled standby figure; after iref is removed from a running
-macro, or after power-up, the mirror's gate moves through the same 14 us filter as in the restart,
-and the datasheet (sections 3, 8 and 9) says so. These are statements of the datasheet alone; no
-bench was added or run for them.
+that a coarser step can fail, was silent on the supply after a search, and gave the powerdown
+bench's settled standby current without saying that its run starts with iref at 0. By the bound
+of section 4.1, (m + 1) s is 50 MHz at both a 50 and a 25 MHz step near 100 MHz of reference, more
+than the least overlap at ss, 1.32 V; the band tables hold the supply fixed; and the mirror's gate
+moves through the 14 us filter whenever iref or the supply moves, as in the restart. The datasheet
+(sections 3, 8, 9 and 14.2) now states each condition, the first two with an example from the
+project's band tables. These are statements of the datasheet alone; no bench was added or run for
+them.

@@ -49,7 +49,7 @@ The macro's pins are listed below in the port order of shuvik_vco.
 | Pin | Function |
 |---|---|
 | vdd, vss | Supply, 1.08 to 1.32 V |
-| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners. 0 A powers the macro down, over several of the bias filter's 14 us time constants |
+| iref | Reference current, 100 uA sunk out of the pin (diode-connected PMOS inside). The pin sits at 0.47 to 0.84 V over the corners. 0 A powers the macro down, over tens of microseconds (datasheet, section 9) |
 | en | Enable, CMOS level. Low: the core tail is steered into its dummy load (the core's standby current is in the datasheet, section 9) and the buffer tail is off. The reference, filter and cascode bias stay biased. After the supply and iref come up, allow the restart time (datasheet, section 9) before raising en |
 | vtune | Tuning voltage, 0.2 to 1.0 V. The frequency falls as vtune rises. Input capacitance 2.4 to 4.0 pF |
 | b0, b1, b2 | Band code, binary. Code 0 is the highest band and code 7 the lowest |
@@ -277,9 +277,8 @@ The search in window 3 is a make target outside CI (`make afc-long`). It searche
 (ndiv 40 at 98.6 MHz, a count step of 6.16 MHz) and ran once at each of its three corners on
 commit d78d73e, which holds the same circuits and RTL as 45dc059, three runs at a time beside an
 earlier whole CI run of that commit. Each search chose the band that the rule gives on the same
-corner's band table, with no range error: band 4 at tt (margin 48.5 MHz, 171.1 CPU-minutes),
-band 3 at ss_cold (77.3 MHz, 180.2) and band 4 at ff_hot (114.4 MHz, 162.2). The datasheet,
-section 14.2, gives their frequencies.
+corner's band table, with no range error, in 162.2 to 180.2 CPU-minutes a run (datasheet,
+section 14.2).
 
 That earlier whole `.ci/run` of d78d73e, on a clean clone held to cores 0 and 1 while the three
 afc_long runs took three of the machine's other cores, exited 0 with the same verdicts and
